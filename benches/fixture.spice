@@ -1,0 +1,54 @@
+* scout-iref bench fixture (hand-written): what surrounds the macro on the chip.
+* Included by every top-level bench after the cells and spice/iref.spice,
+* with benches/dut.spice (the macro's instance, or the bench's own) and
+* benches/consumers.spice (or the bench's own output sources) on IOUT0..3.
+* The deck that includes it provides:
+*   - the supply source on node VDD (DC, ramp or swept),
+*   - node ENCTL at 0 or 1 (the enable request, with 1 ns edges in transients),
+*   - .param tc and mag (the static codes, 0..31 and 0..63).
+* Parameters vbg and rbg come from the corner (the chip bandgap's voltage and
+* output resistance). Measurement points:
+*   i(vvdd)         the supply source's current (negative = drawn)
+*   v(VBG)          the macro's VBG pin; (vbg - v(VBG))/rbg is its load current
+
+* Chip bandgap: a temperature-flat source behind its real output impedance.
+vbgsrc BGS 0 {vbg}
+rbgout BGS VBG {rbg}
+
+* Static code and enable drivers: CMOS logic on the macro's own supply, each
+* through 1 kOhm. A driver follows VDD, as a static gate on that supply does.
+.param tcb4 = {floor(tc/16) - 2*floor(tc/32)}
+.param tcb3 = {floor(tc/8) - 2*floor(tc/16)}
+.param tcb2 = {floor(tc/4) - 2*floor(tc/8)}
+.param tcb1 = {floor(tc/2) - 2*floor(tc/4)}
+.param tcb0 = {tc - 2*floor(tc/2)}
+.param mgb5 = {floor(mag/32) - 2*floor(mag/64)}
+.param mgb4 = {floor(mag/16) - 2*floor(mag/32)}
+.param mgb3 = {floor(mag/8) - 2*floor(mag/16)}
+.param mgb2 = {floor(mag/4) - 2*floor(mag/8)}
+.param mgb1 = {floor(mag/2) - 2*floor(mag/4)}
+.param mgb0 = {mag - 2*floor(mag/2)}
+ben   ENS  0 V = 'V(VDD)*V(ENCTL)'
+btc4  TC4S 0 V = 'V(VDD)*tcb4'
+btc3  TC3S 0 V = 'V(VDD)*tcb3'
+btc2  TC2S 0 V = 'V(VDD)*tcb2'
+btc1  TC1S 0 V = 'V(VDD)*tcb1'
+btc0  TC0S 0 V = 'V(VDD)*tcb0'
+bmg5  MG5S 0 V = 'V(VDD)*mgb5'
+bmg4  MG4S 0 V = 'V(VDD)*mgb4'
+bmg3  MG3S 0 V = 'V(VDD)*mgb3'
+bmg2  MG2S 0 V = 'V(VDD)*mgb2'
+bmg1  MG1S 0 V = 'V(VDD)*mgb1'
+bmg0  MG0S 0 V = 'V(VDD)*mgb0'
+rden  ENS  EN   1k
+rdt4  TC4S TC4  1k
+rdt3  TC3S TC3  1k
+rdt2  TC2S TC2  1k
+rdt1  TC1S TC1  1k
+rdt0  TC0S TC0  1k
+rdm5  MG5S MAG5 1k
+rdm4  MG4S MAG4 1k
+rdm3  MG3S MAG3 1k
+rdm2  MG2S MAG2 1k
+rdm1  MG1S MAG1 1k
+rdm0  MG0S MAG0 1k

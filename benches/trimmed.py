@@ -1,0 +1,44 @@
+"""Bench trimmed: the die after the production trim, over the specification's
+grid of -40..85 C and 1.62..1.98 V, and at the default codes before trim.
+
+Figures (each output, worst of the grid where a worst is asked):
+  iout_ua            each output at the corner's own supply and temperature
+  error_pct          worst |I/20 uA - 1| over the grid and the outputs
+  tc_box_ppm         worst box TC over the outputs and supplies, after trim
+  tc_untrimmed_ppm   the same at the default codes (TC 16, MAG 32)
+  linereg_pct_per_v  worst line regulation over the outputs and temperatures
+"""
+
+from benches import measure
+from benches.bench import GRID_T, GRID_V, corner, figure, main, trimmed_die
+
+DEFAULT_TC, DEFAULT_MAG = 16, 32
+
+
+def grid(die, tc, mag):
+    """{(temp, vdd): Reading} over the grid."""
+    return {(t, v): die.read(t, v, tc, mag) for t in GRID_T for v in GRID_V}
+
+
+def worst_box_tc(readings):
+    return max(measure.box_tc_ppm(GRID_T, [readings[t, v].iout[k] for t in GRID_T])
+               for v in GRID_V for k in range(4))
+
+
+def run():
+    die, codes = trimmed_die()
+    vdd, temp = corner()
+    own = die.read(temp, vdd, codes.tc, codes.mag)
+    for current in own.iout:
+        figure("iout_ua", current * 1e6)
+    after = grid(die, codes.tc, codes.mag)
+    figure("error_pct", measure.error_pct([i for r in after.values() for i in r.iout]))
+    figure("tc_box_ppm", worst_box_tc(after))
+    figure("linereg_pct_per_v", max(
+        measure.linereg_pct_per_v(GRID_V, [after[t, v].iout[k] for v in GRID_V])
+        for t in GRID_T for k in range(4)))
+    figure("tc_untrimmed_ppm", worst_box_tc(grid(die, DEFAULT_TC, DEFAULT_MAG)))
+
+
+if __name__ == "__main__":
+    main(run, ["iout_ua", "error_pct", "tc_box_ppm", "linereg_pct_per_v", "tc_untrimmed_ppm"])
