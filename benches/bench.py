@@ -4,7 +4,8 @@ trimmed by the production procedure, and waveforms from its ngspice runs.
 A bench prints its figures as `name = value` on stdout and nothing else
 there (signoff reads stdout and stderr together). Two kinds of failure:
 - the circuit did not do what is measured (a die whose bias never starts,
-  outputs that never settle, positive feedback): every figure of the bench
+  a trim reading outside 10..30 uA, outputs that never settle, positive
+  feedback): every figure of the bench
   is printed as nan, with the cause on a `circuit failure:` line, and the
   bench exits 0, so that its rows fail as the circuit's;
 - the bench itself broke (an ngspice error, missing or garbled data): it
@@ -19,7 +20,7 @@ import numpy as np
 
 from benches.measure import CircuitFailure, MeasureError
 from trim.die import DeadDie, DieError, SimulatedDie
-from trim.procedure import trim_die
+from trim.procedure import RecordError, trim_die
 
 GRID_T = (-40, -20, 0, 25, 45, 65, 85)     # the specification's temperature grid, C
 GRID_V = (1.62, 1.8, 1.98)                 # the specification's supply range, V
@@ -87,7 +88,7 @@ def main(run, figures):
     as nan; a broken bench exits with an error."""
     try:
         run()
-    except (CircuitFailure, DeadDie) as failure:
+    except (CircuitFailure, DeadDie, RecordError) as failure:
         print(f"circuit failure: {failure}")
         for name in figures:
             print(f"{name} = nan")

@@ -105,12 +105,13 @@ def choose_tc(slopes):
     """(code, clamped, zero) from the slopes at the three TC codes.
 
     Each segment's line gives a zero if it falls on that segment's side of the
-    middle code: z = xa - sa (xb - xa) / (sb - sa). Of two, the one nearer the
+    middle code: z = xa - sa (xb - xa) / (sb - sa) (or the middle code itself
+    when its slope is zero). Of two, the one nearer the
     middle code is taken. code = round(z) clamped to 0..31; clamped is set when
     round(z) lies outside. With no zero at all the code of least |slope| is
     taken and flagged as clamped."""
     (x0, s0), (x1, s1), (x2, s2) = slopes
-    zeros = []
+    zeros = [x1] if s1 == 0 else []
     if s0 != s1:
         z = x0 - s0 * (x1 - x0) / (s1 - s0)
         if z <= x1:
@@ -188,6 +189,8 @@ def _check_row(row, request, first, seen, order):
     if row.die != first.die:
         raise RecordError(f"{where}: die {row.die!r} differs from the record's die {first.die!r} (mixed dies)")
     key = (row.insertion, row.tc, row.mag)
+    if request is None:
+        raise RecordError(f"{where}: reading {_key_text(key)} after the trim ended (not asked for)")
     if key in seen:
         raise RecordError(f"{where}: duplicate of line {seen[key]} ({_key_text(key)})")
     if not math.isfinite(row.current_a):
@@ -197,8 +200,6 @@ def _check_row(row, request, first, seen, order):
                           f"{I_MIN_A * 1e6:g}..{I_MAX_A * 1e6:g} uA (implausible reading)")
     if not math.isfinite(row.vdd) or abs(row.vdd - VDD_TRIM) > _TOL:
         raise RecordError(f"{where}: vdd {row.vdd:g} V, the trim reads at {VDD_TRIM:g} V")
-    if request is None:
-        raise RecordError(f"{where}: reading {_key_text(key)} after the trim ended (not asked for)")
     asked = (request.insertion, request.tc, request.mag)
     if key != asked:
         plan = _tc_plan(order)
@@ -241,3 +242,9 @@ def run_trim(read, order, die="die"):
         current = float(read(step))
         rows.append(Row(die, step.insertion, step.temp_c, step.vdd, step.tc, step.mag,
                         current, line=len(rows) + 2))
+
+
+def trim_die(die, order):
+    """(Codes, rows) of the procedure on a die that reads IOUT0 at a Request
+    through die.current(request) (trim.die.SimulatedDie)."""
+    return run_trim(die.current, order, die.name)
