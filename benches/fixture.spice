@@ -5,7 +5,8 @@
 * The deck that includes it provides:
 *   - the supply source on node VDD (DC, ramp or swept),
 *   - node ENCTL at 0 or 1 (the enable request, with 1 ns edges in transients),
-*   - .param tc and mag (the static codes, 0..31 and 0..63).
+*   - .param tc and mag (the static codes, 0..31 and 0..63), the values of
+*     the bit sources vtcb4..0 and vmgb5..0 (a session alters those).
 * Parameters vbg and rbg come from the corner (the chip bandgap's voltage and
 * output resistance). Measurement points:
 *   i(vvdd)         the supply source's current (negative = drawn)
@@ -28,18 +29,31 @@ rbgout BGS VBG {rbg}
 .param mgb2 = {floor(mag/4) - 2*floor(mag/8)}
 .param mgb1 = {floor(mag/2) - 2*floor(mag/4)}
 .param mgb0 = {mag - 2*floor(mag/2)}
+* Each code bit is a source of 0 or 1 (a session alters them between
+* readings); each driver scales its bit by the supply.
+vtcb4 TB4 0 {tcb4}
+vtcb3 TB3 0 {tcb3}
+vtcb2 TB2 0 {tcb2}
+vtcb1 TB1 0 {tcb1}
+vtcb0 TB0 0 {tcb0}
+vmgb5 MB5 0 {mgb5}
+vmgb4 MB4 0 {mgb4}
+vmgb3 MB3 0 {mgb3}
+vmgb2 MB2 0 {mgb2}
+vmgb1 MB1 0 {mgb1}
+vmgb0 MB0 0 {mgb0}
 ben   ENS  0 V = 'V(VDD)*V(ENCTL)'
-btc4  TC4S 0 V = 'V(VDD)*tcb4'
-btc3  TC3S 0 V = 'V(VDD)*tcb3'
-btc2  TC2S 0 V = 'V(VDD)*tcb2'
-btc1  TC1S 0 V = 'V(VDD)*tcb1'
-btc0  TC0S 0 V = 'V(VDD)*tcb0'
-bmg5  MG5S 0 V = 'V(VDD)*mgb5'
-bmg4  MG4S 0 V = 'V(VDD)*mgb4'
-bmg3  MG3S 0 V = 'V(VDD)*mgb3'
-bmg2  MG2S 0 V = 'V(VDD)*mgb2'
-bmg1  MG1S 0 V = 'V(VDD)*mgb1'
-bmg0  MG0S 0 V = 'V(VDD)*mgb0'
+btc4  TC4S 0 V = 'V(VDD)*V(TB4)'
+btc3  TC3S 0 V = 'V(VDD)*V(TB3)'
+btc2  TC2S 0 V = 'V(VDD)*V(TB2)'
+btc1  TC1S 0 V = 'V(VDD)*V(TB1)'
+btc0  TC0S 0 V = 'V(VDD)*V(TB0)'
+bmg5  MG5S 0 V = 'V(VDD)*V(MB5)'
+bmg4  MG4S 0 V = 'V(VDD)*V(MB4)'
+bmg3  MG3S 0 V = 'V(VDD)*V(MB3)'
+bmg2  MG2S 0 V = 'V(VDD)*V(MB2)'
+bmg1  MG1S 0 V = 'V(VDD)*V(MB1)'
+bmg0  MG0S 0 V = 'V(VDD)*V(MB0)'
 rden  ENS  EN   1k
 rdt4  TC4S TC4  1k
 rdt3  TC3S TC3  1k

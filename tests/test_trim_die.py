@@ -101,8 +101,14 @@ def test_an_operating_point_off_its_power_up_is_an_error(die_of):
 
 
 FAKE = """#!{python}
-# a stand-in for ngspice: prints a fixed log
-print('''{log}''')
+# a stand-in for ngspice in pipe mode: answers every command with a fixed log
+import sys
+for line in sys.stdin:
+    if line.startswith("echo "):
+        print('''{log}''')
+        print(line[5:].strip(), flush=True)
+    elif line.strip() == "quit":
+        break
 """
 
 

@@ -3,9 +3,13 @@
 A die is a corner and a seed: the header ($SIGNOFF_HEADER) and the netlist of
 the leaf cells ($SIGNOFF_NETLIST) that signoff writes for it, with the macro's
 top (spice/iref.spice), the bench fixture, the macro's instance and the
-consumer models. Each reading is its own `ngspice -b` operating point with the
-codes as source values and the temperature by `.temp` after the header; the
-same header and netlist give the same mismatch draw.
+consumer models. The macro's netlist takes seconds to expand (thousands of
+string segments) and an operating point about a second, so a die keeps one
+ngspice session (pipe mode): the netlist is parsed once, and each reading sets
+the supply and the code bits by `alter`, the temperature by `option temp`, and
+solves an operating point (a temperature grid is one `dc temp` sweep, each
+point from the last). One session is one mismatch draw: the same header and
+netlist give the same die. Transients and other decks are runs of their own.
 
 Guards (design review R12), by count, never by time:
   - every reading: supply current less the four outputs >= 3 uA and each
@@ -14,18 +18,21 @@ Guards (design review R12), by count, never by time:
     0 V to the reading's supply in 10 us (EN high), 150 us long; the first
     operating point must agree with its final IOUT0 within 0.5%, else the
     operating point sits on another state (DeadDie);
-  - an ngspice error line, a failed run, a missing or non-finite printed
-    value, or an operating point that fell back to ngspice's transient op
-    (DieError).
+  - an ngspice error line, a failed run, a failed source stepping, a
+    missing or non-finite printed value, or an operating point that fell
+    back to ngspice's transient op (DieError).
 Each failure names the run's log. ngspice's output goes to that log in the
 work folder, never to stdout.
 """
 
+import atexit
 import math
 import os
+import queue
 import re
 import subprocess
 import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,9 +45,18 @@ POWERUP_AGREE = 0.005      # first operating point against the power-up transien
 RAMP_S, POWERUP_S, TSTEP_S = 10e-6, 150e-6, 0.1e-6
 TIMEOUT_S = 600            # a guard against a hung process only
 
-_ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular matrix", re.I)
+_ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular matrix|"
+                    r"source stepping failed", re.I)
 _VALUE = re.compile(r"^\s*([a-z0-9_#().]+)\s*=\s*(\S+)\s*$", re.I)
 _READ = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "i(vvdd)", "v(vbg)"]
+TEMP_STEP = 5              # C: a temperature sweep's step; grids lie on it
+
+
+def code_bits(tc, mag):
+    """The fixture's bit sources and their values (0 or 1) for the codes."""
+    bits = {f"vtcb{k}": (tc >> k) & 1 for k in range(5)}
+    bits.update({f"vmgb{k}": (mag >> k) & 1 for k in range(6)})
+    return bits
 
 
 class DieError(RuntimeError):
@@ -80,6 +96,86 @@ def _number(value, variable):
         raise DieError(f"no {variable} (nor an argument): {value!r}") from None
 
 
+def _errors(text, log):
+    for line in text.splitlines():
+        if _ERROR.search(line):
+            raise DieError(f"{log}: ngspice: {line.strip()}")
+
+
+def _values(text):
+    values = {}
+    for line in text.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+class Session:
+    """One ngspice process in pipe mode holding a deck: commands go in on its
+    standard input, each answered up to an echoed marker; everything it says
+    goes to the log. An error word in an answer, an ended process or an
+    answer that never comes (the hang guard, timeout seconds) is a DieError."""
+
+    def __init__(self, deck, log, timeout, ngspice):
+        self.log_path, self.timeout, self.count = log, timeout, 0
+        self.log = open(log, "w")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", str(deck)], stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            cwd=deck.parent, text=True, errors="replace")
+        except OSError as e:
+            raise DieError(f"{log}: cannot run ngspice ({e.strerror})") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._listen, daemon=True).start()
+        atexit.register(self.close)
+        self.command([])          # the deck is parsed: any error shows here
+
+    def _listen(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, lines):
+        """Sends lines, returns what ngspice answered to them."""
+        self.count += 1
+        marker = f"@@scout-iref-{self.count}@@"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise DieError(f"{self.log_path}: ngspice ended") from None
+        answer = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                raise DieError(f"{self.log_path}: ngspice gave no answer within {self.timeout} s") from None
+            if line is None:
+                raise DieError(f"{self.log_path}: ngspice ended")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        self.log.flush()
+        text = "".join(answer)
+        _errors(text, self.log_path)
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+        self.log.close()
+
+
 class SimulatedDie:
     """One die. read() is public and cheap for benches' grids and sweeps;
     run() runs any deck of the die (its includes, then the caller's lines)."""
@@ -102,6 +198,7 @@ class SimulatedDie:
         self.stem = re.sub(r"[^A-Za-z0-9_.-]", "_", name)
         self.readings = 0
         self.powered = False
+        self.session = None
 
     @classmethod
     def from_env(cls, top=None):
@@ -136,20 +233,10 @@ class SimulatedDie:
         except OSError as e:
             raise DieError(f"{log}: cannot run ngspice ({e.strerror})") from None
         text = log.read_text(errors="replace")
-        for line in text.splitlines():
-            if _ERROR.search(line):
-                raise DieError(f"{log}: ngspice: {line.strip()}")
+        _errors(text, log)
         if result.returncode != 0:
             raise DieError(f"{log}: ngspice exited {result.returncode}")
-        values = {}
-        for line in text.splitlines():
-            match = _VALUE.match(line)
-            if match:
-                try:
-                    values[match.group(1).lower()] = float(match.group(2))
-                except ValueError:
-                    pass
-        return values, log
+        return _values(text), log
 
     @staticmethod
     def _take(values, names, log):
@@ -174,31 +261,94 @@ class SimulatedDie:
         values, log = self.run(f"{self.stem}-powerup", body)
         return self._take(values, ["iout0_end"], log)[0], log
 
-    def read(self, temp_c, vdd, tc, mag):
-        """One operating point at temp_c (C), vdd (V) and the codes."""
+    def _session(self):
+        """The die's ngspice session, started at the first reading."""
+        if self.session is None:
+            deck = self.workdir / f"{self.stem}-session.sp"
+            lines = [f"* scout-iref simulated die {self.name}: session", *self.includes(),
+                     ".param tc=16 mag=32", ".option noopiter",
+                     "vvdd VDD 0 1.8", "venctl ENCTL 0 1", ".end"]
+            deck.write_text("\n".join(lines) + "\n")
+            self.session = Session(deck, self.workdir / f"{self.stem}-session.log",
+                                   self.timeout, self.ngspice)
+        return self.session
+
+    @staticmethod
+    def _check_codes(tc, mag):
         if not (TC_RANGE[0] <= tc <= TC_RANGE[1] and MAG_RANGE[0] <= mag <= MAG_RANGE[1]):
             raise ValueError(f"codes tc={tc} mag={mag} outside 0..31, 0..63")
-        tc, mag = int(tc), int(mag)
-        powerup = None if self.powered else self._power_up(temp_c, vdd, tc, mag)
-        self.readings += 1
-        body = self._setup(temp_c, vdd, tc, mag, "{vdd}") + [
-            ".control", "op", "print " + " ".join(_READ)]
-        values, log = self.run(f"{self.stem}-read{self.readings:04d}", body)
-        *iout, ivdd, vpin = self._take(values, _READ, log)
+        return int(tc), int(mag)
+
+    def _set(self, vdd, tc, mag):
+        return [f"alter vvdd dc={vdd:.6g}", *(f"alter {name} dc={bit}" for name, bit in code_bits(tc, mag).items())]
+
+    def _reading(self, values, where):
+        """A Reading from the printed values, with the bias check."""
+        *iout, ivdd, vpin = self._take(values, _READ, where)
         reading = Reading(tuple(iout), -ivdd, (self.vbg - vpin) / self.rbg)
         bias = reading.isupply - sum(reading.iout)
         if bias < BIAS_MIN_A or min(reading.iout) < OUTPUT_MIN_A:
-            raise DeadDie(f"{log}: bias did not start: supply less outputs {bias:.3g} A "
+            raise DeadDie(f"{where}: bias did not start: supply less outputs {bias:.3g} A "
                           f"(at least {BIAS_MIN_A:g}), outputs "
                           f"{', '.join(f'{i:.3g}' for i in reading.iout)} A (each at least {OUTPUT_MIN_A:g})")
-        if powerup is not None:
-            final, tlog = powerup
-            if abs(reading.iout[0] - final) > POWERUP_AGREE * abs(final):
-                raise DeadDie(f"{log}: operating point IOUT0 {reading.iout[0]:.6g} A disagrees with "
-                              f"the power-up transient's {final:.6g} A ({tlog}) by more than "
-                              f"{POWERUP_AGREE:.1%}: another state")
-            self.powered = True
         return reading
+
+    def _first(self, reading, powerup, where):
+        """The first reading of a die must sit on its power-up state."""
+        final, tlog = powerup
+        if abs(reading.iout[0] - final) > POWERUP_AGREE * abs(final):
+            raise DeadDie(f"{where}: operating point IOUT0 {reading.iout[0]:.6g} A disagrees with "
+                          f"the power-up transient's {final:.6g} A ({tlog}) by more than "
+                          f"{POWERUP_AGREE:.1%}: another state")
+        self.powered = True
+
+    def read(self, temp_c, vdd, tc, mag):
+        """One operating point at temp_c (C), vdd (V) and the codes."""
+        tc, mag = self._check_codes(tc, mag)
+        powerup = None if self.powered else self._power_up(temp_c, vdd, tc, mag)
+        session = self._session()
+        self.readings += 1
+        where = f"{session.log_path} (reading {self.readings})"
+        text = session.command([*self._set(vdd, tc, mag), f"option temp={temp_c:.6g}", "op",
+                                "print " + " ".join(_READ), "destroy all"])
+        reading = self._reading(_values(text), where)
+        if powerup is not None:
+            self._first(reading, powerup, where)
+        return reading
+
+    def read_temps(self, temps, vdd, tc, mag):
+        """{temp: Reading} at temperatures on the TEMP_STEP grid, from one
+        `dc temp` sweep (each point solved from the last) at vdd and the codes.
+        The die must have been read once (its power-up check) before."""
+        tc, mag = self._check_codes(tc, mag)
+        if not self.powered:
+            raise DieError("read the die once before a temperature sweep (its power-up check)")
+        lo, hi = min(temps), max(temps)
+        if any((t - lo) % TEMP_STEP for t in temps):
+            raise ValueError(f"temperatures {temps} are not on a {TEMP_STEP} C grid")
+        session = self._session()
+        self.readings += 1
+        where = f"{session.log_path} (reading {self.readings})"
+        data = self.workdir / f"{self.stem}-sweep.txt"
+        data.unlink(missing_ok=True)
+        session.command([*self._set(vdd, tc, mag), f"dc temp {lo:g} {hi:g} {TEMP_STEP}",
+                         f"wrdata {data} " + " ".join(_READ), "destroy all"])
+        try:
+            rows = [[float(x) for x in line.split()] for line in data.read_text().splitlines() if line.strip()]
+        except (OSError, ValueError) as error:
+            raise DieError(f"{where}: no sweep data ({error})") from None
+        readings = {}
+        for row in rows:
+            if len(row) != 2 * len(_READ):
+                raise DieError(f"{where}: a sweep line has {len(row)} numbers, not {2 * len(_READ)}")
+            temp = round(row[0], 6)
+            if temp in temps:
+                values = dict(zip(_READ, row[1::2]))
+                readings[temp] = self._reading(values, f"{where} at {temp:g} C")
+        missing = [t for t in temps if t not in readings]
+        if missing:
+            raise DieError(f"{where}: the sweep has no point at {missing} C")
+        return readings
 
     def read_many(self, points):
         """Readings at (temp_c, vdd, tc, mag) points, one after another."""
