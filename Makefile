@@ -39,5 +39,9 @@ trim: setup netlists
 signoff: setup netlists
 	signoff run signoff/iref.toml
 
+# Each block's shortest bench at the corners and crossings (outside CI, minutes).
+crossings: netlists
+	benches/blocks/crossings.sh docs/runs/crossings.md
+
 clean:
 	rm -rf build

@@ -7,12 +7,14 @@ and an NMOS switch that cuts the string at its foot when EN is low (the
 design review, R6: no switch at the 1.2 V end). This script holds the sizes
 and their reasons; the .sch files are its output and are not edited by hand.
 
-Run from the repository root:  python3 xschem/gen_dac.py
+Run from the repository root:  python3 xschem/gen_dac.py [OUTPUT_FOLDER]
 """
 import math
 import os
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+OUT = sys.argv[1] if len(sys.argv) > 1 else HERE   # folder the .sch files go to
 
 # ---------------------------------------------------------------- devices
 NFET = ('C {sky130_fd_pr/nfet_01v8.sym} %d %d 0 0 {name=%s L=%s W=%s nf=1 mult=1 '
@@ -223,7 +225,7 @@ def magdac():
     sh.fet('n', 'MFOOT', -1200, 600, 'FOOT', 'EN', 'VSS', 'VSS', '10', '0.15')
     inverters(sh, MAG_BITS, -1200, 1000)
     tree(sh, ['T%d' % m for m in range(64)], MAG_BITS, 'VF', x0=-5000, y0=0)
-    sh.write(os.path.join(HERE, 'magdac.sch'))
+    sh.write(os.path.join(OUT, 'magdac.sch'))
     return n, total
 
 
@@ -274,7 +276,7 @@ def tcdac():
     sh.fet('n', 'MFOOT', -1200, 600, 'FOOT', 'EN', 'MID', 'VSS', '2', '0.15')
     inverters(sh, TC_BITS, -1200, 1000)
     tree(sh, ['T%d' % c for c in range(32)], TC_BITS, 'VQ', x0=-4400, y0=0)
-    sh.write(os.path.join(HERE, 'tcdac.sch'))
+    sh.write(os.path.join(OUT, 'tcdac.sch'))
     return total
 
 
