@@ -8,7 +8,7 @@ Figure:
 from benches import measure
 from benches.bench import corner, figure, main, trimmed_die, waves
 
-LOW, HELD = 0.3, 0.8
+LOW, HELD, STEP = 0.3, 0.8, 0.05
 
 
 def run():
@@ -19,7 +19,7 @@ def run():
     for k in range(4):
         body = [f".param tc={codes.tc} mag={codes.mag}", f".param vdd={vdd}", f".temp {temp}",
                 "vvdd VDD 0 {vdd}", "venctl ENCTL 0 1", *held,
-                ".control", f"dc vo{k} {LOW} {top:.4f} 0.01"]
+                ".control", f"dc vo{k} {LOW} {top:.4f} {STEP}"]
         _, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False)
         figure("change_pct", measure.change_pct(current))
 

@@ -140,6 +140,26 @@ def tstart_s(times_s, signals_a, t0_s, finals_a, tol=0.01):
     return max(0.0, last_out - t0_s) if last_out > -math.inf else 0.0
 
 
+def check_band(what, finals_a, low_a, high_a):
+    """Every output's final value lies within low..high (A): a macro that
+    never restarted (outputs at leakage) or runs away fails here, though its
+    outputs are settled."""
+    for k, value in enumerate(_finite(f"{what} finals", finals_a)):
+        if not low_a <= value <= high_a:
+            raise CircuitFailure(f"{what}: IOUT{k} ends at {value * 1e6:.3f} uA, "
+                                 f"outside {low_a * 1e6:g}..{high_a * 1e6:g} uA")
+
+
+def check_off(what, currents_a, limit_a):
+    """Every output lies below limit (A) over the stretch given, one array an
+    output: a macro that EN does not turn off fails here."""
+    for k, values in enumerate(currents_a):
+        worst = float(np.max(np.abs(_finite(f"{what} IOUT{k}", values))))
+        if worst >= limit_a:
+            raise CircuitFailure(f"{what}: IOUT{k} still carries {worst * 1e6:.3f} uA "
+                                 f"(at most {limit_a * 1e6:g} uA)")
+
+
 def first_crossing_s(times_s, values, level):
     """The first instant a rising waveform reaches level (linear between samples)."""
     t, v = _pairs("times", times_s, "values", values)

@@ -32,12 +32,6 @@ def seconds(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
-def check_band(what, finals):
-    for k, value in enumerate(finals):
-        if not BAND[0] <= value <= BAND[1]:
-            raise measure.CircuitFailure(f"{what}: IOUT{k} ends at {value * 1e6:.3f} uA, outside 19.4..20.6 uA")
-
-
 def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
@@ -57,12 +51,10 @@ def run():
         return [float(o[stretch].mean()) for o in outs]
 
     after_ramp = finals(t_off)
-    check_band("after the ramp", after_ramp)
-    for k, o in enumerate(outs):
-        if o[off].max() >= OFF_MAX:
-            raise measure.CircuitFailure(f"EN low: IOUT{k} still carries {o[off].max() * 1e6:.3f} uA")
+    measure.check_band("after the ramp", after_ramp, *BAND)
+    measure.check_off("EN low", [o[off] for o in outs], OFF_MAX)
     after_enable = finals(stop + 1e-12)
-    check_band("after the enable", after_enable)
+    measure.check_band("after the enable", after_enable, *BAND)
     t_supply = measure.first_crossing_s(t, supply, min(VDD_MIN, vdd) * (1 - 1e-6))
     figure("tstart_us", 1e6 * measure.tstart_s(t[ramp], [o[ramp] for o in outs], t_supply, after_ramp))
     figure("tstart_us", 1e6 * measure.tstart_s(t[on], [o[on] for o in outs], t_on, after_enable))

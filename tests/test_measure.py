@@ -194,3 +194,37 @@ def test_margins_refuse_a_loop_that_never_crosses_unity():
     f = np.logspace(0, 2, 30)
     with pytest.raises(m.CircuitFailure, match="0 dB"):
         m.margins(f, _three_pole(f))
+
+
+BAND = (19.4e-6, 20.6e-6)
+
+
+def test_a_macro_that_never_restarts_fails_though_settled():
+    # all four outputs settled at leakage after EN rose again
+    with pytest.raises(m.CircuitFailure, match="IOUT0 ends at 0.002 uA"):
+        m.check_band("after the enable", [2e-9] * 4, *BAND)
+
+
+def test_band_catches_the_one_output_outside_in_either_order():
+    with pytest.raises(m.CircuitFailure, match="IOUT3"):
+        m.check_band("after the ramp", [20e-6, 20e-6, 20e-6, 20.7e-6], *BAND)
+    with pytest.raises(m.CircuitFailure, match="IOUT0"):
+        m.check_band("after the ramp", [19.3e-6, 20e-6, 20e-6, 20e-6], *BAND)
+    m.check_band("after the ramp", [19.41e-6, 20.59e-6, 20e-6, 20e-6], *BAND)
+
+
+def test_a_macro_that_en_does_not_turn_off_fails():
+    on = [np.full(50, 20e-6)] * 4
+    with pytest.raises(m.CircuitFailure, match="still carries 20.000 uA"):
+        m.check_off("EN low", on, 0.2e-6)
+    off = [np.full(50, 5e-9)] * 3 + [np.linspace(1e-9, 0.25e-6, 50)]
+    with pytest.raises(m.CircuitFailure, match="IOUT3"):
+        m.check_off("EN low", off, 0.2e-6)
+    m.check_off("EN low", [np.full(50, 5e-9)] * 4, 0.2e-6)
+
+
+def test_band_and_off_refuse_garbled_input():
+    with pytest.raises(m.MeasureError):
+        m.check_band("after the ramp", [20e-6, float("nan")], *BAND)
+    with pytest.raises(m.MeasureError):
+        m.check_off("EN low", [np.array([])], 0.2e-6)

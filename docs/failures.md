@@ -44,3 +44,11 @@ current (15.85 µA where the converged value is 19.32 µA) with only a
 warning line. Fix: the die's error check counts "source stepping failed",
 as it counts a fallback to ngspice's transient operating point, as a failed
 run, never a figure.
+
+## Startup bench: an output seemed to carry 0.26 µA with EN low
+Cause: at ngspice's default reltol (1e-3) the whole-macro transient held
+IOUT0 at a steady 0.26 µA through the 30 µs with EN low, where a transient
+at reltol 1e-4 from the same state falls to 2 nA within 10 µs and the
+operating point with EN low gives 4 pA. Fix: every run of the sign-off
+configuration uses reltol = 1e-5 (its `[spice]` options), as the core's
+block benches already did.
