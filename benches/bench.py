@@ -50,36 +50,36 @@ def trimmed_die():
     return die, codes
 
 
-def waves(die, name, body, vectors, dut=True, consumers=True):
+def _table(die, name, body, vectors, dut, consumers):
     """Run a deck of the die (its includes, then body) that ends with
-    `wrdata <name>.txt <vectors>`; return the columns: x, then one array a
-    vector (the real parts; ngspice writes x before every vector). dut and
-    consumers say whether the fixture's macro instance and consumer loads
-    are included, or the body brings its own."""
+    `wrdata <name>.txt <vectors>`, and read back its table of numbers. dut and
+    consumers say whether the fixture's macro instance and consumer loads are
+    included, or the body brings its own."""
     path = die.workdir / f"{name}.txt"
     path.unlink(missing_ok=True)
     die.run(name, body + [f"wrdata {path} {' '.join(vectors)}"], dut=dut, consumers=consumers)
     try:
-        data = np.loadtxt(path, ndmin=2)
+        text = path.read_text()
+        if not text.strip():
+            raise DieError(f"{name}: the data file is empty")
+        return np.loadtxt(text.splitlines(), ndmin=2)
     except (OSError, ValueError) as error:
-        raise DieError(f"{name}: no waveform data ({error})") from None
-    width = data.shape[1] // len(vectors)
-    if data.size == 0 or width * len(vectors) != data.shape[1]:
-        raise DieError(f"{name}: waveform file has {data.shape[1]} columns for {len(vectors)} vectors")
-    return [data[:, 0]] + [data[:, k * width + 1] for k in range(len(vectors))]
+        raise DieError(f"{name}: no data ({error})") from None
+
+
+def waves(die, name, body, vectors, dut=True, consumers=True):
+    """x, then one real array a vector (ngspice writes x before every vector)."""
+    data = _table(die, name, body, vectors, dut, consumers)
+    if data.shape[1] != 2 * len(vectors):
+        raise DieError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(len(vectors))]
 
 
 def complex_waves(die, name, body, vectors, dut=True, consumers=True):
     """As waves, for an AC run: x, then one complex array a vector."""
-    path = die.workdir / f"{name}.txt"
-    path.unlink(missing_ok=True)
-    die.run(name, body + [f"wrdata {path} {' '.join(vectors)}"], dut=dut, consumers=consumers)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise DieError(f"{name}: no AC data ({error})") from None
-    if data.size == 0 or data.shape[1] != 3 * len(vectors):
-        raise DieError(f"{name}: AC file has {data.shape[1]} columns for {len(vectors)} complex vectors")
+    data = _table(die, name, body, vectors, dut, consumers)
+    if data.shape[1] != 3 * len(vectors):
+        raise DieError(f"{name}: {data.shape[1]} columns for {len(vectors)} complex vectors")
     return [data[:, 0]] + [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(vectors))]
 
 

@@ -52,3 +52,52 @@ at reltol 1e-4 from the same state falls to 2 nA within 10 µs and the
 operating point with EN low gives 4 pA. Fix: every run of the sign-off
 configuration uses reltol = 1e-5 (its `[spice]` options), as the core's
 block benches already did.
+
+## bias, ota: current ratios off across the kit's model bins
+Cause: mirrors built from devices of different widths fell into different
+model bins of the kit, so the OTA tail gave 2.9 µA instead of 4 µA at
+ss_cold. Fix: every ratio is made by repeating one unit device.
+
+## mirror: loop gain 20 dB short at ff_hot
+Cause: the EN pull-up switch on the mirror gate (W/L 2/0.15) leaked through
+drain-induced barrier lowering, about 32 nS on the gate node. Fix: the
+switch is W/L 4/1.
+
+## ota: DC gain 64.8 dB at ss_cold
+Cause: the sinks and their cascodes had low output resistance at Vds
+0.15–0.2 V. Fix: L = 8 µm for both and less current in the cascode branch;
+gain 77.8 dB or more at the five corners (core `loop` block bench).
+
+## ota: offset σ underestimated by a short mismatch run
+Cause: 40 samples gave 0.82 mV; 100 samples gave 0.98–1.01 mV, over the
+1 mV budget. Fix: the lvt pair doubled to W/L 100/8 (nf = 4): 0.77–0.80 mV
+over 100 samples (a sequential mismatch script run outside the benches).
+
+## mirror: phase margin 62.5° at ss_cold, 57.8° in one mismatch sample
+Cause: the larger input pair added capacitance at the folding nodes. Fix:
+larger mirror units (560/14 µm, more gate capacitance on the dominant
+pole), which also improved matching: 69° or more in the core `loop` bench.
+
+## ota: start-up too slow without help
+Cause: the OTA's output current slews the 174–206 pF mirror gate in
+27–54 µs at ss_cold. Fix: a slew boost (a detector at 1/40 of a mirror unit,
+an inverter and a 1/1 NMOS on the OTA output), off in regulation and with
+EN low: 4.1–6.1 µs in the core `startup` block bench.
+
+## bias, mirror: floating nodes kicked above VDD when EN fell
+Cause: the start-up stack, the middle node of the VCP stack and the
+mirror's unit drains floated and were coupled 0.5 V above VDD, forward
+biasing their well junctions and pushing about −0.4 µA into VDD. Fix: two of
+the three start-up stack devices always on; VCP pulled to VSS with EN low,
+with a cut switch at the top of its stack; the middle node of the VCN stack
+held at VSS.
+
+## bias: start-up pull-up drew 0.54 µA
+Cause: one long PMOS pull-up. Fix: three 0.42/20 µm devices in series,
+0.2 µA.
+
+## Loop probe: a resistor in the probe path gave a wrong loop gain
+Cause: a 0 Ω resistor between the probe and the node it breaks gave 83.5
+where the loop's known gain was 90.9. Fix: the probe connects directly;
+the combination of the two injections (benches/measure.py, `loop_gain`)
+gives the known gain of a test loop exactly (tests/test_measure.py).
