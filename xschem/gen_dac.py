@@ -24,6 +24,8 @@ NFET = ('C {sky130_fd_pr/nfet_01v8.sym} %d %d 0 0 {name=%s L=%s W=%s nf=1 mult=1
 PFET = NFET.replace('nfet_01v8', 'pfet_01v8')
 RES = 'C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}'
 LAB = 'C {devices/lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}'
+MIM = ('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 '
+       'spiceprefix=X}')
 
 # Tree switches: nfet and pfet W/L 1/0.5. The taps sit at 0.40..0.61 V, where
 # the nfet carries the tree (Vgs >= 1.0 V at 1.62 V); a few kOhm a level is
@@ -61,6 +63,12 @@ class Sheet:
         self.lab(x + 40, y, b)
         # bulk label sits 20 to the right of the bulk pin, joined by a wire
         self.add('N %d %d %d %d {lab=%s}' % (x + 20, y, x + 40, y, b))
+
+    def mim(self, name, x, y, top, bottom, w, l):
+        """One kit MIM capacitor: c0 (the top plate) on top, c1 (the bottom plate) on bottom."""
+        self.add(MIM % (x, y, name, w, l))
+        self.lab(x, y - 30, top)
+        self.lab(x, y + 30, bottom)
 
     def write(self, path):
         with open(path, 'w') as f:
@@ -157,6 +165,22 @@ MAG_STEP_UNITS = (5, 6, 7, 8)
 VBG_LOADED = 1.196   # 1.2 V less about 0.85 uA (both strings) through 5 kOhm
 RATIO_MIN = 1.505    # VF(63) / VF(0): 0.40..0.60 V is 1.5; a little beyond
 STEP_MIN, STEP_MAX = 0.0055, 0.0070   # of VF, a step
+# VF filter: VF leaves the tree with the string's Thevenin resistance, 391..521
+# kOhm at tt (more at high res), into the OTA's minus input, whose lvt pair
+# (100/8, body on the tail) has several pF from gate to the moving tail node.
+# Without a filter VF follows the tail at the loop's unity-gain frequency
+# (120..215 kHz) and the loop lost 15..20 degrees of phase margin (51..58
+# degrees at the five block-bench corners, loop_real). CVF holds VF as an AC
+# ground there: 2 units of 30 x 30 um (3.6 pF) give 70.8 degrees at the worst
+# point (ss, low res, cold, TC 0, MAG 63); 1 unit gave 65.8, 3 units 72.4.
+# Its cost is start-up: VF falls from VBG (EN low lets the string float up)
+# through the string's resistance into CVF. A start-up transient of the whole
+# core at ss, -40 C, 1.62 V (TC 15, MAG 63) settled every output to 1% in 21
+# us after the 1 us supply ramp and 20 us after EN, against 13 and 12 us
+# without CVF; 3 units took 25 us. The block start-up bench (ideal VF) does
+# not see CVF.
+# Bottom plate (c1) on VSS, so its parasitic to the substrate is not on VF.
+CVF_UNITS, CVF_W, CVF_L = 2, '30', '30'
 
 
 def mag_taps():
@@ -225,6 +249,12 @@ def magdac():
     sh.fet('n', 'MFOOT', -1200, 600, 'FOOT', 'EN', 'VSS', 'VSS', '10', '0.15')
     inverters(sh, MAG_BITS, -1200, 1000)
     tree(sh, ['T%d' % m for m in range(64)], MAG_BITS, 'VF', x0=-5000, y0=0)
+    sh.text(-1400, 1600, 'CVF: %d x cap_mim_m3_1 %s x %s um (about %.1f pF) from VF to VSS, bottom plate on VSS:\n'
+            'VF is an AC ground at the loop\'s unity-gain frequency, against the OTA pair\'s gate\n'
+            'capacitance to its tail (the loop lost 15..20 degrees of phase margin without it).'
+            % (CVF_UNITS, CVF_W, CVF_L, CVF_UNITS * 2e-3 * (float(CVF_W) + 0.15) * (float(CVF_L) + 0.15)), 0.3)
+    for k in range(CVF_UNITS):
+        sh.mim('CVF%d' % k, -1200 + 200 * k, 1900, 'VF', 'VSS', CVF_W, CVF_L)
     sh.write(os.path.join(OUT, 'magdac.sch'))
     return n, total
 
