@@ -8,7 +8,7 @@ set -uo pipefail
 out=${1:-docs/runs/crossings.md}
 mkdir -p "$(dirname "$out")"
 corners="tt ss_cold ff_hot ss_lowres_cold ff_highres_hot"
-benches="rcomp:rcomp_tc rcomp:tcwin rcomp:magdac_sweep core:loop core:startup core:compliance"
+benches="rcomp:rcomp_tc rcomp:tcwin rcomp:magdac_sweep core:loop core:loop_real core:startup core:compliance"
 {
   echo "# Block benches at the corners and crossings"
   echo

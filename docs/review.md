@@ -2,25 +2,27 @@
 
 Each finding of the design review of the plan (R1–R12), and each case of the
 second review of the plan (D1–D3), with the test or run that answers it in
-this project, or a plain statement that it is still open. "Schematic" means
-the xschem leaf cells netlisted and simulated in ngspice through the
-sign-off command; nothing here is from an extracted layout, and the model is
-not built yet.
+this project, or a plain statement that it is still open. Every figure here
+is from the schematics (the xschem leaf cells netlisted and simulated in
+ngspice through the sign-off command); nothing is from an extracted layout,
+and the model is not built yet. "Block bench" runs are in `benches/blocks/`
+(outside CI); "macro bench" runs are `signoff sim signoff/iref.toml BENCH
+--corner C --samples 0` or the whole `signoff run`.
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| R1 | OTA inputs swapped make positive feedback | STATUS_R1 | |
-| R2 | TC window fixed on VBG while the TC peak moves between corners | STATUS_R2 | |
-| R3 | the gate-follows-drain factor is a = 1 − k, not 0.5 | STATUS_R3 | |
-| R4 | square-law triode model fails below threshold | the model is not built yet | open: listed in `signoff/pending` (`model`) |
-| R5 | two insertions cannot keep the 25 °C readings and search MAG at 25 °C | `tests/test_trim*.py`: orders A (25 → 85 → 25 °C) and B (85 → 25 °C) on synthetic curves of both slope signs | STATUS_R5 |
-| R6 | a power-down switch at the strings' 1.2 V end | STATUS_R6 | |
-| R7 | start-up figure negative on the 100 µs ramp | `tests/test_measure.py`: `test_tstart_settling_after_the_edge`, `test_tstart_settling_before_the_edge_is_zero_not_negative`, `test_tstart_never_settling_is_an_error` | shown |
-| R8 | unequal string segments make VF's TC depend on the code | STATUS_R8 | |
-| R9 | mirror matching, gate capacitance and start-up don't close together | STATUS_R9 | |
-| R10 | planted faults the trim can absorb | STATUS_R10 | |
-| R11 | budget arithmetic | the trimmed bench at three corners; the 30-sample mismatch run | STATUS_R11 |
-| R12 | readings by operating point can sit in a dead state | STATUS_R12 | |
-| D1 | the start-up bench passes a macro that never restarts, or that EN never turns off | STATUS_D1 | |
-| D2 | production trim from a record file cannot reach the magnitude search | STATUS_D2 | |
-| D3 | the three corners hide the worst TC-window spread; the crossing runs are missing | STATUS_D3 | |
+| R1 | OTA inputs swapped make positive feedback | VF on the OTA's minus input and TOP on its plus input (`spice/iref.spice`, the OTA's port comments). The macro's stability bench prints the DC loop gain and `feedback_sign`, and a positive DC loop gain is a circuit failure that fails both margin rows (`benches/stability.py`; `tests/test_measure.py::test_margins_refuse_positive_feedback`). Macro bench stability at tt: `feedback_sign = -1`, DC loop gain 98–101 dB. Start-up from 0 V: the startup row. | shown |
+| R2 | TC window fixed on VBG while the TC peak moves between corners | The window was placed from `tcwin` block-bench sweeps at five corners, the crossings included: every zero crossing inside (codes 3.6–27.5), the top code 9 or more codes below every corner's peak, the smallest TC rise a code 6.8–9.7 ppm/°C. Macro bench tcsweep (`tc_monotonic`) at the three sign-off corners. | shown |
+| R3 | the gate-follows-drain factor is a = 1 − k, not 0.5 | rcomp sized at the real a: the TC string's taps sit at k = (176 + c)/550, a = 0.62–0.68 (`xschem/gen_dac.py`, `xschem/rcomp.sch`); `tcwin` block bench over the window at five corners. | shown |
+| R4 | square-law triode model fails below threshold | The model is not built yet. | open: `signoff/pending` (`model`) |
+| R5 | two insertions cannot keep the 25 °C readings and search MAG at 25 °C | Orders A (25 → 85 → 25 °C) and B (85 → 25 °C) in `trim/procedure.py`; `tests/test_trim_procedure.py` runs both orders on synthetic curves of both slope signs to the known codes. | shown |
+| R6 | a power-down switch at the strings' 1.2 V end | Both strings are cut at their feet by an NMOS on EN (magdac to VSS, tcdac at MID). `magdac_sweep` block bench: VF at −40 °C and 1.62 V at ss_cold within 0.0054% of 25 °C. Macro bench trimmed at ss_cold: `iout_error`. | shown |
+| R7 | start-up figure negative on the 100 µs ramp | `tests/test_measure.py`: a case settling after the edge and one before it (0, not negative), and one never settling (a circuit failure). Macro bench startup at tt: 0 µs on the 100 µs ramp. | shown |
+| R8 | unequal string segments make VF's TC depend on the code | The whole magnitude string, ends included, is 2513 units of one W/L 1/1 µm segment. `magdac_sweep`: VF's 25..85 °C TC differs by at most 0.09 ppm/°C between MAG 0 and 63 at five corners. Macro bench magsweep at tt: `mag_tc_shift` 14.6 ppm/°C (row: 30). | shown |
+| R9 | mirror matching, gate capacitance and start-up don't close together | Mirror units pfet_01v8 560/14 µm at 0.5 µA/□, 7840 µm² each, 174–206 pF on the gate; a slew boost on the OTA output. Macro bench startup at tt: 10.5 µs. Out-to-out σ: mismatch estimate 0.16% and the fixed-seed mismatch run (`iout_error_mc`). | STATUS_R9 |
+| R10 | planted faults the trim can absorb | The start-up branch tied off (a `[[fault]]` on the startup row) and the shunt at half its units (pending: it must move a model figure). | STATUS_R10 |
+| R11 | budget arithmetic | Macro bench trimmed at three corners and 30 mismatch samples. | STATUS_R11 |
+| R12 | readings by operating point can sit in a dead state | `trim/die.py`: a bias-current check on every reading and one power-up transient a die that the first reading must match; `tests/test_trim_die.py`: a stand-in whose bias never starts is a `DeadDie` error, not a figure; an operating point that fell back to ngspice's transient op, a failed source stepping, or a missing value is an error. | shown |
+| D1 | the start-up bench passes a macro that never restarts, or that EN never turns off | `benches/startup.py`: every output must end each ramp and each enable within 19.4–20.6 µA and lie below 0.2 µA before EN rises again, else the figure fails. `tests/test_measure.py`: a macro that never restarts (outputs settled at leakage) and one that EN does not turn off both fail. Macro bench startup at tt passes both. | fixed |
+| D2 | production trim from a record file cannot reach the magnitude search | A record is a state: `trim/procedure.py` `next_step` replays a partial record and names the next reading (insertion, temperature, codes); `python3 -m trim next` prints it, and codes are written only when the search ends. `tests/test_trim_procedure.py` walks both orders one reading at a time through the record file and fails unrequested, missing or duplicate readings. | fixed |
+| D3 | the three corners hide the worst TC-window spread; the crossing runs are missing | `benches/blocks/corners.toml` adds the crossings ss_lowres_cold and ff_highres_hot; the TC window was placed from `tcwin` at all five (the crossings set both ends: zero at code 27.5 and 3.6); `make crossings` runs each block's shortest bench at the five corners and writes `docs/runs/crossings.md`. | STATUS_D3 |
