@@ -101,3 +101,29 @@ Cause: a 0 Ω resistor between the probe and the node it breaks gave 83.5
 where the loop's known gain was 90.9. Fix: the probe connects directly;
 the combination of the two injections (benches/measure.py, `loop_gain`)
 gives the known gain of a test loop exactly (tests/test_measure.py).
+
+## The whole macro's loop: phase margin 51–58° with the real blocks
+Cause: VF reaches the OTA's minus input through the magnitude string and
+tree, 391–521 kΩ; the lvt pair's body is on its tail, so its gate
+capacitance (several pF) ties the minus input to the moving tail node near
+the loop's unity-gain frequency (120–215 kHz), and the loop lost 15–20°.
+The core's block bench, with an ideal VF, had shown 69–75°. Fix: two
+cap_mim_m3_1 units of 30 × 30 µm (about 3.6 pF) from VF to VSS in magdac:
+70.8–74.4° at five corners (`loop_real` block bench, the whole core with a
+probe between the OTA output and the mirror gate). Cost: VF settles through
+the string after EN, so start-up of the whole core at ss_cold is about
+21 µs (a transient of that block bench's circuit), against the
+architecture's 20 µs budget; the specification's row is 50 µs.
+
+## Simulation: every operating point needs about 500 Newton iterations
+Cause: from no initial guess, plain Newton on the OTA and mirror does not
+converge (the iterates jump by tens of volts) and ngspice falls back to
+dynamic gmin stepping; in the HSPICE compatibility mode that the
+sign-off's start-up file sets, a DC sweep also solves every point from
+scratch, so sweeps save nothing. A reading of the whole macro costs 1.5–3 s.
+Not fixed in the cells: shunts on every node, tolerances, gmin and
+iteration limits, and removing the boost or start-up devices changed
+nothing. A `.nodeset` of all core nodes converges in 7–11 iterations but
+fails at 1.62 V and −40 °C. The benches take operating points one by one,
+and the sign-off run's time follows from that (the `trimmed` bench's 33
+dies are most of it).
