@@ -5,9 +5,13 @@ Figures (each output, worst of the grid where a worst is asked):
   iout_ua            each output at the corner's own supply and temperature
   error_pct          worst |I/20 uA - 1| over the grid and the outputs
   tc_box_ppm         worst box TC over the outputs and supplies, after trim
-  tc_untrimmed_ppm   the same at the default codes (TC 16, MAG 32)
+  tc_untrimmed_ppm   the same at the default codes (TC 16, MAG 32); at the
+                     corners only: its row is reported, with no mismatch
+                     samples, so a mismatch sample skips that grid
   linereg_pct_per_v  worst line regulation over the outputs and temperatures
 """
+
+import os
 
 from benches import measure
 from benches.bench import GRID_T, GRID_V, corner, figure, main, trimmed_die
@@ -28,16 +32,17 @@ def worst_box_tc(readings):
 def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
-    own = die.read(temp, vdd, codes.tc, codes.mag)
+    after = grid(die, codes.tc, codes.mag)
+    own = after.get((temp, vdd)) or die.read(temp, vdd, codes.tc, codes.mag)
     for current in own.iout:
         figure("iout_ua", current * 1e6)
-    after = grid(die, codes.tc, codes.mag)
     figure("error_pct", measure.error_pct([i for r in after.values() for i in r.iout]))
     figure("tc_box_ppm", worst_box_tc(after))
     figure("linereg_pct_per_v", max(
         measure.linereg_pct_per_v(GRID_V, [after[t, v].iout[k] for v in GRID_V])
         for t in GRID_T for k in range(4)))
-    figure("tc_untrimmed_ppm", worst_box_tc(grid(die, DEFAULT_TC, DEFAULT_MAG)))
+    if not os.environ.get("SIGNOFF_SEED"):
+        figure("tc_untrimmed_ppm", worst_box_tc(grid(die, DEFAULT_TC, DEFAULT_MAG)))
 
 
 if __name__ == "__main__":

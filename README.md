@@ -24,7 +24,31 @@ and magnitude second (25 °C).
 
 ## Results
 
-RESULTS_TABLE
+From `bash .ci/run` in a clean clone of commit 7c19cfa with `../shared` beside it (2026-12-24, 8 cores, 45 minutes): `signoff run signoff/iref.toml`, last line `SIGNOFF OPEN` (what fails is on the pending list: the model rows). Every figure is from the **schematic**: the xschem leaf cells in ngspice at the three sign-off corners and a 30-sample fixed-seed mismatch run at tt, each die trimmed by the production procedure first. Nothing is from an extracted layout or from the model. "Worst" is the worst value over the corners (and samples, for the _mc rows); the table is signoff's own (`build/signoff/iref/spec/table.md`), with the row names added.
+
+| row | what | limit | worst | unit | where | status |
+|---|---|---|---|---|---|---|
+| `iout_tt` | Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.02 | uA | tt | met on the schematic |
+| `iout_corner` | Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.229 | uA | ss_cold | met on the schematic |
+| `iout_error` | After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1434 | % | ss_cold | met on the schematic |
+| `iout_error_mc` | As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.4915 | % | tt sample 30 | met on the schematic |
+| `tc_trimmed` | After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.737 | ppm/C | tt | met on the schematic |
+| `tc_trimmed_mc` | As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 94.075 | ppm/C | tt sample 25 | met on the schematic |
+| `tc_untrimmed` | Box TC at the default codes, before trim (reported) | no limit | 84.834 | ppm/C | tt | measured on the schematic (stretch) |
+| `tc_trimmed_stretch` | Stretch: box TC after trim at typical | at most 100 | 91.737 | ppm/C | tt | met on the schematic (stretch) |
+| `line_regulation` | After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10378 | %/V | ss_cold | met on the schematic |
+| `line_regulation_stretch` | Stretch: line regulation | at most 0.3 | 0.10378 | %/V | ss_cold | met on the schematic (stretch) |
+| `compliance` | Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.11174 | % | ss_cold | met on the schematic |
+| `mag_step_max` | Largest magnitude-code step, relative to the current | at most 0.8 | 0.70825 | % | tt | met on the schematic |
+| `mag_monotonic` | Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58957 | % | tt | met on the schematic |
+| `mag_tc_shift` | End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.641 | ppm/C | tt | met on the schematic |
+| `tc_monotonic` | Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 8.7365 | ppm/C | ss_cold | met on the schematic |
+| `supply_current` | VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.961 | uA | tt | met on the schematic |
+| `phase_margin` | Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.172 | deg | ss_cold | met on the schematic |
+| `gain_margin` | Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.64 | dB | ss_cold | met on the schematic |
+| `startup` | From the end of a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.737 | us | ff_hot tramp=100u | met on the schematic |
+| `model_yield` | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | – | % | – | not built yet (pending: the model) |
+| `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | – | % | – | not built yet (pending: the model) |
 
 ## Set-up
 
@@ -34,7 +58,10 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make test     # the tests (installs the pinned Python packages, builds the netlists)
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in
-`signoff/`.
+`signoff/`. The whole of CI took 45 minutes on 8 cores (the run above), over
+the specification's aim of 30 minutes; it stands in `signoff/pending`
+(`ci-time`). It scales with the number of cores: the `trimmed` bench's 33 dies
+(three corners and 30 mismatch samples) are most of it.
 
 ## Tools
 

@@ -18,18 +18,36 @@ model, neither of which exists yet.
 
 ## Performance
 
-PERFORMANCE
+Run: `bash .ci/run` in a clean clone of commit 7c19cfa (2026-12-24): `signoff run signoff/iref.toml`, schematic; the benches' own printed values are in its run folders (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
+
+| figure | tt | ss_cold | ff_hot | specification |
+|---|---|---|---|---|
+| trimmed codes TC / MAG | 15 / 32 | 19 / 50 | 12 / 9 | |
+| output current after trim, at the corner's supply and temperature | 20.02 µA | 20.23 µA | 19.96 µA | 19.4–20.6 µA |
+| worst error after trim, −40..85 °C, 1.62..1.98 V, four outputs | 1.14% | 1.14% | 0.81% | ≤ 3% |
+| box TC after trim, worst output and supply | 91.7 ppm/°C | 91.5 ppm/°C | 88.9 ppm/°C | ≤ 150 (stretch ≤ 100 at tt) |
+| box TC at the default codes (TC 16, MAG 32) | 84.8 ppm/°C | 122.0 ppm/°C | 55.9 ppm/°C | reported |
+| line regulation, worst output and temperature | 0.044 %/V | 0.104 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
+| output change, 0.3 V to VDD − 0.5 V | | 0.11% | | ≤ 1% at ss_cold |
+| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst over the three corners) | | 71.2° / 18.6 dB | | ≥ 60° / ≥ 10 dB |
+| start-up after a supply ramp or EN (worst over the three corners and both ramps) | | | 18.7 µs | ≤ 50 µs |
+| supply current less the four outputs | 34.0 µA | | | ≤ 80 µA at tt |
+| load on VBG | 0.81 µA | | | ≤ 4 µA (architecture) |
+
+Mismatch, 30 fixed-seed samples at tt (each trimmed by the procedure): worst
+error 1.49%, worst trimmed box TC 94.1 ppm/°C. The trimmed TC codes of the
+samples were 14–17 and the MAG codes 31–33.
 
 ## Trim
 
 | item | value |
 |---|---|
-| magnitude code MAG5..0 | 0–63, default 32; VF = 0.40–0.60 V on a geometric law (MAG_RANGE) |
-| magnitude step | MAG_STEP |
+| magnitude code MAG5..0 | 0–63, default 32; VF = 0.3996–0.6015 V at tt (−20.1% to +20.3% about 0.5 V) on a geometric law (`magdac_sweep` block bench, five corners alike within 0.1%) |
+| magnitude step | 0.59–0.71% of the current at tt (the macro's magsweep bench); VF alone 0.586–0.700% |
 | TC code TC4..0 | 0–31, default 16; a higher code makes the current's TC larger |
-| TC step and range | TC_RANGE |
-| untrimmed box TC (TC 16, MAG 32) | TC_UNTRIMMED |
-| trimmed box TC | TC_TRIMMED |
+| TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −167 to +180 ppm/°C at tt, −201 to +129 at ss_cold, −134 to +217 at ff_hot (the tcsweep bench); the smallest rise a code 9.6, 8.7 and 9.6 ppm/°C |
+| untrimmed box TC (TC 16, MAG 32) | 84.8 / 122.0 / 55.9 ppm/°C at tt / ss_cold / ff_hot |
+| trimmed box TC | 91.7 / 91.5 / 88.9 ppm/°C; the TC trim's margin: the interpolated zero-TC code lies between 3.6 and 27.5 of the codes 0..31 over the five corners of the block benches, the crossings included, and the TC peak 9 or more codes above code 31 (`docs/runs/crossings.md`, `tcwin`) |
 
 ### Procedure
 
