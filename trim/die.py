@@ -7,8 +7,7 @@ consumer models. The macro's netlist takes seconds to expand (thousands of
 string segments) and an operating point about a second, so a die keeps one
 ngspice session (pipe mode): the netlist is parsed once, and each reading sets
 the supply and the code bits by `alter`, the temperature by `option temp`, and
-solves an operating point (a temperature grid is one `dc temp` sweep, each
-point from the last). One session is one mismatch draw: the same header and
+solves an operating point. One session is one mismatch draw: the same header and
 netlist give the same die. Transients and other decks are runs of their own.
 
 Guards (design review R12), by count, never by time:
@@ -49,7 +48,6 @@ _ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular
                     r"source stepping failed", re.I)
 _VALUE = re.compile(r"^\s*([a-z0-9_#().]+)\s*=\s*(\S+)\s*$", re.I)
 _READ = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "i(vvdd)", "v(vbg)"]
-TEMP_STEP = 5              # C: a temperature sweep's step; grids lie on it
 
 
 def code_bits(tc, mag):
@@ -315,40 +313,6 @@ class SimulatedDie:
         if powerup is not None:
             self._first(reading, powerup, where)
         return reading
-
-    def read_temps(self, temps, vdd, tc, mag):
-        """{temp: Reading} at temperatures on the TEMP_STEP grid, from one
-        `dc temp` sweep (each point solved from the last) at vdd and the codes.
-        The die must have been read once (its power-up check) before."""
-        tc, mag = self._check_codes(tc, mag)
-        if not self.powered:
-            raise DieError("read the die once before a temperature sweep (its power-up check)")
-        lo, hi = min(temps), max(temps)
-        if any((t - lo) % TEMP_STEP for t in temps):
-            raise ValueError(f"temperatures {temps} are not on a {TEMP_STEP} C grid")
-        session = self._session()
-        self.readings += 1
-        where = f"{session.log_path} (reading {self.readings})"
-        data = self.workdir / f"{self.stem}-sweep.txt"
-        data.unlink(missing_ok=True)
-        session.command([*self._set(vdd, tc, mag), f"dc temp {lo:g} {hi:g} {TEMP_STEP}",
-                         f"wrdata {data} " + " ".join(_READ), "destroy all"])
-        try:
-            rows = [[float(x) for x in line.split()] for line in data.read_text().splitlines() if line.strip()]
-        except (OSError, ValueError) as error:
-            raise DieError(f"{where}: no sweep data ({error})") from None
-        readings = {}
-        for row in rows:
-            if len(row) != 2 * len(_READ):
-                raise DieError(f"{where}: a sweep line has {len(row)} numbers, not {2 * len(_READ)}")
-            temp = round(row[0], 6)
-            if temp in temps:
-                values = dict(zip(_READ, row[1::2]))
-                readings[temp] = self._reading(values, f"{where} at {temp:g} C")
-        missing = [t for t in temps if t not in readings]
-        if missing:
-            raise DieError(f"{where}: the sweep has no point at {missing} C")
-        return readings
 
     def read_many(self, points):
         """Readings at (temp_c, vdd, tc, mag) points, one after another."""
