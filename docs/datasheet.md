@@ -49,6 +49,12 @@ samples were 14–17 and the MAG codes 31–33.
 | untrimmed box TC (TC 16, MAG 32) | 84.8 / 122.0 / 55.9 ppm/°C at tt / ss_cold / ff_hot |
 | trimmed box TC | 91.7 / 91.5 / 88.9 ppm/°C; the TC trim's margin: the interpolated zero-TC code lies between 3.6 and 27.5 of the codes 0..31 over the five corners of the block benches, the crossings included, and the TC peak 9 or more codes above code 31 (`docs/runs/crossings.md`, `tcwin`) |
 
+![TC trim: the 25..85 °C TC of IOUT0 against the TC code at the three sign-off corners](tcsweep.png)
+
+The TC trim's curve at the three sign-off corners (schematic; the tcsweep
+bench of the clean-clone run of commit 7c19cfa; drawn by
+`docs/plot_tcsweep.py` from that run's printed values).
+
 ### Procedure
 
 The production procedure (`trim/`, `python3 -m trim`) sets TC first and
