@@ -43,3 +43,12 @@ def test_a_table_that_does_not_fit_fails(tmp_path, text):
     die = TableDie(tmp_path, text)
     with pytest.raises(DieError):
         bench.waves(die, "bad", [".control"], ["v(a)", "i(b)"])
+
+
+def test_ramp_times_as_signoff_passes_them():
+    from benches.startup import seconds
+    assert seconds("1u") == pytest.approx(1e-6)
+    assert seconds("100u") == pytest.approx(1e-4)
+    assert seconds("2e-6") == pytest.approx(2e-6)
+    with pytest.raises(ValueError):
+        seconds("fast")
