@@ -58,8 +58,10 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make test     # the tests (installs the pinned Python packages, builds the netlists)
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in
-`signoff/`. The whole of CI took 45 minutes on 8 cores (the run above), over
-the specification's aim of 30 minutes; it stands in `signoff/pending`
+`signoff/`. The whole of CI took 45 minutes on 8 cores in the run above, and
+35 minutes in a second clean-clone run of commit f5b11fb (its mismatch
+samples skip the default-code grid; it gave the same table), over the
+specification's aim of 30 minutes; it stands in `signoff/pending`
 (`ci-time`). It scales with the number of cores: the `trimmed` bench's 33 dies
 (three corners and 30 mismatch samples) are most of it.
 
