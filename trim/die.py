@@ -14,7 +14,7 @@ Guards (design review R12), by count, never by time:
   - every reading: supply current less the four outputs >= 3 uA and each
     output >= 1 uA, else the bias did not start (DeadDie);
   - once a die, before its first reading: a transient with VDD ramped from
-    0 V to the reading's supply in 10 us (EN high), 150 us long; the first
+    0 V to the reading's supply in 10 us (EN high), 80 us long; the first
     operating point must agree with its final IOUT0 within 0.5%, else the
     operating point sits on another state (DeadDie);
   - an ngspice error line, a failed run, a failed source stepping, a
@@ -41,7 +41,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BIAS_MIN_A = 3e-6          # supply current less the four outputs
 OUTPUT_MIN_A = 1e-6        # each output
 POWERUP_AGREE = 0.005      # first operating point against the power-up transient
-RAMP_S, POWERUP_S, TSTEP_S = 10e-6, 150e-6, 0.1e-6
+RAMP_S, POWERUP_S, TSTEP_S = 10e-6, 80e-6, 1e-6   # start-up took 21 us at most (ss_cold, the startup bench and the whole-core transient)
 TIMEOUT_S = 600            # a guard against a hung process only
 
 _ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular matrix|"
