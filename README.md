@@ -24,7 +24,7 @@ and magnitude second (25 °C).
 
 ## Results
 
-From `bash .ci/run` in a clean clone of commit 7c19cfa with `../shared` beside it (2026-12-24, 8 cores, 45 minutes): `signoff run signoff/iref.toml`, last line `SIGNOFF OPEN` (what fails is on the pending list: the model rows). Every figure is from the **schematic**: the xschem leaf cells in ngspice at the three sign-off corners and a 30-sample fixed-seed mismatch run at tt, each die trimmed by the production procedure first. Nothing is from an extracted layout or from the model. "Worst" is the worst value over the corners (and samples, for the _mc rows); the table is signoff's own (`build/signoff/iref/spec/table.md`), with the row names added.
+From `bash .ci/run` in a clean clone of commit 7c19cfa with `../shared` beside it (2026-12-24, 8 cores; clean-clone runs of f5b11fb and 66fc61c gave the same table): `signoff run signoff/iref.toml`, last line `SIGNOFF OPEN` (what fails is on the pending list: the model rows). Every figure is from the **schematic**: the xschem leaf cells in ngspice at the three sign-off corners and a 30-sample fixed-seed mismatch run at tt, each die trimmed by the production procedure first. Nothing is from an extracted layout or from the model. "Worst" is the worst value over the corners (and samples, for the _mc rows); the table is signoff's own (`build/signoff/iref/spec/table.md`), with the row names added.
 
 | row | what | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
@@ -58,11 +58,9 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make test     # the tests (installs the pinned Python packages, builds the netlists)
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in
-`signoff/`. The whole of CI took 45 minutes on 8 cores in the run above, and
-35 minutes in a second clean-clone run of commit f5b11fb (its mismatch
-samples skip the default-code grid; it gave the same table), over the
-specification's aim of 30 minutes; it stands in `signoff/pending`
-(`ci-time`). It scales with the number of cores: the `trimmed` bench's 33 dies
+`signoff/`. The whole of CI took 29 minutes on 8 cores in a clean-clone run
+of commit 66fc61c (within the specification's aim of 30 minutes; the same
+table as above). It scales with the number of cores: the `trimmed` bench's 33 dies
 (three corners and 30 mismatch samples) are most of it.
 
 ## Tools
