@@ -17,8 +17,7 @@ def run():
     top = vdd - 0.5
     held = [f"vo{k} IOUT{k} 0 {HELD}" for k in range(4)]
     for k in range(4):
-        body = [f".param tc={codes.tc} mag={codes.mag}", f".param vdd={vdd}", f".temp {temp}",
-                "vvdd VDD 0 {vdd}", "venctl ENCTL 0 1", *held,
+        body = [*die.setup(temp, vdd, codes.tc, codes.mag), *held,
                 ".control", f"dc vo{k} {LOW} {top:.4f} {STEP}"]
         _, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False)
         figure("change_pct", measure.change_pct(current))

@@ -18,8 +18,7 @@ def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
     vbg, rbg = float(os.environ["SIGNOFF_VBG"]), float(os.environ["SIGNOFF_RBG"])
-    body = [f".param tc={codes.tc} mag={codes.mag}", f".param vdd={vdd}", f".temp {temp}",
-            f"vvdd VDD 0 pwl(0 0 {RAMP} {vdd})", "venctl ENCTL 0 1",
+    body = [*die.setup(temp, vdd, codes.tc, codes.mag, supply=f"pwl(0 0 {RAMP} {vdd})"),
             ".control", f"tran 0.1u {STOP}"]
     t, ivdd, i0, i1, i2, i3, vpin = waves(
         die, "isupply", body, ["i(vvdd)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "v(VBG)"])

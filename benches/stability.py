@@ -26,8 +26,7 @@ PROBED = ["xdut VDD 0 VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0",
 
 
 def loop(die, name, tc, mag, vdd, temp):
-    body = [f".param tc={tc} mag={mag}", f".param vdd={vdd}", f".temp {temp}",
-            "vvdd VDD 0 {vdd}", "venctl ENCTL 0 1", *PROBED,
+    body = [*die.setup(temp, vdd, tc, mag), *PROBED,
             ".control", "ac dec 20 1 1g", "let bvolt = v(G)",
             "alter vprobe ac = 0", "alter iprobe ac = 1", "ac dec 20 1 1g", "let cprobe = i(vprobe)"]
     f, b, c = complex_waves(die, name, body, ["ac1.bvolt", "cprobe"], dut=False)

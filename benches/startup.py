@@ -39,9 +39,8 @@ def run():
     t_off = tramp + SETTLE
     t_on = t_off + OFF
     stop = t_on + SETTLE
-    body = [f".param tc={codes.tc} mag={codes.mag}", f".param vdd={vdd}", f".temp {temp}",
-            f"vvdd VDD 0 pwl(0 0 {tramp:.6g} {vdd})",
-            f"venctl ENCTL 0 pwl(0 1 {t_off:.6g} 1 {t_off + 1e-9:.6g} 0 {t_on:.6g} 0 {t_on + 1e-9:.6g} 1)",
+    body = [*die.setup(temp, vdd, codes.tc, codes.mag, supply=f"pwl(0 0 {tramp:.6g} {vdd})",
+                       enable=f"pwl(0 1 {t_off:.6g} 1 {t_off + 1e-9:.6g} 0 {t_on:.6g} 0 {t_on + 1e-9:.6g} 1)"),
             ".control", f"tran 20n {stop:.6g} 0 50n uic"]
     t, supply, *outs = waves(die, "startup", body, ["v(VDD)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"])
     ramp, off, on = t < t_off, (t >= t_on - FINAL) & (t < t_on), t >= t_on

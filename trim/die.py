@@ -247,13 +247,16 @@ class SimulatedDie:
         return [values[n] for n in names]
 
     @staticmethod
-    def _setup(temp_c, vdd, tc, mag, supply):
+    def setup(temp_c, vdd, tc, mag, supply="{vdd}", enable="1"):
+        """A deck's first lines after the includes: the codes, the supply
+        source (DC at vdd, or a waveform) and the enable request (1, or a
+        waveform), at temp_c."""
         return [f".param tc={tc} mag={mag}", f".param vdd={vdd:.6g}", f".temp {temp_c:.6g}",
-                f"vvdd VDD 0 {supply}", "venctl ENCTL 0 1"]
+                f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}"]
 
     def _power_up(self, temp_c, vdd, tc, mag):
         """Final IOUT0 (A) of the power-up transient, and its log."""
-        body = self._setup(temp_c, vdd, tc, mag, f"PWL(0 0 {RAMP_S:g} {{vdd}})") + [
+        body = self.setup(temp_c, vdd, tc, mag, f"PWL(0 0 {RAMP_S:g} {{vdd}})") + [
             ".control", f"tran {TSTEP_S:g} {POWERUP_S:g}",
             "let iout0_end = vm0#branch[length(vm0#branch)-1]", "print iout0_end"]
         values, log = self.run(f"{self.stem}-powerup", body)
