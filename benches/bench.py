@@ -5,8 +5,8 @@ A bench prints its figures as `name = value` on stdout and nothing else
 there (signoff reads stdout and stderr together). Two kinds of failure:
 - the circuit did not do what is measured (a die whose bias never starts,
   a trim reading outside 10..30 uA, outputs that never settle, positive
-  feedback): every figure of the bench
-  is printed as nan, with the cause on a `circuit failure:` line, and the
+  feedback): each figure that a row reads (the list given to main) is
+  printed as nan, with the cause on a `circuit failure:` line, and the
   bench exits 0, so that its rows fail as the circuit's;
 - the bench itself broke (an ngspice error, missing or garbled data): it
   prints `error: ...` and exits 1, so that signoff counts the check as

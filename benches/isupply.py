@@ -7,8 +7,6 @@ Figures:
   ivbg_ua   the VBG pin's load, averaged likewise (the architecture allows 4 uA)
 """
 
-import os
-
 from benches.bench import corner, figure, main, trimmed_die, waves
 
 RAMP, STOP, AVERAGE = 10e-6, 200e-6, 20e-6
@@ -17,7 +15,6 @@ RAMP, STOP, AVERAGE = 10e-6, 200e-6, 20e-6
 def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
-    vbg, rbg = float(os.environ["SIGNOFF_VBG"]), float(os.environ["SIGNOFF_RBG"])
     body = [*die.setup(temp, vdd, codes.tc, codes.mag, supply=f"pwl(0 0 {RAMP} {vdd})"),
             ".control", f"tran 0.1u {STOP}"]
     t, ivdd, i0, i1, i2, i3, vpin = waves(
@@ -25,7 +22,7 @@ def run():
     last = t >= STOP - AVERAGE
     drawn = -ivdd[last].mean() - sum(i[last].mean() for i in (i0, i1, i2, i3))
     figure("isup_ua", drawn * 1e6)
-    figure("ivbg_ua", (vbg - vpin[last].mean()) / rbg * 1e6)
+    figure("ivbg_ua", (die.vbg - vpin[last].mean()) / die.rbg * 1e6)
 
 
 if __name__ == "__main__":

@@ -91,12 +91,14 @@ def ports(sh, names):
         y += 40
 
 
-def string(sh, nunits, w, l, node_name, x0=0, per_col=100, body='VSS'):
+def string(sh, nunits, w, l, taps, x0=0, per_col=100, body='VSS'):
     """A column-folded string of nunits identical segments, abutted pin to pin.
 
-    Node j (0..nunits) lies between unit j-1 and unit j; node_name(j) returns
-    its label or None. Unit i sits in column i // per_col, bottom to top.
+    Node j (0..nunits) lies between unit j-1 and unit j. Node 0 is FOOT, node
+    nunits VBG, and node j in taps is labelled taps[j]; a column's other end
+    nodes are n<j>. Unit i sits in column i // per_col, bottom to top.
     """
+    labels = {**taps, 0: 'FOOT', nunits: 'VBG'}
     ncol = int(math.ceil(nunits / per_col))
     for c in range(ncol):
         x = x0 + 200 * c
@@ -107,7 +109,7 @@ def string(sh, nunits, w, l, node_name, x0=0, per_col=100, body='VSS'):
         sh.add('N %d %d %d %d {lab=%s}' % (x - 20, 30, x - 20, -60 * (last - first - 1) - 30, body))
         sh.lab(x - 20, 30, body)
         for j in range(first, last + 1):
-            nm = node_name(j)
+            nm = labels.get(j)
             if nm is not None or j in (first, last):
                 sh.lab(x, -60 * (j - first) + 30, nm if nm is not None else 'n%d' % j)
 
@@ -232,17 +234,7 @@ def magdac():
                100 * min(s / n[m] for m, s in enumerate(steps)),
                100 * max(s / n[m] for m, s in enumerate(steps)), total,
                VBG_LOADED * n[0] / total, VBG_LOADED * n[-1] / total, VBG_LOADED), 0.4)
-    tapset = {n[m]: m for m in range(64)}
-
-    def name(j):
-        if j == 0:
-            return 'FOOT'
-        if j == total:
-            return 'VBG'
-        if j in tapset:
-            return 'T%d' % tapset[j]
-        return None
-    string(sh, total, MAG_W, MAG_L, name, x0=0, per_col=100)
+    string(sh, total, MAG_W, MAG_L, {n[m]: 'T%d' % m for m in range(64)}, x0=0, per_col=100)
     # Foot switch: W/L 10/0.15 is about 100 Ohm at 1.62 V, ss, -40 C: under
     # 0.01% of the string, so it neither moves VF nor adds a TC of its own.
     sh.text(-1400, 400, 'MFOOT W/L 10/0.15: ~100 Ohm on, < 0.01% of the string (R6: at the foot, gate on VDD level).', 0.3)
@@ -290,16 +282,7 @@ def tcdac():
             'the string; a higher code is a higher VQ and a larger TC of the current.\n'
             'EN low opens MFOOT: no string current, VQ rises to VBG.'
             % (total, TC_W, TC_L, TC_BOT, total), 0.4)
-
-    def name(j):
-        if j == 0:
-            return 'FOOT'
-        if j == total:
-            return 'VBG'
-        if TC_BOT <= j <= TC_BOT + TC_WIN:
-            return 'T%d' % (j - TC_BOT)
-        return None
-    string(sh, total, TC_W, TC_L, name, x0=0, per_col=100)
+    string(sh, total, TC_W, TC_L, {TC_BOT + c: 'T%d' % c for c in range(TC_WIN + 1)}, x0=0, per_col=100)
     # Foot switch to MID (about 0.13 V): Vgs >= 1.45 V at 1.62 V; W/L 2/0.15 is
     # a few hundred Ohm against 8.2 MOhm.
     sh.text(-1400, 400, 'MFOOT W/L 2/0.15: a few hundred Ohm on, against 8.2 MOhm (R6: at the foot).', 0.3)
