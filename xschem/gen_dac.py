@@ -252,19 +252,23 @@ def magdac():
 
 
 # ------------------------------------------------------------------ TC DAC
-# String from VBG to rcomp's MID, one unit segment throughout: W/L 0.35/14 um,
-# about 14.9 kOhm. TC_BOT units below tap 0, 31 between taps 0 and 31, TC_TOP
-# above: 550 units, about 8.2 MOhm, 0.13..0.17 uA into MID (limit 0.5 uA).
-# Tap c sits at k = (TC_BOT + c) / 550 of the string above MID, and
-# VQ = Vmid + k (VBG - Vmid): k = 0.320..0.376, a = 1 - k = 0.62..0.68; one
-# code is 1/550 of (VBG - Vmid), about 2 mV of VQ and 7..12 ppm/C of the
-# current's 25..85 C TC. Placed with the tcwin bench at the five block-bench
-# corners (R2): the zero-TC codes lie at 3.6 (ff, high res, hot) to 27.5 (ss,
-# low res, cold), and the lowest TC peak (ff, high res, hot) 9 codes above
-# code 31. A coarser code (fewer units) pushed code 31 past that peak; more
-# string current into MID adds to the magnitude code's TC shift.
-TC_W, TC_L = '0.35', '14'
-TC_BOT, TC_WIN, TC_TOP = 176, 31, 343
+# String from VBG to rcomp's MID, one unit segment throughout: W/L 0.35/17 um,
+# about 18 kOhm. TC_BOT units below tap 0, 31 between taps 0 and 31, TC_TOP
+# above: 455 units, about 8.2 MOhm, 0.13..0.17 uA into MID (limit 0.5 uA).
+# Tap c sits at k = (TC_BOT + c) / 455 of the string above MID, and
+# VQ = Vmid + k (VBG - Vmid): k = 0.314..0.382, a = 1 - k = 0.62..0.69; one
+# code is 1/455 of (VBG - Vmid), about 2.4 mV of VQ and up to 15 ppm/C of the
+# current's 25..85 C TC. Placed from a tap scan at every process corner of
+# the kit with the resistors at both extremes: the kit's skew corners move
+# the nfet's threshold by -27/+27 mV (sf/fs) against -15/+15 mV at ff/ss, and
+# the triode's zero-TC gate voltage follows it, so the zero-TC code spans 35
+# codes of the former 1/550 step (sf, high res: lowest; fs, low res:
+# highest). The window was widened to 1/455 a code (the largest TC step the
+# 15 ppm/C budget allows at the steepest corner) and placed so that both
+# extremes fall at codes 1 and 30, below the lowest TC peak (sf, high res).
+# The extremes keep no room for the mismatch spread: docs/runs/crossings.md.
+TC_W, TC_L = '0.35', '17'
+TC_BOT, TC_WIN, TC_TOP = 143, 31, 281
 TC_BITS = ['TC0', 'TC1', 'TC2', 'TC3', 'TC4']
 
 

@@ -7,7 +7,7 @@
 *
 * A second rcomp (xrp), fed by its own tcdac (xtp) for the real string current
 * into its MID, has its gate set by a behavioural tap VQ = Vmid + k (VBG - Vmid),
-* k = (176 + c) / 550 as the string's, for c = 0..70: this probe finds where the
+* k = (143 + c) / 455 as the string's, for c = 0..70: this probe finds where the
 * TC peaks beyond the window's top code 31. Bench-only; the cells hold no ideal
 * element.
 *
@@ -81,7 +81,7 @@ foreach t 25 85
     alter vtc2 dc = $&b2
     alter vtc3 dc = $&b3
     alter vtc4 dc = $&b4
-    let kk = (176 + c) / 550
+    let kk = (143 + c) / 455
     alter vk dc = $&kk
     op
     if $t = 25
@@ -96,7 +96,7 @@ foreach t 25 85
     let c = c + 1
   end
   while c < nprobe
-    let kk = (176 + c) / 550
+    let kk = (143 + c) / 455
     alter vk dc = $&kk
     op
     if $t = 25
