@@ -1,15 +1,17 @@
 # scout-iref build, tests, trim and sign-off.
-# Netlists are made from the xschem schematics (never committed).
+# Netlists are made from the xschem schematics, and the core's layout from its
+# Magic script (neither is committed).
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
-NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH))
+NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists test trim signoff crossings clean
-all: netlists
+.PHONY: all setup netlists layout test trim signoff crossings clean
+all: netlists layout
 
 # Python packages the project imports, pinned.
 setup: build/.setup
@@ -26,21 +28,35 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $< >build/spice/$*.log 2>&1
 	@test -s $@ || { cat build/spice/$*.log; echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+# The core's schematic for LVS and simulation: the hand-written core over the
+# three leaves that it holds.
+build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirror.spice build/spice/rcomp.spice
+	cat $^ > $@
+
+# The core's layout: layout/core.tcl in Magic, batch (GDS and .mag in build/layout).
+layout: build/layout/core.gds
+build/layout/core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >core.log 2>&1 </dev/null
+	@grep -q "^core.tcl: done" build/layout/core.log || { tail -n 30 build/layout/core.log; echo "layout/core.tcl did not finish" >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
 # The tests: the trim procedure, the figure code, and the generated schematics.
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # The production trim of a simulated typical die: prints its codes and record.
-trim: setup netlists
+trim: setup netlists layout
 	signoff sim signoff/iref.toml trim --corner tt
 	@cat build/signoff/iref.sim.trim/spec/trim/tt/record.csv
 
 # The whole sign-off (minutes); only its last line SIGNOFF PASS is signed off.
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run signoff/iref.toml
+	signoff run signoff/core.toml
 
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
-crossings: netlists
+crossings: netlists layout
 	benches/blocks/crossings.sh docs/runs/crossings.md
 
 clean:

@@ -9,8 +9,9 @@
 *
 * iref_core brings the OTA's output (OTAOUT) and the mirror gate (G) out as two
 * ports, so that a stability bench can break the loop there with a probe; the
-* macro iref joins them as one net. The leaf cells come from the xschem
-* schematics, netlisted by the Makefile.
+* macro iref joins them as one net. bias, magdac and tcdac come from the xschem
+* schematics; core (spice/core.spice, over the leaves ota, mirror and rcomp) is
+* the drawn cell, simulated extracted. The Makefile builds both netlists.
 
 .subckt iref_core VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3 OTAOUT G
@@ -21,20 +22,15 @@ xbias VDD VSS EN ENB VBP VBN VCN VCP bias
 xmag VDD VSS VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF magdac
 * TC string from VBG to MID and tree: rcomp's triode gate VQ
 xtcd VDD VSS VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ tcdac
-* OTA: VF on minus, TOP on plus (the PMOS pass device inverts)
-xota VDD VSS VF TOP OTAOUT VBP VBN VCN VCP EN ota
-* pass PMOS and four output PMOS, each cascoded
-xmir VDD VSS G VCP TOP IOUT0 IOUT1 IOUT2 IOUT3 EN mirror
-* R1 in series with the triode nfet shunted by res_high_po
-xrc TOP MID VQ VSS rcomp
-* Wire-load estimates between the blocks (about 0.1 fF/um of metal 1-2 over
-* the routing each net needs in a core of about 150 x 150 um):
+* the drawn core: OTA, pass and output mirror, rcomp (spice/core.spice)
+xcore VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
+* Wire-load estimates of the nets routed between the core, bias and the two
+* strings (about 0.1 fF/um of metal over the routing each needs beside a core
+* of about 300 x 300 um); the core's own nets (TOP, G, OTAOUT and the inner
+* ones) come from its extraction:
 cw_vf   VF     VSS 20f
 cw_vq   VQ     VSS 20f
-cw_top  TOP    VSS 30f
 cw_mid  MID    VSS 20f
-cw_g    G      VSS 60f
-cw_out  OTAOUT VSS 10f
 cw_vbp  VBP    VSS 15f
 cw_vbn  VBN    VSS 15f
 cw_vcn  VCN    VSS 15f
