@@ -35,8 +35,10 @@ build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirro
 
 # The core's layout: layout/core.tcl in Magic, batch (GDS and .mag in build/layout).
 layout: build/layout/core.gds
+# A fresh folder every time: Magic would load a stale generated device cell
+# of the same name from an earlier drawing instead of the one just made.
 build/layout/core.gds: $(wildcard layout/*.tcl)
-	@mkdir -p build/layout
+	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >core.log 2>&1 </dev/null
 	@grep -q "^core.tcl: done" build/layout/core.log || { tail -n 30 build/layout/core.log; echo "layout/core.tcl did not finish" >&2; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
