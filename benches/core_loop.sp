@@ -33,6 +33,10 @@ vm1 M1 0 0
 rm1 M1 MAG1 1k
 vm0 M0 0 0
 rm0 M0 MAG0 1k
+* the feeding blocks, as fixtures (schematic netlists built by make netlists)
+.include $ROOT/build/spice/bias.spice
+.include $ROOT/build/spice/magdac.spice
+.include $ROOT/build/spice/tcdac.spice
 xb VDD 0 EN ENB VBP VBN VCN VCP bias
 xmag VDD 0 VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF magdac
 xtcd VDD 0 VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ tcdac
