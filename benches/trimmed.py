@@ -9,6 +9,8 @@ Figures (each output, worst of the grid where a worst is asked):
                      corners only: its row is reported, with no mismatch
                      samples, so a mismatch sample skips that grid
   linereg_pct_per_v  worst line regulation over the outputs and temperatures
+  iout0_t<T>_ua      IOUT0 after trim at 1.8 V and each grid temperature T
+                     (m40 for -40 C): the trimmed curve, for the datasheet
 """
 
 import os
@@ -17,6 +19,12 @@ from benches import measure
 from benches.bench import GRID_T, GRID_V, corner, figure, main, trimmed_die
 
 DEFAULT_TC, DEFAULT_MAG = 16, 32
+CURVE_VDD = 1.8
+
+
+def curve_name(temp):
+    """Figure name of IOUT0 at a grid temperature: iout0_tm40_ua, iout0_t25_ua."""
+    return f"iout0_t{'m' if temp < 0 else ''}{abs(temp)}_ua"
 
 
 def grid(die, tc, mag):
@@ -38,6 +46,8 @@ def run():
         figure("iout_ua", current * 1e6)
     figure("error_pct", measure.error_pct([i for r in after.values() for i in r.iout]))
     figure("tc_box_ppm", worst_box_tc(after))
+    for t in GRID_T:
+        figure(curve_name(t), after[t, CURVE_VDD].iout[0] * 1e6)
     figure("linereg_pct_per_v", max(
         measure.linereg_pct_per_v(GRID_V, [after[t, v].iout[k] for v in GRID_V])
         for t in GRID_T for k in range(4)))
@@ -46,4 +56,5 @@ def run():
 
 
 if __name__ == "__main__":
-    main(run, ["iout_ua", "error_pct", "tc_box_ppm", "linereg_pct_per_v", "tc_untrimmed_ppm"])
+    main(run, ["iout_ua", "error_pct", "tc_box_ppm", "linereg_pct_per_v", "tc_untrimmed_ppm"]
+         + [curve_name(t) for t in GRID_T])

@@ -52,3 +52,13 @@ def test_ramp_times_as_signoff_passes_them():
     assert seconds("2e-6") == pytest.approx(2e-6)
     with pytest.raises(ValueError):
         seconds("fast")
+
+
+def test_trimmed_curve_names_are_distinct_and_signed():
+    from benches.trimmed import curve_name
+    from benches.bench import GRID_T
+    names = [curve_name(t) for t in GRID_T]
+    assert len(set(names)) == len(GRID_T)
+    assert curve_name(-40) == "iout0_tm40_ua"
+    assert curve_name(40) == "iout0_t40_ua"
+    assert curve_name(-40) != curve_name(40)

@@ -24,31 +24,59 @@ and magnitude second (25 °C).
 
 ## Results
 
-From `bash .ci/run` in a clean clone of commit 7c19cfa with `../shared` beside it (2026-12-24, 8 cores; clean-clone runs of f5b11fb and 66fc61c gave the same table): `signoff run signoff/iref.toml`, last line `SIGNOFF OPEN` (what fails is on the pending list: the model rows). Every figure is from the **schematic**: the xschem leaf cells in ngspice at the three sign-off corners and a 30-sample fixed-seed mismatch run at tt, each die trimmed by the production procedure first. Nothing is from an extracted layout or from the model. "Worst" is the worst value over the corners (and samples, for the _mc rows); the table is signoff's own (`build/signoff/iref/spec/table.md`), with the row names added.
+### The macro (`signoff/iref.toml`)
+From `signoff run signoff/iref.toml` on the tree of commit 34d5a90 (2026-12-24,
+8 cores; the clean-clone CI run is below): last line `SIGNOFF OPEN` (what
+fails is on the pending list: the two model rows). Every row runs with the
+**core extracted** (ota, mirror and rcomp drawn by `layout/core.tcl`, Magic's
+extraction, capacitance only) and bias, magdac and tcdac as **schematics**
+(the xschem leaf cells; they are not drawn), at the three sign-off corners
+and, for the _mc rows, in a 30-sample fixed-seed mismatch run at tt, each die
+trimmed by the production procedure first. The sign-off's own table says
+"met on the schematic" for every row, since three of the four cells have no
+layout. Nothing is from the model. "Worst" is the worst value over the
+corners (and samples, for the _mc rows); the table is signoff's own
+(`build/signoff/iref/spec/table.md`), with the row names added.
 
 | row | what | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| `iout_tt` | Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.02 | uA | tt | met on the schematic |
-| `iout_corner` | Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.229 | uA | ss_cold | met on the schematic |
-| `iout_error` | After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1434 | % | ss_cold | met on the schematic |
-| `iout_error_mc` | As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.4915 | % | tt sample 30 | met on the schematic |
-| `tc_trimmed` | After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.737 | ppm/C | tt | met on the schematic |
-| `tc_trimmed_mc` | As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 94.075 | ppm/C | tt sample 25 | met on the schematic |
-| `tc_untrimmed` | Box TC at the default codes, before trim (reported) | no limit | 84.834 | ppm/C | tt | measured on the schematic (stretch) |
-| `tc_trimmed_stretch` | Stretch: box TC after trim at typical | at most 100 | 91.737 | ppm/C | tt | met on the schematic (stretch) |
-| `line_regulation` | After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10378 | %/V | ss_cold | met on the schematic |
-| `line_regulation_stretch` | Stretch: line regulation | at most 0.3 | 0.10378 | %/V | ss_cold | met on the schematic (stretch) |
-| `compliance` | Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.11174 | % | ss_cold | met on the schematic |
-| `mag_step_max` | Largest magnitude-code step, relative to the current | at most 0.8 | 0.70825 | % | tt | met on the schematic |
-| `mag_monotonic` | Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58957 | % | tt | met on the schematic |
-| `mag_tc_shift` | End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.641 | ppm/C | tt | met on the schematic |
-| `tc_monotonic` | Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 8.7365 | ppm/C | ss_cold | met on the schematic |
-| `supply_current` | VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.961 | uA | tt | met on the schematic |
-| `phase_margin` | Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.172 | deg | ss_cold | met on the schematic |
-| `gain_margin` | Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.64 | dB | ss_cold | met on the schematic |
-| `startup` | From the end of a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.737 | us | ff_hot tramp=100u | met on the schematic |
+| `iout_tt` | Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.019 | uA | tt | met, core extracted |
+| `iout_corner` | Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.23 | uA | ss_cold | met, core extracted |
+| `iout_error` | After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1521 | % | ss_cold | met, core extracted |
+| `iout_error_mc` | As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.4555 | % | tt sample 10 | met, core extracted |
+| `tc_trimmed` | After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.802 | ppm/C | tt | met, core extracted |
+| `tc_trimmed_mc` | As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 95.585 | ppm/C | tt sample 6 | met, core extracted |
+| `tc_untrimmed` | Box TC at the default codes, before trim (reported) | no limit | 83.489 | ppm/C | tt | measured, core extracted (stretch) |
+| `tc_trimmed_stretch` | Stretch: box TC after trim at typical | at most 100 | 91.802 | ppm/C | tt | met, core extracted (stretch) |
+| `line_regulation` | After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10397 | %/V | ss_cold | met, core extracted |
+| `line_regulation_stretch` | Stretch: line regulation | at most 0.3 | 0.10397 | %/V | ss_cold | met, core extracted (stretch) |
+| `compliance` | Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.11189 | % | ss_cold | met, core extracted |
+| `mag_step_max` | Largest magnitude-code step, relative to the current | at most 0.8 | 0.70826 | % | tt | met, core extracted |
+| `mag_monotonic` | Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58957 | % | tt | met, core extracted |
+| `mag_tc_shift` | End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.648 | ppm/C | tt | met, core extracted |
+| `tc_monotonic` | Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 9.4902 | ppm/C | ff_hot | met, core extracted |
+| `supply_current` | VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.959 | uA | tt | met, core extracted |
+| `phase_margin` | Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.267 | deg | ss_cold | met, core extracted |
+| `gain_margin` | Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.351 | dB | ss_cold | met, core extracted |
+| `startup` | From the end of a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.457 | us | ff_hot tramp=100u | met, core extracted |
 | `model_yield` | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | – | % | – | not built yet (pending: the model) |
 | `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | – | % | – | not built yet (pending: the model) |
+
+### The drawn core (`signoff/core.toml`)
+`signoff run signoff/core.toml` on the same tree: `SIGNOFF PASS core`. DRC
+zero (Magic's full rules and the kit's KLayout deck), LVS match (netgen), area
+1.0671·10⁵ µm², 137 extracted devices, one a finger, none with m=. Its one
+locked row, `core_phase_margin` (at least 60°), on the extracted core with
+VF fed through magdac and its two MIM units, VQ through tcdac and the
+biases from bias (schematic fixtures of the deck): 72.58° at tt, 71.21° at
+ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
+
+![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
+
+Still open (`signoff/pending`, printed by CI): the model and its two rows,
+its planted fault, the layout fault (no slip that LVS passes fails a row:
+`docs/attempts/fault-layout.md`) and the TC window at sf with high resistors
+(`docs/attempts/tc-window-skew.md`).
 
 ## Set-up
 
@@ -71,7 +99,9 @@ table as above). It scales with the number of cores: the `trimmed` bench's 33 di
   `SIGNOFF OPEN` means that what fails is on the pending list
   (`signoff/pending`), which CI prints.
 - ngspice 45 and xschem 3.4 with the sky130A kit under `$PDK_ROOT`
-  (`/opt/pdk`), as this kind of machine ships them.
+  (`/opt/pdk`), Magic 8.3 (the core's drawing, DRC and extraction), netgen
+  (LVS) and KLayout (the kit's DRC deck and the layout picture), as this
+  kind of machine ships them.
 - Python 3.11 with the packages of `requirements.txt` (pinned), GNU make.
 
 ## Make targets
@@ -80,8 +110,9 @@ table as above). It scales with the number of cores: the `trimmed` bench's 33 di
 |---|---|
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, generated schematics |
+| `make layout` | draws the core (`layout/core.tcl` in Magic, batch) into an emptied `build/layout/`: `core.gds` and its .mag files |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
-| `make signoff` | the whole sign-off, `signoff run signoff/iref.toml` (minutes) |
+| `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make clean` | removes `build/` |
 
@@ -101,7 +132,12 @@ table as above). It scales with the number of cores: the `trimmed` bench's 33 di
 ## Repository
 
 `xschem/` leaf cells (`gen_dac.py` types out the two DAC schematics) ·
-`spice/iref.spice` the hand-written top · `benches/` fixture, consumer models
-and the command benches · `trim/` the production trim procedure · `signoff/`
-the locked limits, the configuration and the pending list · `tests/` ·
-`docs/` review table, failures, datasheet.
+`spice/core.spice` the hand-written core (ota, mirror, rcomp) and
+`spice/iref.spice` the hand-written top · `layout/` the core's Magic Tcl
+script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) ·
+`benches/` fixture, consumer models, the command benches and the core's loop
+deck; `benches/blocks/` block benches outside CI (`make crossings`) · `trim/`
+the production trim procedure · `signoff/` the locked limits, the two
+configurations (`iref.toml` the macro, `core.toml` the drawn core) and the
+pending list · `tests/` · `docs/` review table, failures, attempts at
+figures still missed, runs, datasheet and its pictures with their scripts.

@@ -1,10 +1,12 @@
-# scout-iref datasheet (first cut, schematic)
+# scout-iref datasheet (first cut)
 
 A trimmed 20 µA current reference macro for SKY130 (1.8 V devices) with four
-cascoded PMOS outputs. Every figure below names the run that made it and is
-from the **schematic** (xschem leaf cells in ngspice, with junction areas and
-estimated wire loads); no figure is from an extracted layout or from the
-model, neither of which exists yet.
+cascoded PMOS outputs. Every figure below names the run that made it. The
+figures of runs on commit 7c19cfa are from the **schematic** (xschem leaf
+cells in ngspice, with junction areas and estimated wire loads); those of
+runs on the tree of commit 34d5a90 have the **core extracted** (ota, mirror
+and rcomp as drawn, capacitance only) with bias and the two strings as
+schematics. No figure is from the model, which is not built yet.
 
 ## Conditions
 
@@ -46,8 +48,19 @@ samples were 14–17 and the MAG codes 31–33.
 | magnitude step | 0.59–0.71% of the current at tt (the macro's magsweep bench); VF alone 0.586–0.700% |
 | TC code TC4..0 | 0–31, default 16; a higher code makes the current's TC larger |
 | TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −167 to +180 ppm/°C at tt, −201 to +129 at ss_cold, −134 to +217 at ff_hot (the tcsweep bench); the smallest rise a code 9.6, 8.7 and 9.6 ppm/°C |
-| untrimmed box TC (TC 16, MAG 32) | 84.8 / 122.0 / 55.9 ppm/°C at tt / ss_cold / ff_hot |
-| trimmed box TC | 91.7 / 91.5 / 88.9 ppm/°C; the TC trim's margin: the interpolated zero-TC code lies between 3.6 and 27.5 of the codes 0..31 over the five corners of the block benches, the crossings included, and the TC peak 9 or more codes above code 31 (`docs/runs/crossings.md`, `tcwin`) |
+| untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (core extracted; `signoff run signoff/iref.toml` on the tree of commit 34d5a90) |
+| trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (the same run); the TC trim's margin: the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim clamps at code 1, about 1.6 ppm/°C off zero (pending) |
+
+The trimmed box TC is curvature, not a trim error: after trim the current
+is a parabola in temperature. At tt, IOUT0 at 1.8 V after the procedure
+(TC 15, MAG 32) is 20.227 µA at −40 °C, 20.145 at −20, 20.077 at 0, 20.019
+at 25, 19.998 at 45, 19.997 at 65 and 20.012 µA at 85 °C: +1.04% at −40 °C
+against 25 °C, the vertex of a fitted parabola at 58 °C. The box TC over
+−40..85 °C is 91.8 ppm/°C trimmed against 83.5 untrimmed at the default
+codes, since the trim zeroes the 25..85 °C slope and leaves the cold side's
+curvature (`signoff sim signoff/iref.toml trimmed --corner tt --samples 0`
+on the tree of commit 34d5a90, core extracted, bias and strings schematic;
+its `iout0_t*_ua` figures).
 
 ![TC trim: the 25..85 °C TC of IOUT0 against the TC code at the three sign-off corners](tcsweep.png)
 

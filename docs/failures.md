@@ -127,3 +127,55 @@ nothing. A `.nodeset` of all core nodes converges in 7–11 iterations but
 fails at 1.62 V and −40 °C. The benches take operating points one by one,
 and the sign-off run's time follows from that (the `trimmed` bench's 33
 dies are most of it).
+
+## tcdac: the TC window clamped at the kit's skew corners
+Cause: the skew corners of the kit's combined models move the nfet_01v8
+threshold by ±27 mV (±15 mV at ss and ff), and the triode's zero-TC gate
+voltage follows it; with the resistors at their extremes as well, the trim
+clamped at code 0 (sf, high resistors) and code 31 (fs, low resistors) of
+the 550-unit string. Fix: a 455-unit string of 0.35/17 µm with the taps at
+(143 + c)/455 (`xschem/gen_dac.py`): the zero-slope code lies in 1..30 at
+nine of ten corners, every step at most 14.92 ppm/°C (`make crossings`,
+`docs/runs/crossings.md`, schematic). Still missed at sf with high
+resistors (0.89) and with no room for mismatch at either end: pending,
+with its attempts (`docs/attempts/tc-window-skew.md`).
+
+## Core layout: a stale Magic cell shorted MID to VSS
+Cause: Magic writes the kit generators' device cells as .mag files beside
+the drawing and reads them back by name on the next run; a cell left from
+an earlier drawing, with other sizes, replaced the new one, and LVS found
+MID joined to VSS. Fix: `make layout` empties `build/layout` before every
+drawing.
+
+## OTA and mirror layouts: latch-up tap reach and a tap too near a gate
+Cause: the first OTA and mirror drawings had diffusion farther than the
+kit's latch-up reach from any tap (Magic's LU.2 and LU.3), and in the
+mirror an n-tap strip butted to a source diffusion 0.28 µm from a gate
+(poly.6). Fix: in the OTA, tap strips across its tap rings (the NMOS group's
+substrate ring and the pair's well), so that every diffusion lies within
+15 µm of a tap; in the mirror, n-tap strips between every pair of unit
+fingers, each source diffusion beside them grown by 0.02 µm.
+
+## Mirror layout: select implants over the butted taps
+Cause: the generated devices kept their own psdm in their own cells, which
+grew over the n-tap strips butted to them, and the drawing failed the
+implant rules. Fix: the generated devices are flattened into the mirror
+cell, where the implants are made once for the whole cell.
+
+## core_loop: the analog sign-off judged the feeding blocks as undrawn cells
+Cause: the first `signoff/core.toml` listed bias, magdac and tcdac as cells
+with no layout, so that the loop bench could feed the core as the macro
+does; a configuration of kind analog judges a row only on drawn cells, and
+the row failed as "met on the schematic" in the clean-clone CI run of
+851d3c2. Fix: the deck includes the three netlists as fixtures
+(`benches/core_loop.sp`), which are no cells of that configuration; the
+sign-off notes their devices as in no layout. core_loop 71.2–73.1° at the
+three corners on the extracted core.
+
+## The OTA-input fault no longer applied
+Cause: the planted fault patched the OTA's line in `spice/iref.spice`, which
+moved into `spice/core.spice` when the core was drawn; the faults check
+failed on the patch itself in the clean-clone CI run of 851d3c2. Fix: the
+patch swaps the inputs in `spice/core.spice` and in `layout/core.tcl`
+together, and its build draws the layout again, so that LVS matches and the
+extracted core carries the slip.
