@@ -25,8 +25,9 @@ and magnitude second (25 °C).
 ## Results
 
 ### The macro (`signoff/iref.toml`)
-From `signoff run signoff/iref.toml` on the tree of commit 34d5a90 (2026-12-24,
-8 cores; the clean-clone CI run is below): last line `SIGNOFF OPEN` (what
+From `bash .ci/run` in a clean clone of commit 39f93bb with `../shared` beside
+it (2026-12-24, 8 cores; the same table as `signoff run signoff/iref.toml` on
+the tree of commit 34d5a90): last line `SIGNOFF OPEN` (what
 fails is on the pending list: the two model rows). Every row runs with the
 **core extracted** (ota, mirror and rcomp drawn by `layout/core.tcl`, Magic's
 extraction, capacitance only) and bias, magdac and tcdac as **schematics**
@@ -63,7 +64,7 @@ corners (and samples, for the _mc rows); the table is signoff's own
 | `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | – | % | – | not built yet (pending: the model) |
 
 ### The drawn core (`signoff/core.toml`)
-`signoff run signoff/core.toml` on the same tree: `SIGNOFF PASS core`. DRC
+`signoff run signoff/core.toml` in the same clean-clone run: `SIGNOFF PASS core`. DRC
 zero (Magic's full rules and the kit's KLayout deck), LVS match (netgen), area
 1.0671·10⁵ µm², 137 extracted devices, one a finger, none with m=. Its one
 locked row, `core_phase_margin` (at least 60°), on the extracted core with
@@ -85,11 +86,13 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make trim     # the main job: trims a simulated typical die, prints its codes and record
     make test     # the tests (installs the pinned Python packages, builds the netlists)
 
-`.ci/run` runs `make test` and then `signoff run` on each configuration in
-`signoff/`. The whole of CI took 29 minutes on 8 cores in a clean-clone run
-of commit 66fc61c (within the specification's aim of 30 minutes; the same
-table as above). It scales with the number of cores: the `trimmed` bench's 33 dies
-(three corners and 30 mismatch samples) are most of it.
+`.ci/run` runs `make test`, draws the core (`make layout`) and then `signoff
+run` on each configuration in `signoff/`. The whole of CI took 23.6 minutes
+(1418 s) on 8 cores in the clean-clone run of commit 39f93bb, with the core
+extracted in every bench (within the specification's aim of 30 minutes; other
+runs shared the machine's cores during it). It scales with the number of
+cores: the `trimmed` bench's 33 dies (three corners and 30 mismatch samples)
+are most of it.
 
 ## Tools
 

@@ -38,8 +38,8 @@ are `signoff sim signoff/iref.toml BENCH --corner C --samples 0` or the whole
 | repair 1 | the TC window clamps at the skew corners | Cause: the kit's skew corners move the nfet_01v8 threshold by ±27 mV (±15 mV at ss and ff; `sw_vth0` in the combined models), and the triode's zero-TC gate voltage follows it (`docs/failures.md`). The TC string is now 455 units of 0.35/17 µm, taps at (143 + c)/455. `make crossings` on commit 34d5a90 (`docs/runs/crossings.md`, `tcwin`, schematic rcomp and tcdac) at every process corner with the resistors at both extremes: zero-slope code 5.5–29.98 at nine corners, 0.89 at sf with high resistors; every step at most 14.92 ppm/°C a code. | missed at sf_highres and no mismatch room at either end: pending (`tc-window-skew`), three attempts in `docs/attempts/tc-window-skew.md` |
 | repair 2 | the non-regular cells' truth was a Python device list | `xschem/bias.sch`, `ota.sch` and `mirror.sch` are the edited sources, with their size comments; their generators and test cases are gone; `gen_dac.py` types out the two strings, and `tests/test_schematics.py` checks that its output is current and that no hand-edited schematic claims a generator. | fixed |
 | repair 3 | the trimmed box TC is curvature | Recorded in the datasheet's trim section, with the run. | recorded |
-| S1 | the core's loop row fails without VF's filter | The loop bench feeds VF through magdac itself, with its two MIM units, and VQ through tcdac, biases from bias: the three netlists are fixtures included by `benches/core_loop.sp`, whose header says so. `signoff run signoff/core.toml` (extracted core): core_loop 72.6° tt, 71.2° ss_cold, 72.4° ff_hot (worst of MAG 32, 0, 63); `SIGNOFF PASS core`. | shown |
+| S1 | the core's loop row fails without VF's filter | The loop bench feeds VF through magdac itself, with its two MIM units, and VQ through tcdac, biases from bias: the three netlists are fixtures included by `benches/core_loop.sp`, whose header says so. `signoff run signoff/core.toml` in the clean-clone CI run of commit 39f93bb (extracted core): core_loop 72.6° tt, 71.2° ss_cold, 72.4° ff_hot (worst of MAG 32, 0, 63); `SIGNOFF PASS core`. | shown |
 | S2 | model_check can miss by one MAG code | The model is not built yet. | open: `signoff/pending` (`model`) |
 | S3 | a schematic fault in rcomp never reaches an extracted simulation | True, and its premise differs here: this sign-off's LVS compares a resistor's merged length (a shunt drawn 2 × 8 µm: "xrc/XRSH_0 is res_high_po W=1 L=13 in the schematic and W=1 L=16 in the layout"), so a rcomp slip is refused by LVS rather than passed unseen (`docs/attempts/fault-layout.md`, attempt 3). The model-moving fault waits for the model. | open: `signoff/pending` (`fault-shunt-half`) |
 | S4 | the extracted core has no rcomp to fit | The model is not built yet. TOP is labelled in the core's top cell and is the extracted netlist's net `top`. | open: `signoff/pending` (`model`) |
-| S5 | a wider TC window lets the trim absorb the shunt faults | The layout fault was sized after repair 1, against the loop: capacitance is all that a slip passing LVS adds to the extracted core, at most 3° a pF on the loop, which has 11.2° of room; a met3 plate on TOP over the whole mirror gives 69.9°; a longer shunt and dummies gated on TOP are refused by LVS (`docs/attempts/fault-layout.md`, three attempts). The OTA-input fault is planted in the drawn core (schematic and layout together) and fails the phase-margin row on the extracted core. | layout fault open: `signoff/pending` (`fault-layout`) |
+| S5 | a wider TC window lets the trim absorb the shunt faults | The layout fault was sized after repair 1, against the loop: capacitance is all that a slip passing LVS adds to the extracted core, at most 3° a pF on the loop, which has 11.2° of room; a met3 plate on TOP over the whole mirror gives 69.9°; a longer shunt and dummies gated on TOP are refused by LVS (`docs/attempts/fault-layout.md`, three attempts). The OTA-input fault is planted in the drawn core (schematic and layout together) and is caught on the extracted core (faults 2 of 2 in the clean-clone CI run of commit 39f93bb). | layout fault open: `signoff/pending` (`fault-layout`) |
