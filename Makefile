@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout test trim signoff crossings clean
+.PHONY: all setup netlists layout extract test trim signoff crossings clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -43,8 +43,15 @@ build/layout/core.gds: $(wildcard layout/*.tcl)
 	@grep -q "^core.tcl: done" build/layout/core.log || { tail -n 30 build/layout/core.log; echo "layout/core.tcl did not finish" >&2; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
-# The tests: the trim procedure, the figure code, and the generated schematics.
-test: setup netlists
+# The core's extracted netlist, as every bench simulates it (the model's
+# probe test reads it): signoff's own extraction, after its LVS match.
+extract: build/extracted/core.spice
+build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
+	signoff extract signoff/core.toml core
+
+# The tests: the trim procedure, the figure code, the model, the generated
+# schematics, and the model's probes on the extracted core.
+test: setup netlists extract
 	$(PYTHON) -m pytest -q tests
 
 # The production trim of a simulated typical die: prints its codes and record.

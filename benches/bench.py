@@ -19,6 +19,9 @@ import sys
 import numpy as np
 
 from benches.measure import CircuitFailure, MeasureError
+from model.equations import ModelError
+from model.fit import FitError
+from model.noise import NoiseError
 from trim.die import DeadDie, DieError, SimulatedDie
 from trim.procedure import RecordError, trim_die
 
@@ -92,5 +95,5 @@ def main(run, figures):
         print(f"circuit failure: {failure}")
         for name in figures:
             print(f"{name} = nan")
-    except (DieError, MeasureError) as error:
+    except (DieError, MeasureError, FitError, ModelError, NoiseError) as error:
         fail(str(error))

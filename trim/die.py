@@ -305,17 +305,25 @@ class SimulatedDie:
 
     def read(self, temp_c, vdd, tc, mag):
         """One operating point at temp_c (C), vdd (V) and the codes."""
+        return self.probe(temp_c, vdd, tc, mag, ())[0]
+
+    def probe(self, temp_c, vdd, tc, mag, vectors):
+        """As read, and the values of more vectors of the same operating point
+        (names as ngspice prints them, e.g. v(xdut.xcore.mid)): (Reading,
+        [value a vector])."""
         tc, mag = self._check_codes(tc, mag)
         powerup = None if self.powered else self._power_up(temp_c, vdd, tc, mag)
         session = self._session()
         self.readings += 1
         where = f"{session.log_path} (reading {self.readings})"
+        names = [v.lower() for v in vectors]
         text = session.command([*self._set(vdd, tc, mag), f"option temp={temp_c:.6g}", "op",
-                                "print " + " ".join(_READ), "destroy all"])
-        reading = self._reading(_values(text), where)
+                                "print " + " ".join(_READ + names), "destroy all"])
+        values = _values(text)
+        reading = self._reading(values, where)
         if powerup is not None:
             self._first(reading, powerup, where)
-        return reading
+        return reading, self._take(values, names, where)
 
     def read_many(self, points):
         """Readings at (temp_c, vdd, tc, mag) points, one after another."""

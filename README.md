@@ -84,7 +84,8 @@ its planted fault, the layout fault (no slip that LVS passes fails a row:
 On a fresh machine of this project's kind, two commands do all the set-up:
 
     make trim     # the main job: trims a simulated typical die, prints its codes and record
-    make test     # the tests (installs the pinned Python packages, builds the netlists)
+    make test     # the tests (installs the pinned Python packages, builds the netlists,
+                  # draws and extracts the core)
 
 `.ci/run` runs `make test`, draws the core (`make layout`) and then `signoff
 run` on each configuration in `signoff/`. The whole of CI took 23.6 minutes
@@ -112,7 +113,8 @@ are most of it.
 | target | what it does |
 |---|---|
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
-| `make test` | the tests: trim procedure, figure code, generated schematics |
+| `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
+| `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
 | `make layout` | draws the core (`layout/core.tcl` in Magic, batch) into an emptied `build/layout/`: `core.gds` and its .mag files |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
@@ -140,7 +142,9 @@ are most of it.
 script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) ·
 `benches/` fixture, consumer models, the command benches and the core's loop
 deck; `benches/blocks/` block benches outside CI (`make crossings`) · `trim/`
-the production trim procedure · `signoff/` the locked limits, the two
+the production trim procedure · `model/` the error and noise model (node
+equations, their fit from the signed-off netlist, sampled dies, noise) ·
+`signoff/` the locked limits, the two
 configurations (`iref.toml` the macro, `core.toml` the drawn core) and the
 pending list · `tests/` · `docs/` review table, failures, attempts at
 figures still missed, runs, datasheet and its pictures with their scripts.

@@ -179,3 +179,24 @@ failed on the patch itself in the clean-clone CI run of 851d3c2. Fix: the
 patch swaps the inputs in `spice/core.spice` and in `layout/core.tcl`
 together, and its build draws the layout again, so that LVS matches and the
 extracted core carries the slip.
+
+## Model: the rcomp fit deck did not converge with the core disabled
+Cause: with EN low the OTA's and the mirror's inner nodes float; an
+operating point solved from scratch at a new forced current fell through
+gmin and source stepping to ngspice's transient op, which the die's runner
+refuses. Fix: `.option rshunt=1e12` in that deck (1 TΩ from every node to
+ground: 0.5 pA at TOP against the 15–25 µA forced).
+
+## Model: the triode fit missed a point by 5.2% at ff_hot
+Cause: the first VQ sweep reached 0.56 V, where at ff and 85 °C the triode
+takes most of the forced current and MID falls to 16 mV, far from the loop's
+operating point (VQ 0.42–0.53 V, MID 80–100 mV); the EKV law with one
+mobility exponent did not hold there within the fit's 5% bar. Fix: the sweep
+is 0.40–0.52 V; the worst point is then 3.1% off (ff_hot), 2.8% (ss_cold),
+2.6% (tt).
+
+## Model: the noise deck ran no analysis
+Cause: `.noise` needs an input source with an AC value, and the bandgap's
+source has none; and `meas` does not work on a noise plot. Fix: a dummy AC
+source for the input, and the spectrum written to a file and read at the
+spot frequencies by log-log interpolation (`model/noise.py`).

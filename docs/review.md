@@ -18,7 +18,7 @@ are `signoff sim signoff/iref.toml BENCH --corner C --samples 0` or the whole
 | R1 | OTA inputs swapped make positive feedback | VF on the OTA's minus input and TOP on its plus input (now in `spice/core.spice`; the OTA's port comments). The macro's stability bench prints the DC loop gain and `feedback_sign`, and a positive DC loop gain is a circuit failure that fails both margin rows (`benches/stability.py`; `tests/test_measure.py::test_margins_refuse_positive_feedback`). Macro bench stability at tt: `feedback_sign = -1`, DC loop gain 98–101 dB. `[[fault]]` ota_inputs_swapped (`tests/faults/ota_inputs_swapped.patch`): the loop latches at 232 µA, the trim refuses the reading and both margin rows fail; caught in the clean-clone CI run of commit 7c19cfa (`signoff run`, schematic). Start-up from 0 V: the startup row. | shown |
 | R2 | TC window fixed on VBG while the TC peak moves between corners | The window was placed from `tcwin` block-bench sweeps at five corners, the crossings included: every zero crossing inside (codes 3.6–27.5), the top code 9 or more codes below every corner's peak, the smallest TC rise a code 6.8–9.7 ppm/°C. Macro bench tcsweep (`tc_monotonic`) in the clean-clone CI run of commit 7c19cfa: smallest rise 8.7 ppm/°C a code (ss_cold), 9.6 at tt and ff_hot. | shown |
 | R3 | the gate-follows-drain factor is a = 1 − k, not 0.5 | rcomp sized at the real a: the TC string's taps sit at k = (176 + c)/550, a = 0.62–0.68 (`xschem/gen_dac.py`, `xschem/rcomp.sch`); `tcwin` block bench over the window at five corners. | shown |
-| R4 | square-law triode model fails below threshold | The model is not built yet. | open: `signoff/pending` (`model`) |
+| R4 | square-law triode model fails below threshold | The model's triode is a charge-based (EKV) channel law, F(x) = ln²(1 + e^(x/2)), valid from weak to strong inversion (`model/equations.py`); `tests/test_model_equations.py` checks its weak-inversion (exponential) and strong-inversion (triode square law) limits. Fitted on the extracted core's forced TOP over VQ 0.40–0.52 V at −40, 25, 85 °C: worst point 2.6% (tt), 2.8% (ss_cold), 3.1% (ff_hot) of the triode's current; model_check at tt RUNREF. | shown |
 | R5 | two insertions cannot keep the 25 °C readings and search MAG at 25 °C | Orders A (25 → 85 → 25 °C) and B (85 → 25 °C) in `trim/procedure.py`; `tests/test_trim_procedure.py` runs both orders on synthetic curves of both slope signs to the known codes. | shown |
 | R6 | a power-down switch at the strings' 1.2 V end | Both strings are cut at their feet by an NMOS on EN (magdac to VSS, tcdac at MID). `magdac_sweep` block bench: VF at −40 °C and 1.62 V at ss_cold within 0.0054% of 25 °C. Macro bench trimmed at ss_cold in the clean-clone CI run of commit 7c19cfa: `iout_error` 1.14%. | shown |
 | R7 | start-up figure negative on the 100 µs ramp | `tests/test_measure.py`: a case settling after the edge and one before it (0, not negative), and one never settling (a circuit failure). Macro bench startup at tt: 0 µs on the 100 µs ramp. | shown |
@@ -39,7 +39,7 @@ are `signoff sim signoff/iref.toml BENCH --corner C --samples 0` or the whole
 | repair 2 | the non-regular cells' truth was a Python device list | `xschem/bias.sch`, `ota.sch` and `mirror.sch` are the edited sources, with their size comments; their generators and test cases are gone; `gen_dac.py` types out the two strings, and `tests/test_schematics.py` checks that its output is current and that no hand-edited schematic claims a generator. | fixed |
 | repair 3 | the trimmed box TC is curvature | Recorded in the datasheet's trim section, with the run. | recorded |
 | S1 | the core's loop row fails without VF's filter | The loop bench feeds VF through magdac itself, with its two MIM units, and VQ through tcdac, biases from bias: the three netlists are fixtures included by `benches/core_loop.sp`, whose header says so. `signoff run signoff/core.toml` in the clean-clone CI run of commit 39f93bb (extracted core): core_loop 72.6° tt, 71.2° ss_cold, 72.4° ff_hot (worst of MAG 32, 0, 63); `SIGNOFF PASS core`. | shown |
-| S2 | model_check can miss by one MAG code | The model is not built yet. | open: `signoff/pending` (`model`) |
-| S3 | a schematic fault in rcomp never reaches an extracted simulation | True, and its premise differs here: this sign-off's LVS compares a resistor's merged length (a shunt drawn 2 × 8 µm: "xrc/XRSH_0 is res_high_po W=1 L=13 in the schematic and W=1 L=16 in the layout"), so a rcomp slip is refused by LVS rather than passed unseen (`docs/attempts/fault-layout.md`, attempt 3). The model-moving fault waits for the model. | open: `signoff/pending` (`fault-shunt-half`) |
-| S4 | the extracted core has no rcomp to fit | The model is not built yet. TOP is labelled in the core's top cell and is the extracted netlist's net `top`. | open: `signoff/pending` (`model`) |
+| S2 | model_check can miss by one MAG code | `benches/model_check.py` trims the transistor die once with `trim/`, then evaluates model and transistors at those codes over the grid (`compare`); `tests/test_model_dies.py::test_compare_uses_the_die_codes_and_never_retrims` shows that every evaluation uses the die's codes. RUNREF | shown |
+| S3 | a schematic fault in rcomp never reaches an extracted simulation | True, and its premise differs here: this sign-off's LVS compares a resistor's merged length (a shunt drawn 2 × 8 µm: "xrc/XRSH_0 is res_high_po W=1 L=13 in the schematic and W=1 L=16 in the layout"), so a rcomp slip is refused by LVS rather than passed unseen (`docs/attempts/fault-layout.md`, attempt 3). The model-moving fault is planted in tcdac, which stays schematic: `[[fault]]` tcdac_foot_long (`tests/faults/tcdac_foot_long.patch`, the string's foot 40 units long) fails `model_yield`. FAULTRUN | shown |
+| S4 | the extracted core has no rcomp to fit | `model/fit.py` fits R1, the shunt (absolute values, heads at the kit's 300 Ω each) and the triode from the core of the signed-off netlist with a current forced into TOP, the OTA offset as V(TOP) − VF and the mirror's ratios from the macro. `tests/test_model_probe.py` runs that deck on `build/extracted/core.spice` (`make extract`) and reads R1 and the shunt through TOP. | shown |
 | S5 | a wider TC window lets the trim absorb the shunt faults | The layout fault was sized after repair 1, against the loop: capacitance is all that a slip passing LVS adds to the extracted core, at most 3° a pF on the loop, which has 11.2° of room; a met3 plate on TOP over the whole mirror gives 69.9°; a longer shunt and dummies gated on TOP are refused by LVS (`docs/attempts/fault-layout.md`, three attempts). The OTA-input fault is planted in the drawn core (schematic and layout together) and is caught on the extracted core (faults 2 of 2 in the clean-clone CI run of commit 39f93bb). | layout fault open: `signoff/pending` (`fault-layout`) |
