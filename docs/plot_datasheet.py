@@ -13,7 +13,7 @@ after `signoff run signoff/iref.toml`), each from the benches' printed values:
 
     python3 docs/plot_datasheet.py RUN_FOLDER "run name" [OUT_FOLDER]
 
-Needs matplotlib (not one of the project's pinned packages: docs only).
+Needs matplotlib (docs only: pinned in docs/requirements.txt, not in the build's requirements).
 """
 
 import csv
@@ -43,6 +43,19 @@ def stamp(ax, run):
     ax.text(0.01, 0.01, run, transform=ax.transAxes, fontsize=6, color="0.4")
 
 
+def finish(fig, ax, labels, run, path, legend=True):
+    """Axis labels and title (x, y, title), the run's name, legend, file."""
+    xlabel, ylabel, title = labels
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=10)
+    stamp(ax, run)
+    if legend:
+        ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def trimmed_curve(folder, run, out):
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
@@ -51,13 +64,8 @@ def trimmed_curve(folder, run, out):
         ax.plot(GRID_T, [printed(log, name(t))[0] for t in GRID_T], marker=".", label=corner)
     for y in (19.4, 20.6):
         ax.axhline(y, color="0.7", lw=0.8, ls="--")
-    ax.set_xlabel("temperature (°C)")
-    ax.set_ylabel("IOUT0 after trim at 1.8 V (µA)")
-    ax.set_title("Trimmed output current; core extracted", fontsize=10)
-    stamp(ax, run)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(Path(out, "trimmed_curve.png"))
+    finish(fig, ax, ("temperature (°C)", "IOUT0 after trim at 1.8 V (µA)",
+                     "Trimmed output current; core extracted"), run, Path(out, "trimmed_curve.png"))
 
 
 def magsteps(folder, run, out):
@@ -86,12 +94,9 @@ def mc_histogram(folder, run, out):
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=110)
     ax.hist(errors, bins=12)
     ax.axvline(3.0, color="0.6", lw=0.8, ls="--")
-    ax.set_xlabel("worst |I/20 µA − 1| after trim (%)")
-    ax.set_ylabel("samples")
-    ax.set_title(f"{len(errors)} mismatch samples at tt, each trimmed; core extracted", fontsize=10)
-    stamp(ax, run)
-    fig.tight_layout()
-    fig.savefig(Path(out, "mc_histogram.png"))
+    finish(fig, ax, ("worst |I/20 µA − 1| after trim (%)", "samples",
+                     f"{len(errors)} mismatch samples at tt, each trimmed; core extracted"),
+           run, Path(out, "mc_histogram.png"), legend=False)
 
 
 def yield_histogram(folder, run, out):
@@ -104,13 +109,9 @@ def yield_histogram(folder, run, out):
             raise SystemExit(f"{path}: {len(errors)} dies, not 1000")
         ax.hist(errors, bins=40, histtype="step", label=corner)
     ax.axvline(3.0, color="0.6", lw=0.8, ls="--")
-    ax.set_xlabel("worst |I/20 µA − 1| after trim (%)")
-    ax.set_ylabel("dies")
-    ax.set_title("Model: 1000 dies a corner, trimmed through the model tester", fontsize=10)
-    stamp(ax, run)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(Path(out, "yield_histogram.png"))
+    finish(fig, ax, ("worst |I/20 µA − 1| after trim (%)", "dies",
+                     "Model: 1000 dies a corner, trimmed through the model tester"),
+           run, Path(out, "yield_histogram.png"))
 
 
 def main(folder, run, out="docs"):

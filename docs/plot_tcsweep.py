@@ -7,7 +7,7 @@ a sign-off run folder.
     python3 docs/plot_tcsweep.py RUN_FOLDER "run name"
     (RUN_FOLDER: build/signoff/iref after `signoff run signoff/iref.toml`)
 
-Needs matplotlib (not one of the project's pinned packages: docs only).
+Needs matplotlib (docs only: pinned in docs/requirements.txt, not in the build's requirements).
 """
 
 import sys
@@ -35,7 +35,7 @@ def main(folder, run):
     ax.axhline(0, color="0.6", lw=0.8)
     ax.set_xlabel("TC code")
     ax.set_ylabel("25..85 °C TC of IOUT0 (ppm/°C)")
-    ax.set_title("TC trim, schematic", fontsize=10)
+    ax.set_title("TC trim; core extracted, bias and strings schematic", fontsize=10)
     ax.text(0.01, 0.01, run, transform=ax.transAxes, fontsize=6, color="0.4")
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)

@@ -25,19 +25,20 @@ and magnitude second (25 °C).
 ## Results
 
 ### The macro (`signoff/iref.toml`)
-From `bash .ci/run` in a clean clone of commit 39f93bb with `../shared` beside
-it (2026-12-24, 8 cores; the same table as `signoff run signoff/iref.toml` on
-the tree of commit 34d5a90): last line `SIGNOFF OPEN` (what
-fails is on the pending list: the two model rows). Every row runs with the
-**core extracted** (ota, mirror and rcomp drawn by `layout/core.tcl`, Magic's
-extraction, capacitance only) and bias, magdac and tcdac as **schematics**
-(the xschem leaf cells; they are not drawn), at the three sign-off corners
-and, for the _mc rows, in a 30-sample fixed-seed mismatch run at tt, each die
-trimmed by the production procedure first. The sign-off's own table says
-"met on the schematic" for every row, since three of the four cells have no
-layout. Nothing is from the model. "Worst" is the worst value over the
+From `signoff run signoff/iref.toml` on the tree of commit 5e81432
+(2026-12-24, 8 cores): last line `SIGNOFF PASS iref` (spec 18 of 18, faults
+3 of 3). Every transistor row runs with the **core extracted** (ota, mirror
+and rcomp drawn by `layout/core.tcl`, Magic's extraction, capacitance only)
+and bias, magdac and tcdac as **schematics** (the xschem leaf cells; they are
+not drawn), at the three sign-off corners and, for the _mc rows, in a
+30-sample fixed-seed mismatch run at tt, each die trimmed by the production
+procedure first. The two model rows come from the **model** (`model/`), its
+parameters fitted on that same extracted netlist at each corner. The
+sign-off's own table says "met on the schematic" for every row, since three
+of the four cells have no layout. "Worst" is the worst value over the
 corners (and samples, for the _mc rows); the table is signoff's own
-(`build/signoff/iref/spec/table.md`), with the row names added.
+(`build/signoff/iref/spec/table.md`), with the row names added. The
+clean-clone CI run is below.
 
 | row | what | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
@@ -60,8 +61,8 @@ corners (and samples, for the _mc rows); the table is signoff's own
 | `phase_margin` | Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.267 | deg | ss_cold | met, core extracted |
 | `gain_margin` | Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.351 | dB | ss_cold | met, core extracted |
 | `startup` | From the end of a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.457 | us | ff_hot tramp=100u | met, core extracted |
-| `model_yield` | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | – | % | – | not built yet (pending: the model) |
-| `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | – | % | – | not built yet (pending: the model) |
+| `model_yield` | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | 100 | % | tt | met, model fitted on the core extracted |
+| `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.009643 | % | tt | met, model fitted on the core extracted |
 
 ### The drawn core (`signoff/core.toml`)
 `signoff run signoff/core.toml` in the same clean-clone run: `SIGNOFF PASS core`. DRC
@@ -74,8 +75,8 @@ ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
-Still open (`signoff/pending`, printed by CI): the model and its two rows,
-its planted fault, the layout fault (no slip that LVS passes fails a row:
+Still open (`signoff/pending`, printed by CI; none is a row of the
+specification): the layout fault (no slip that LVS passes fails a row:
 `docs/attempts/fault-layout.md`) and the TC window at sf with high resistors
 (`docs/attempts/tc-window-skew.md`).
 

@@ -1,55 +1,75 @@
-# scout-iref datasheet (first cut)
+# scout-iref datasheet
 
 A trimmed 20 µA current reference macro for SKY130 (1.8 V devices) with four
-cascoded PMOS outputs. Every figure below names the run that made it. The
-figures of runs on commit 7c19cfa are from the **schematic** (xschem leaf
-cells in ngspice, with junction areas and estimated wire loads); those of
-runs on the tree of commit 34d5a90 have the **core extracted** (ota, mirror
-and rcomp as drawn, capacitance only) with bias and the two strings as
-schematics. No figure is from the model, which is not built yet.
+cascoded PMOS outputs, for the LNA, mixer and VCO biases of a radio
+transceiver. Every figure names the run that made it and says where it is
+from: **extracted** (the drawn core — OTA, mirror and rcomp — extracted from
+its layout, capacitance only, with bias and the two strings as xschem
+schematics: every sign-off row), **schematic** (block benches on the leaf
+schematics alone) or **model** (`model/`, fitted from the extracted
+netlist). Unless a line says otherwise the run is `signoff run signoff/iref.toml` on the tree of commit 5e81432 (2026-12-24); each bench's
+printed values are in its run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 
 ## Conditions
 
 | item | value |
 |---|---|
-| supply VDD | 1.62–1.98 V |
+| supply VDD | 1.62–1.98 V, one supply |
 | temperature | −40 to 85 °C |
 | VBG | 1.2 V from the chip bandgap, 5 kΩ output resistance |
 | output voltage | 0.3 V to VDD − 0.5 V |
 | process corners signed off | tt (1.8 V, 25 °C); ss, high R and C, 1.62 V, −40 °C; ff, low R and C, 1.98 V, 85 °C |
 
-## Performance
+## Ports
 
-Run: `bash .ci/run` in a clean clone of commit 7c19cfa (2026-12-24): `signoff run signoff/iref.toml`, schematic; the benches' own printed values are in its run folders (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
+`iref VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 IOUT0 IOUT1 IOUT2 IOUT3`
+
+| port | level | note |
+|---|---|---|
+| VDD, VSS | 1.62–1.98 V | one supply |
+| VBG | 1.2 V | the chip bandgap; the macro draws 0.81 µA from it (extracted, tt) |
+| EN | CMOS | high = on; low = every branch off, outputs off, strings cut at their feet |
+| TC4..0 | static | default 16; a higher code makes the current's TC larger |
+| MAG5..0 | static | default 32; a higher code gives more current |
+| IOUT0..3 | 0.3 V .. VDD − 0.5 V | 20 µA sourced each; the tester reads IOUT0 |
+
+## Performance (extracted)
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
 | trimmed codes TC / MAG | 15 / 32 | 19 / 50 | 12 / 9 | |
-| output current after trim, at the corner's supply and temperature | 20.02 µA | 20.23 µA | 19.96 µA | 19.4–20.6 µA |
-| worst error after trim, −40..85 °C, 1.62..1.98 V, four outputs | 1.14% | 1.14% | 0.81% | ≤ 3% |
-| box TC after trim, worst output and supply | 91.7 ppm/°C | 91.5 ppm/°C | 88.9 ppm/°C | ≤ 150 (stretch ≤ 100 at tt) |
-| box TC at the default codes (TC 16, MAG 32) | 84.8 ppm/°C | 122.0 ppm/°C | 55.9 ppm/°C | reported |
+| output current after trim, at the corner's supply and temperature | 20.02 µA | 20.23 µA | 19.95 µA | 19.4–20.6 µA |
+| worst error after trim, −40..85 °C, 1.62..1.98 V, four outputs | 1.14% | 1.15% | 0.80% | ≤ 3% |
+| box TC after trim, worst output and supply | 91.8 ppm/°C | 86.7 ppm/°C | 91.7 ppm/°C | ≤ 150 (stretch ≤ 100 at tt) |
+| box TC at the default codes (TC 16, MAG 32) | 83.5 ppm/°C | 122.1 ppm/°C | 53.7 ppm/°C | reported |
 | line regulation, worst output and temperature | 0.044 %/V | 0.104 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
 | output change, 0.3 V to VDD − 0.5 V | | 0.11% | | ≤ 1% at ss_cold |
-| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst over the three corners) | | 71.2° / 18.6 dB | | ≥ 60° / ≥ 10 dB |
-| start-up after a supply ramp or EN (worst over the three corners and both ramps) | | | 18.7 µs | ≤ 50 µs |
+| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 72.6° / 19.4 dB | 71.3° / 18.4 dB | 72.4° / 20.4 dB | ≥ 60° / ≥ 10 dB |
+| start-up after a supply ramp (1 µs, 100 µs) or EN, worst | 13.2 µs | 17.4 µs | 18.5 µs | ≤ 50 µs |
 | supply current less the four outputs | 34.0 µA | | | ≤ 80 µA at tt |
-| load on VBG | 0.81 µA | | | ≤ 4 µA (architecture) |
 
-Mismatch, 30 fixed-seed samples at tt (each trimmed by the procedure): worst
-error 1.49%, worst trimmed box TC 94.1 ppm/°C. The trimmed TC codes of the
-samples were 14–17 and the MAG codes 31–33.
+Mismatch, 30 fixed-seed samples at tt, each trimmed by the procedure
+(extracted): worst error 1.46% (sample 10; the best 0.68%), worst trimmed
+box TC 95.6 ppm/°C; trimmed TC codes 14–16 and MAG codes 31–33.
+
+![Error after trim of the 30 mismatch samples](mc_histogram.png)
+
+The drawn core's own loop (`signoff run signoff/core.toml`, extracted, its
+locked row of at least 60°): 72.6° at tt, 71.2° at ss_cold, 72.4° at ff_hot.
+
+![IOUT0 after trim against temperature at the three corners](trimmed_curve.png)
 
 ## Trim
 
 | item | value |
 |---|---|
-| magnitude code MAG5..0 | 0–63, default 32; VF = 0.3996–0.6015 V at tt (−20.1% to +20.3% about 0.5 V) on a geometric law (`magdac_sweep` block bench, five corners alike within 0.1%) |
-| magnitude step | 0.59–0.71% of the current at tt (the macro's magsweep bench); VF alone 0.586–0.700% |
+| magnitude code MAG5..0 | 0–63, default 32; VF = 0.3996–0.6015 V at tt (−20.1% to +20.3% about 0.5 V) on a geometric law (`magdac_sweep` block bench, schematic, five corners alike within 0.1%) |
+| magnitude step | 0.59–0.71% of the current at tt (magsweep bench, extracted) |
 | TC code TC4..0 | 0–31, default 16; a higher code makes the current's TC larger |
-| TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −167 to +180 ppm/°C at tt, −201 to +129 at ss_cold, −134 to +217 at ff_hot (the tcsweep bench); the smallest rise a code 9.6, 8.7 and 9.6 ppm/°C |
-| untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (core extracted; `signoff run signoff/iref.toml` on the tree of commit 34d5a90) |
-| trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (the same run); the TC trim's margin: the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim clamps at code 1, about 1.6 ppm/°C off zero (pending) |
+| TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −196 to +215 ppm/°C at tt, −229 to +164 at ss_cold, −163 to +247 at ff_hot (tcsweep bench, extracted); the smallest rise a code 11.0, 9.9 and 9.5 ppm/°C |
+| untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (extracted) |
+| trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (extracted) |
+| the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim clamps at code 1, about 1.6 ppm/°C off zero (pending) |
 
 The trimmed box TC is curvature, not a trim error: after trim the current
 is a parabola in temperature. At tt, IOUT0 at 1.8 V after the procedure
@@ -58,17 +78,69 @@ at 25, 19.998 at 45, 19.997 at 65 and 20.012 µA at 85 °C: +1.04% at −40 °C
 against 25 °C, the vertex of a fitted parabola at 58 °C. The box TC over
 −40..85 °C is 91.8 ppm/°C trimmed against 83.5 untrimmed at the default
 codes, since the trim zeroes the 25..85 °C slope and leaves the cold side's
-curvature (`signoff sim signoff/iref.toml trimmed --corner tt --samples 0`
-on the tree of commit 34d5a90, core extracted, bias and strings schematic;
-its `iout0_t*_ua` figures).
+curvature (the trimmed bench's `iout0_t*_ua` figures, extracted; the same
+figures in `signoff sim signoff/iref.toml trimmed --corner tt --samples 0`
+on the tree of commit 34d5a90).
+
+![MAG trim: IOUT0 and its step against the MAG code at tt](magsteps.png)
 
 ![TC trim: the 25..85 °C TC of IOUT0 against the TC code at the three sign-off corners](tcsweep.png)
 
-The TC trim's curve at the three sign-off corners (schematic; the tcsweep
-bench of the clean-clone run of commit 7c19cfa; drawn by
-`docs/plot_tcsweep.py` from that run's printed values).
+## Noise (extracted)
 
-### Procedure
+IOUT0's current noise from `.noise` of the whole macro at the default codes,
+25 °C and 1.8 V at each corner's process (the model_yield bench; ngspice's
+default solver):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| density at 10 Hz | 40.9 pA/√Hz | 35.6 pA/√Hz | 48.6 pA/√Hz |
+| density at 1 kHz | 7.7 pA/√Hz | 6.9 pA/√Hz | 8.9 pA/√Hz |
+| density at 100 kHz | 5.3 pA/√Hz | 4.7 pA/√Hz | 6.3 pA/√Hz |
+| integral 10 Hz – 1 MHz | 3.52 nA rms | 3.21 nA rms | 3.97 nA rms |
+| tester's reading noise, 10 Hz – 1 kHz, relative to 20 µA | 18 ppm | 18 ppm | 18 ppm |
+
+## Model
+
+`model/` solves the macro's node equations (VF through the magnitude
+string's ratio, R1 and the shunt with their tc1, tc2 and heads, the triode
+by a charge-based channel law with Kn(T), Vth(T) and its slope factor, the
+gate VQ = k·VBG′ + (1 − k)·Vmid, the OTA offset, the TC string's current
+into MID, the mirror's ratios and line term), with parameters fitted from
+operating points of the same extracted netlist (`model/fit.py`).
+
+| figure | tt | ss_cold | ff_hot | specification |
+|---|---|---|---|---|
+| model against transistors, trimmed die, worst point of the grid (model_check) | 0.0096% (65 °C, 1.62 V) | | | ≤ 0.5% |
+| yield of 1000 dies after the procedure, tester with noise and ±1 °C (model_yield) | 100% | 100% | 100% | ≥ 99% |
+| the same with an ideal tester | 100% | 100% | 100% | |
+| worst error of the 1000 dies / 99th percentile | 1.80% / 1.58% | 1.77% / 1.57% | 1.67% / 1.59% | ≤ 3% |
+| dies lost with a clamped TC code | 0 | 0 | 0 | |
+
+Sigmas from 30 fixed-seed mismatch runs of the extracted core at each corner
+(tt): R1 0.39%, shunt 0.76%, the triode's threshold 0.38 mV, the OTA's
+offset 554 µV, an output's ratio to IOUT0 0.13%; the strings' units from
+the kit's resistor mismatch (2.06% for 1 µm²). Fitted at tt: R1 19.91 kΩ
+(tc1 583 ppm/°C), the shunt 4.98 kΩ, the triode's Vth 0.636 V, α 0.31
+mV/°C, slope factor 1.48.
+
+![The model's 1000 dies at each corner: worst error after trim](yield_histogram.png)
+
+## Layout (extracted core)
+
+The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
+1.0671·10⁵ µm², DRC zero (Magic and the kit's KLayout deck), LVS match,
+137 devices a finger (`signoff run signoff/core.toml`).
+
+![The drawn core](core_layout.png)
+
+## Pictures
+
+Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
+yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
+of `signoff run signoff/iref.toml` on the tree of commit 5e81432 (2026-12-24), and by `docs/plot_layout.py` from `build/layout/core.gds`.
+
+## Trim procedure
 
 The production procedure (`trim/`, `python3 -m trim`) sets TC first and
 magnitude second; every reading is of IOUT0 at 1.8 V.
