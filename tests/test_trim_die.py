@@ -75,7 +75,7 @@ def test_a_reading_of_the_stand_in(die_of):
     assert all(20.0e-6 < i < 22.5e-6 for i in reading.iout[1:])
     assert reading.isupply - sum(reading.iout) > 3e-6
     assert reading.ivbg == pytest.approx(1.20e-6, rel=0.05)
-    assert die.powered and "iout0_end" in (die.workdir / "die-session.log").read_text()
+    assert die.powered and (die.workdir / "die-powerup.log").is_file()
     # the slope's sign: at TC 4 the stand-in's current falls with temperature
     hot, cold = die.read_many([(85, 1.8, 4, 32), (25, 1.8, 4, 32)])
     assert hot.iout[0] < cold.iout[0]

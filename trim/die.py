@@ -14,9 +14,9 @@ Guards (design review R12), by count, never by time:
   - every reading: supply current less the four outputs >= 3 uA and each
     output >= 1 uA, else the bias did not start (DeadDie);
   - once a die, before its first reading: a transient with VDD ramped from
-    0 V to the reading's supply in 10 us (EN high), 80 us long, in the same
-    session; the first operating point must agree with its final IOUT0
-    within 0.5%, else the operating point sits on another state (DeadDie);
+    0 V to the reading's supply in 10 us (EN high), 80 us long; the first
+    operating point must agree with its final IOUT0 within 0.5%, else the
+    operating point sits on another state (DeadDie);
   - an ngspice error line, a failed run, a failed source stepping, a
     missing or non-finite printed value, or an operating point that fell
     back to ngspice's transient op (DieError).
@@ -255,31 +255,20 @@ class SimulatedDie:
                 f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}"]
 
     def _power_up(self, temp_c, vdd, tc, mag):
-        """Final IOUT0 (A) of the power-up transient, and its log. It runs in
-        the die's session, before its first operating point (one parse of the
-        netlist a die): the session's supply holds the ramp for transients."""
-        session = self._session(vdd, tc, mag)
-        text = session.command([*self._set(vdd, tc, mag), f"option temp={temp_c:.6g}",
-                                f"tran {TSTEP_S:g} {POWERUP_S:g}",
-                                "let iout0_start = v(VDD)[0]",
-                                "let iout0_end = vm0#branch[length(vm0#branch)-1]",
-                                "print iout0_start iout0_end", "destroy all"])
-        where = f"{session.log_path} (power-up)"
-        start, final = self._take(_values(text), ["iout0_start", "iout0_end"], where)
-        if abs(start) > 1e-6:
-            raise DieError(f"{where}: the transient started at VDD = {start:.3g} V, not from 0 V")
-        return final, session.log_path
+        """Final IOUT0 (A) of the power-up transient, and its log."""
+        body = self.setup(temp_c, vdd, tc, mag, f"PWL(0 0 {RAMP_S:g} {{vdd}})") + [
+            ".control", f"tran {TSTEP_S:g} {POWERUP_S:g}",
+            "let iout0_end = vm0#branch[length(vm0#branch)-1]", "print iout0_end"]
+        values, log = self.run(f"{self.stem}-powerup", body)
+        return self._take(values, ["iout0_end"], log)[0], log
 
-    def _session(self, vdd=1.8, tc=16, mag=32):
-        """The die's ngspice session, started at the first reading (at its
-        supply and codes): its supply source is DC at vdd for operating points
-        and ramps from 0 V to vdd in RAMP_S for the power-up transient."""
+    def _session(self):
+        """The die's ngspice session, started at the first reading."""
         if self.session is None:
             deck = self.workdir / f"{self.stem}-session.sp"
             lines = [f"* scout-iref simulated die {self.name}: session", *self.includes(),
-                     f".param tc={tc} mag={mag}", ".option noopiter",
-                     f"vvdd VDD 0 dc {vdd:.6g} PWL(0 0 {RAMP_S:g} {vdd:.6g})",
-                     "venctl ENCTL 0 1", ".end"]
+                     ".param tc=16 mag=32", ".option noopiter",
+                     "vvdd VDD 0 1.8", "venctl ENCTL 0 1", ".end"]
             deck.write_text("\n".join(lines) + "\n")
             self.session = Session(deck, self.workdir / f"{self.stem}-session.log",
                                    self.timeout, self.ngspice)
@@ -324,7 +313,7 @@ class SimulatedDie:
         [value a vector])."""
         tc, mag = self._check_codes(tc, mag)
         powerup = None if self.powered else self._power_up(temp_c, vdd, tc, mag)
-        session = self._session(vdd, tc, mag)
+        session = self._session()
         self.readings += 1
         where = f"{session.log_path} (reading {self.readings})"
         names = [v.lower() for v in vectors]

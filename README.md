@@ -88,13 +88,16 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make test     # the tests (installs the pinned Python packages, builds the netlists,
                   # draws and extracts the core)
 
-`.ci/run` runs `make test`, draws the core (`make layout`) and then `signoff
-run` on each configuration in `signoff/`. The whole of CI took 23.6 minutes
-(1418 s) on 8 cores in the clean-clone run of commit 39f93bb, with the core
-extracted in every bench (within the specification's aim of 30 minutes; other
-runs shared the machine's cores during it). It scales with the number of
-cores: the `trimmed` bench's 33 dies (three corners and 30 mismatch samples)
-are most of it.
+`.ci/run` runs `make test` (which draws and extracts the core), draws the
+core again (`make layout`) and then `signoff run` on each configuration in
+`signoff/`. The whole of CI took 37.3 minutes (2236 s) on 8 cores in the
+clean-clone run of commit 45940e4, with the core extracted in every bench
+and the model's benches: past the specification's aim of 30 minutes
+(`signoff/pending`: `ci-time`). It took 23.6 minutes for commit 39f93bb,
+before the model's benches. It scales with the number of cores: the
+`trimmed` bench's 33 dies (three corners and 30 mismatch samples) are most
+of it; a die's netlist takes about 40 s to parse, and each operating point
+1.5–3 s.
 
 ## Tools
 

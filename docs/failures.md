@@ -200,3 +200,13 @@ Cause: `.noise` needs an input source with an AC value, and the bandgap's
 source has none; and `meas` does not work on a noise plot. Fix: a dummy AC
 source for the input, and the spectrum written to a file and read at the
 spot frequencies by log-log interpolation (`model/noise.py`).
+
+## Simulated die: the power-up transient in the session did not start from 0 V
+Cause: to save one netlist parse a die, the power-up transient was moved into
+the die's session, whose supply source carried a DC value (for operating
+points) and a ramp from 0 V (for the transient). ngspice then takes the DC
+value for the transient's initial operating point ("dc value used for op
+instead of transient time=0 value"), so the "power-up" started from the
+powered state and checked nothing; and it was no faster (clean-clone CI run
+of 45940e4: the trimmed bench's samples took 220 s each against 195). Fix:
+reverted; the power-up is a deck of its own again, its supply a ramp alone.
