@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout extract test trim signoff crossings clean
+.PHONY: all setup netlists layout extract test trim model plots signoff crossings clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -58,6 +58,20 @@ test: setup netlists extract
 trim: setup netlists layout
 	signoff sim signoff/iref.toml trim --corner tt
 	@cat build/signoff/iref.sim.trim/spec/trim/tt/record.csv
+
+# The model at typical: its fit and its check against a trimmed transistor
+# die (model_check), then 1000 sampled dies through the production trim
+# (model_yield); each prints its figures (minutes).
+model: setup netlists layout
+	signoff sim signoff/iref.toml model_check --corner tt
+	signoff sim signoff/iref.toml model_yield --corner tt
+
+# The datasheet's curves from the last whole sign-off run (build/signoff/iref);
+# matplotlib is pinned for the docs alone.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r docs/requirements.txt
+	$(PYTHON) docs/plot_datasheet.py build/signoff/iref "$(RUN)" docs
+	$(PYTHON) docs/plot_tcsweep.py build/signoff/iref "$(RUN)"
 
 # The whole sign-off (minutes); only its last line SIGNOFF PASS is signed off.
 signoff: setup netlists layout

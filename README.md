@@ -121,6 +121,8 @@ of it; a die's netlist takes about 40 s to parse, and each operating point
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
 | `make layout` | draws the core (`layout/core.tcl` in Magic, batch) into an emptied `build/layout/`: `core.gds` and its .mag files |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
+| `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
+| `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
 | `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make clean` | removes `build/` |
