@@ -27,7 +27,8 @@ and magnitude second (25 °C).
 ### The macro (`signoff/iref.toml`)
 From `signoff run signoff/iref.toml` on the tree of commit 5e81432
 (2026-12-24, 8 cores): last line `SIGNOFF PASS iref` (spec 18 of 18, faults
-3 of 3). Every transistor row runs with the **core extracted** (ota, mirror
+3 of 3). The clean-clone CI run of commit a57ac0f printed the same worst
+figures in every row and `SIGNOFF PASS iref` (faults 3 of 3). Every transistor row runs with the **core extracted** (ota, mirror
 and rcomp drawn by `layout/core.tcl`, Magic's extraction, capacitance only)
 and bias, magdac and tcdac as **schematics** (the xschem leaf cells; they are
 not drawn), at the three sign-off corners and, for the _mc rows, in a
@@ -65,7 +66,7 @@ clean-clone CI run is below.
 | `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.009643 | % | tt | met, model fitted on the core extracted |
 
 ### The drawn core (`signoff/core.toml`)
-`signoff run signoff/core.toml` in the same clean-clone run: `SIGNOFF PASS core`. DRC
+`signoff run signoff/core.toml` in the clean-clone CI run of commit a57ac0f: `SIGNOFF PASS core`. DRC
 zero (Magic's full rules and the kit's KLayout deck), LVS match (netgen), area
 1.0671·10⁵ µm², 137 extracted devices, one a finger, none with m=. Its one
 locked row, `core_phase_margin` (at least 60°), on the extracted core with
@@ -90,14 +91,16 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 
 `.ci/run` runs `make test` (which draws and extracts the core), draws the
 core again (`make layout`) and then `signoff run` on each configuration in
-`signoff/`. The whole of CI took 37.3 minutes (2236 s) on 8 cores in the
-clean-clone run of commit 45940e4, with the core extracted in every bench
-and the model's benches: past the specification's aim of 30 minutes
-(`signoff/pending`: `ci-time`). It took 23.6 minutes for commit 39f93bb,
-before the model's benches. It scales with the number of cores: the
-`trimmed` bench's 33 dies (three corners and 30 mismatch samples) are most
-of it; a die's netlist takes about 40 s to parse, and each operating point
-1.5–3 s.
+`signoff/`. The whole of CI took 22.8 minutes (1366 s) on 8 cores in the
+clean-clone run of commit a57ac0f, with the core extracted in every bench
+and the model's benches, within the specification's aim of 30 minutes
+(tests 14 s, core sign-off 33 s for its spec, macro spec 1054 s, macro faults
+252 s). The run of commit 45940e4, whose dies ran their power-up transient
+in the die's session (since reverted, `docs/failures.md`), took 37.3
+minutes (2236 s); that of 39f93bb, before the model's benches, 23.6. It
+scales with the number of cores: the `trimmed` bench's 33 dies (three
+corners and 30 mismatch samples) are most of it; a die's netlist takes
+about 40 s to parse, and each operating point 1.5–3 s.
 
 ## Tools
 
