@@ -30,7 +30,7 @@ import numpy as np
 
 from benches.bench import GRID_T, GRID_V, ORDER, corner, figure, main
 from model import fit, noise
-from model.dies import Strings, population, summary
+from model.dies import Strings, population, string_units, summary
 from trim.die import SimulatedDie
 from trim.procedure import MAG_START, TC_DEFAULT
 
@@ -40,11 +40,9 @@ DIES_SEED = 20261224
 
 def strings(notes):
     """The strings' unit counts and the fitted foot shares."""
-    mag_units, mag_total = fit.gen_dac.mag_taps()
-    g = fit.gen_dac
-    return Strings(tuple(mag_units), mag_total, notes["foot_units_mag"],
-                   tuple(g.TC_BOT + c for c in range(g.TC_WIN + 1)),
-                   g.TC_BOT + g.TC_WIN + g.TC_TOP, notes["foot_units_tc"])
+    mag_taps, mag_total, tc_taps, tc_total = string_units()
+    return Strings(mag_taps, mag_total, notes["foot_units_mag"],
+                   tc_taps, tc_total, notes["foot_units_tc"])
 
 
 def run():

@@ -14,16 +14,21 @@ A die passes when every output lies within 20 uA +-3% over the grid.
 """
 
 import math
+import sys
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
 from model.equations import ModelError, Resistor, solve
 from trim.procedure import ORDERS, RecordError, TARGET_A, run_trim
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "xschem"))
+import gen_dac  # noqa: E402  (the strings' unit counts and sizes: the schematics' source)
+
 SIGMA_RES_UM = 0.0206        # kit: res_high_po mismatch 2.06% um / sqrt(w l)
-MAG_UNIT_WL = 1.0 * 1.0      # magdac unit, um^2 (xschem/gen_dac.py)
-TC_UNIT_WL = 0.35 * 17.0     # tcdac unit, um^2
+MAG_UNIT_WL = float(gen_dac.MAG_W) * float(gen_dac.MAG_L)   # magdac unit, um^2
+TC_UNIT_WL = float(gen_dac.TC_W) * float(gen_dac.TC_L)      # tcdac unit, um^2
 TEMP_ERROR_C = 1.0           # the tester's temperature error, +- (uniform)
 LIMIT = 0.03                 # the specification: 20 uA +- 3%
 
@@ -56,6 +61,14 @@ class Strings:
     tc_foot: float
 
 
+def string_units():
+    """The strings' drawn unit counts: (units below each magdac tap by code,
+    magdac's total, units below each tcdac tap by code, tcdac's total)."""
+    mag_taps, mag_total = gen_dac.mag_taps()
+    tc_taps = tuple(gen_dac.TC_BOT + c for c in range(gen_dac.TC_WIN + 1))
+    return tuple(mag_taps), mag_total, tc_taps, gen_dac.TC_BOT + gen_dac.TC_WIN + gen_dac.TC_TOP
+
+
 def _taps(units, taps, foot):
     """Tap ratios of a string of drawn unit values (foot first)."""
     below = np.concatenate([[0.0], np.cumsum(units)])
@@ -77,9 +90,9 @@ def draw(nominal, sigmas, strings, rng):
     ratios = [1.0] + [1.0 + rng.normal(0.0, s) for s in sigmas.ratio]
     mirror = tuple(nominal.mirror[0] * r for r in ratios)
     triode = replace(nominal.triode, vth25=nominal.triode.vth25 + rng.normal(0.0, sigmas.vth))
-    return nominal.with_(rho=rho, k=k, r1=scaled(nominal.r1, sigmas.r1),
-                         r_sh=scaled(nominal.r_sh, sigmas.r_sh), triode=triode,
-                         vos25=nominal.vos25 + rng.normal(0.0, sigmas.vos), mirror=mirror)
+    return replace(nominal, rho=rho, k=k, r1=scaled(nominal.r1, sigmas.r1),
+                   r_sh=scaled(nominal.r_sh, sigmas.r_sh), triode=triode,
+                   vos25=nominal.vos25 + rng.normal(0.0, sigmas.vos), mirror=mirror)
 
 
 class ModelTester:

@@ -17,7 +17,7 @@ slope factor n. Vmid is solved by bisection: the residual falls with Vmid.
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 K_OVER_Q = 8.617333262e-5      # V/K
 T0_C = 25.0
@@ -96,9 +96,6 @@ class Params:
     lam: float = 0.0
     notes: dict = field(default_factory=dict, compare=False)
 
-    def with_(self, **changes):
-        return replace(self, **changes)
-
 
 @dataclass(frozen=True)
 class Solution:
@@ -157,8 +154,3 @@ def solve(p, temp_c, vdd, tc, mag, iterations=200):
     vb, vf, i_tc, vq, i1 = nodes(vmid)
     line = 1.0 + p.lam * (vdd - VDD0)
     return Solution(vb, vf, vq, vmid, i1, i_tc, tuple(m * i1 * line for m in p.mirror))
-
-
-def iout(p, temp_c, vdd, tc, mag):
-    """The four output currents (A)."""
-    return solve(p, temp_c, vdd, tc, mag).iout

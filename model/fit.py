@@ -21,16 +21,12 @@ EKV parameters are a least-squares fit to the sweep.
 
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from model.equations import Params, Resistor, Triode, triode_current
-
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "xschem"))
-import gen_dac  # noqa: E402  (the strings' unit counts: the schematics' source)
+from model.dies import Sigmas, gen_dac, string_units  # noqa: F401  (gen_dac: the strings' source)
+from model.equations import Params, Resistor, Triode, thermal_voltage, triode_current
 
 FIT_TEMPS = (-40.0, 25.0, 85.0)
 FORCE_A = (15e-6, 20e-6, 25e-6)          # forced into TOP (the trimmed I1 is about 20 uA)
@@ -83,16 +79,22 @@ def rcomp_points():
     return points
 
 
-def rcomp_deck():
-    body = ["* the core alone, disabled; a current forced into TOP; VQ driven",
-            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
+def forced_core(force):
+    """The core alone, disabled (EN low), force (a SPICE value, A) into its
+    TOP and its gate VQ on source vqx at 0 V; MID is MIDX."""
+    return [".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
             "vfx VFX 0 0", "vqx VQX 0 0", "venx ENX 0 0",
             "xcf VDD 0 ENX VDD 0 0 VDD VFX VQX MIDX GX GX IOX0 IOX1 IOX2 IOX3 core",
             "vio0 IOX0 0 0", "vio1 IOX1 0 0", "vio2 IOX2 0 0", "vio3 IOX3 0 0",
-            f"ifrc 0 {TOP} dc 20u",
+            f"ifrc 0 {TOP} dc {force}",
             "* the disabled OTA's and mirror's nodes float: 1 TOhm to ground at every node",
             "* (0.5 pA at TOP) lets each operating point converge from scratch",
-            ".option rshunt=1e12", ".control"]
+            ".option rshunt=1e12"]
+
+
+def rcomp_deck():
+    body = ["* the core alone, disabled; a current forced into TOP; VQ driven",
+            *forced_core("20u"), ".control"]
     for name, t, f, vq in rcomp_points():
         body += [f"alter ifrc dc={f:.6g}", f"alter vqx dc={vq:.6g}", f"option temp={t:.6g}", "op",
                  f"let {name}_top = v({TOP})", f"let {name}_mid = v(MIDX)",
@@ -209,9 +211,7 @@ def strings_from(values):
     if missing:
         raise FitError(f"strings deck: no {', '.join(missing)}")
     _finite({n: values[n] for n in need}, "strings deck")
-    mag_units, mag_total = gen_dac.mag_taps()
-    tc_total = gen_dac.TC_BOT + gen_dac.TC_WIN + gen_dac.TC_TOP
-    tc_units = [gen_dac.TC_BOT + c for c in range(gen_dac.TC_WIN + 1)]
+    mag_units, mag_total, tc_units, tc_total = string_units()
     rho, f_mag = taps_with_foot(mag_units, mag_total, values["r_m0"], 0)
     k, f_tc = taps_with_foot(tc_units, tc_total, values["r_t0"], 0)
     # the other end checks the unit counts: within 0.2% of its measured ratio
@@ -319,11 +319,7 @@ def mismatch_deck():
     """Two cores of one die: one disabled and forced (R1, shunt, triode), one
     enabled in its loop with VF and VQ driven (offset, output ratios)."""
     return ["* one mismatch die: a forced core and an enabled core",
-            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
-            "vfx VFX 0 0", f"vqx VQX 0 0", "venx ENX 0 0",
-            "xcf VDD 0 ENX VDD 0 0 VDD VFX VQX MIDX GX GX IOX0 IOX1 IOX2 IOX3 core",
-            "vio0 IOX0 0 0", "vio1 IOX1 0 0", "vio2 IOX2 0 0", "vio3 IOX3 0 0",
-            f"ifrc 0 {TOP} dc {MC_FORCE_A:g}", ".option rshunt=1e12",
+            *forced_core(f"{MC_FORCE_A:g}"),
             "xb VDD 0 EN ENB VBP VBN VCN VCP bias",
             f"vfl VFL 0 {LOOP_VF}", f"vql VQL 0 {LOOP_VQ}",
             "xcl VDD 0 EN VBP VBN VCN VCP VFL VQL MIDL GL GL IOL0 IOL1 IOL2 IOL3 core",
@@ -341,8 +337,6 @@ MM_NAMES = ["mm_top0", "mm_mid0", "mm_top1", "mm_mid1", "mm_vos", "mm_i0", "mm_i
 
 def sigmas_from(samples, triode_n, temp_c=25.0):
     """Sigmas from the mismatch dies' printed values (a list of dicts)."""
-    from model.dies import Sigmas
-    from model.equations import thermal_voltage
     if len(samples) < 10:
         raise FitError(f"mismatch: {len(samples)} dies, 10 needed")
     a = {n: np.array([s[n] for s in samples]) for n in MM_NAMES}
@@ -355,7 +349,7 @@ def sigmas_from(samples, triode_n, temp_c=25.0):
         raise FitError("mismatch: no triode current at the forced point")
     rel = lambda x: float(np.std(x, ddof=1) / np.mean(x))
     vth = triode_n * thermal_voltage(temp_c) * float(np.std(np.log(itri), ddof=1))
-    ratios = tuple(rel(a[f"mm_i{j}"] / a["mm_i0"] + 0.0) / 1.0 for j in (1, 2, 3))
+    ratios = tuple(rel(a[f"mm_i{j}"] / a["mm_i0"]) for j in (1, 2, 3))
     return Sigmas(r1=rel(r1), r_sh=rel(rsh), vth=vth, vos=float(np.std(a["mm_vos"], ddof=1)),
                   ratio=ratios)
 
