@@ -1,8 +1,13 @@
 # Design failures
 
-Each failure met while designing, with its cause and fix. Figures are from
-ngspice runs of the schematics (block benches in `benches/blocks/` or the
-macro's benches), never from a layout.
+Each failure met while designing, with its cause and fix. Unless a note
+says otherwise, its figures are from ngspice runs of the schematics (block
+benches in `benches/blocks/` or the macro's benches). Five notes come from
+the drawn core: the stale Magic cell, the latch-up taps, the select
+implants, the core_loop configuration and the OTA-input fault's patch; what
+they found came from Magic's DRC, netgen's LVS and sign-off runs on the core
+extracted from its layout (capacitance only). The model's notes come from its
+fit decks, which run on that extracted core.
 
 ## magdac: 4–6 units a step cannot span ±20%
 Cause: with whole units a step and steps of 0.55–0.70%, rounding caps the

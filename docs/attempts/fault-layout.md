@@ -5,6 +5,10 @@ simulation sees (LVS still matches), caught by the shortest row that sees it,
 in a direction the trim cannot absorb (design review S5). Pending key:
 `fault-layout`.
 
+The planted layout fault is now `rcomp_resegmented` (see the last section):
+the premise of the first three attempts below, that a slip LVS passes can
+change only capacitance, was wrong.
+
 What the sign-off can see of a layout. `signoff run signoff/core.toml`
 extracts capacitance only (the style of this project); its LVS (signoff
 1.6c: Magic and netgen) compares every device's kind, terminals and size
@@ -69,7 +73,7 @@ eight (every dummy finger of the mirror) 58.1–61.7°. Rewiring all eight
 dummies of the array onto TOP is no slip of one line, and still leaves the
 row met at MAG 0.
 
-## Where this stands
+## Where this stood after three attempts (superseded below)
 No slip that LVS passes moves a row past its limit: the loop keeps 11.2° of
 room at its worst corner (71.2° at ss_cold, 72.4° at ff_hot, 72.6° at tt:
 `make crossings`, docs/runs/crossings.md) and capacitance costs it at most
@@ -78,3 +82,32 @@ room at its worst corner (71.2° at ss_cold, 72.4° at ff_hot, 72.6° at tt:
 row is planted in the layout and the schematic alike
 (`tests/faults/ota_inputs_swapped.patch`), so the drawn core's loop is
 covered by a planted fault that the extracted simulation catches.
+
+## The premise corrected: a re-segmented resistor (the planted fault)
+The first paragraph's reading of LVS left out one thing: series
+res_high_po devices are merged and compared by their total length only, so
+the number of segments is not compared. In the kit's model
+(`sky130_fd_pr__res_high_po.model.spice` under `$PDK_ROOT/sky130A/libs.ref`)
+each res_high_po device is a body of about 317 Ohm a square plus one head
+element of its own, `rhead` about 299 Ohm at w = 1 um (tc1 -430 ppm/C,
+tc2 12 ppm/C^2). Drawing the same lengths in more segments adds one head a
+segment to the extracted core, which LVS does not see (design review, third
+stage, T6).
+
+`tests/faults/rcomp_resegmented.patch` changes the core's rcomp call to
+`rcomp_draw 16 4 3.25 3.25 10 9` (R1 in 16 and the shunt in 4 segments of
+3.25 um, in place of 8 and 2 of 6.5 um): R1 gains 8 heads, about 2.4 kOhm.
+Runs on a copy of commit a2ee902 with the patch applied, after
+`make netlists layout`:
+- `signoff run signoff/core.toml --only drc,lvs`: DRC 1 of 1 and LVS 1 of 1
+  passed (area 1.0671e5 um^2, as drawn).
+- `signoff sim signoff/iref.toml trimmed --corner ss_cold --samples 0`
+  (core extracted, capacitance only; bias, magdac and tcdac schematic): TC
+  code 12, MAG code 63 (the top of its range), IOUT 19.082..19.086 uA,
+  error 5.58% (row: at most 3), box TC 84.8 ppm/C. Rows iout_tt,
+  iout_corner and iout_error missed; the rest met.
+The fault's entry in `signoff/iref.toml` expects `spec:iout_error` to fail.
+The slip lowers the current beyond the magnitude code's +20% at the slow
+corner with high resistors, so the trim cannot absorb it (a slip the other
+way, fewer and longer segments, was not run). The pending row
+`fault-layout` is removed.
