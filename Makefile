@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout extract test trim model plots signoff crossings clean
+.PHONY: all setup netlists layout extract test trim model plots signoff crossings m1region clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -81,6 +81,10 @@ signoff: setup netlists layout
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
 crossings: netlists layout
 	benches/blocks/crossings.sh docs/runs/crossings.md
+
+# rcomp's nfet M1: Vds against vdsat at the corners (outside CI, a minute).
+m1region: netlists
+	benches/blocks/m1region.sh docs/runs/m1-region.md
 
 clean:
 	rm -rf build
