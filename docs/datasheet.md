@@ -86,6 +86,36 @@ on the tree of commit 34d5a90).
 
 ![TC trim: the 25..85 °C TC of IOUT0 against the TC code at the three sign-off corners](tcsweep.png)
 
+## rcomp (the compensated resistor)
+
+R1 (res_high_po, 8 × W/L 1/6.5 µm) from TOP to MID, with the nfet M1
+(nfet_01v8, W/L 90/1, 9 fingers) from MID to VSS, shunted by RSH
+(res_high_po, 2 × 1/6.5 µm); M1's gate is the TC string's tap,
+VQ = k·VBG + (1 − k)·Vmid, k = (143 + code)/455.
+
+**M1 is saturated in weak inversion, not in triode** (Vds above vdsat at
+−40, 25 and 85 °C, at the trimmed TC code and at codes 0 and 31, at tt, ss,
+ff, sf, fs and at sf and fs with the resistors at both extremes): at tt,
+trimmed, 25 °C, Vgs 0.478 V, Vth 0.589 V, Vds 93.6 mV, vdsat 43.4 mV; over
+the corners vdsat − Vds is −67.4 mV at best (`m1region` block bench,
+schematic rcomp and tcdac, TOP forced to 0.5 V, `make m1region` on commit
+e11d50a, `docs/runs/m1-region.md`). Why: the kit's res_high_po has a
+positive TC, so M1 must give the negative TC, which nfet_01v8 has only near
+threshold, where vdsat is about 1.6 kT/q (32 mV at −40 °C). Its current
+then follows an exponential law (0.27 / 1.73 / 4.69 µA at −40 / 25 / 85 °C,
+tt, trimmed), which leaves the trimmed current a parabola, +1.0% at −40 °C
+against 25 °C.
+
+Three re-sizings for triode are recorded in `docs/attempts/rcomp-triode.md`
+(`m1region` and `tcwin` block benches, schematic, nine corners, on the tree
+of commit 4cbc962 with the sizes changed; not drawn, no extracted run). The
+best, R1 43 × 1/0.5 µm, RSH 1/3.3 µm, M1 1600/1, puts M1 in triode at every
+point with at least 2.7 mV to spare and brings the trimmed box TC to
+48.7–60.3 ppm/°C (landed 77.4–95.0) and the −40 °C curvature to +0.58 to
++0.70% (landed +0.90 to +1.08%), but its TC peaks 44–58 ppm/°C above zero,
+inside the window at five of the nine corners. The landed sizes stay; the
+triode item is pending (`rcomp-triode`).
+
 ## Noise (extracted)
 
 IOUT0's current noise from `.noise` of the whole macro at the default codes,

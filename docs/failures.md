@@ -210,3 +210,22 @@ instead of transient time=0 value"), so the "power-up" started from the
 powered state and checked nothing; and it was no faster (clean-clone CI run
 of 45940e4: the trimmed bench's samples took 220 s each against 195). Fix:
 reverted; the power-up is a deck of its own again, its supply a ramp alone.
+
+## rcomp: M1 saturated in weak inversion, not in triode
+Cause: the kit's res_high_po has a positive TC, so M1 must give the
+negative one, which nfet_01v8 has only near threshold; there vdsat is about
+1.6 kT/q (32 mV at −40 °C), and the landed sizes put Vmid at 80–100 mV (tt,
+trimmed, 25 °C: Vds 93.6 mV, vdsat 43.4 mV; `docs/runs/m1-region.md`).
+Not fixed: three re-sizings are recorded in `docs/attempts/rcomp-triode.md`;
+R1 in short head-heavy units with a 1.4 kΩ shunt and M1 of 1600/1 puts M1 in
+triode at every corner (box TC 49–60 against 77–95 ppm/°C) but leaves the TC
+peak inside the window at five of nine corners, so the landed sizes stay
+and `rcomp-triode` is pending.
+
+## rcomp: the landed R1 cannot compensate with Vmid under 32 mV
+Cause: with a shunt small enough for triode at −40 °C (one unit of 1/3.3 µm,
+1.4 kΩ) and M1 of 1600/1, the landed R1 (8 × 1/6.5 µm, 88% body) rises by
+more than Vmid can fall: the 25..85 °C TC peaks at −135 ppm/°C (tcwin, tt),
+no code reaches zero, and M1 still saturates at −40 °C by 2 mV. Fix (not
+kept): R1 of 1/0.5 µm units, whose zero-TC heads are 56% of them, halves the
+swing (attempt 2 of `docs/attempts/rcomp-triode.md`).
