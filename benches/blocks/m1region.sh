@@ -13,8 +13,10 @@ jobs=${JOBS:-2}
 corners="tt ss ff sf fs sf_highres sf_lowres fs_highres fs_lowres"
 dir=build/m1region/$(basename "$config" .toml)
 mkdir -p "$(dirname "$out")" "$dir"
+rm -f "$dir"/*.rc
 printf '%s\n' $corners | xargs -P "$jobs" -I{} sh -c \
-  'signoff sim "$0" m1region --corner "$1" --samples 0 --out "$2/$1" >"$2/$1.txt" 2>&1' "$config" {} "$dir"
+  'signoff sim "$0" m1region --corner "$1" --samples 0 --out "$2/$1" >"$2/$1.txt" 2>&1; echo $? >"$2/$1.rc"' "$config" {} "$dir"
+failed=0
 commit=$(git rev-parse --short HEAD)
 dirty=$(git status --porcelain -- xschem benches/blocks | grep -q . && echo ", with uncommitted changes in xschem/ or benches/blocks/")
 {
@@ -31,7 +33,11 @@ dirty=$(git status --porcelain -- xschem benches/blocks | grep -q . && echo ", w
     echo
     echo "## $corner"
     echo
-    if [ ! -f "$log" ] || ! grep -q '^triode_all = ' "$log"; then
+    # a run that failed (ngspice errors, no M1 to read) is reported as failed,
+    # whatever its log holds
+    if [ "$(cat "$dir/$corner.rc" 2>/dev/null)" != 0 ] || [ ! -f "$log" ] \
+        || ! grep -q '^triode_all = ' "$log"; then
+      failed=$((failed + 1))
       echo "FAILED: $(tr '\n' ' ' <"$dir/$corner.txt")"
       continue
     fi
@@ -50,3 +56,7 @@ dirty=$(git status --porcelain -- xschem benches/blocks | grep -q . && echo ", w
   done
 } >"$out"
 echo "wrote $out"
+if [ "$failed" -gt 0 ]; then
+  echo "m1region: $failed corner(s) failed" >&2
+  exit 1
+fi

@@ -1,0 +1,15 @@
+# The m1region bench on a stand-in rcomp (tests/test_m1region.py).
+include = "benches/blocks/corners.toml"
+name = "m1region-noxm1"
+
+[[cell]]
+name = "rcomp"
+schematic = "tests/cases/m1region/noxm1.spice"
+
+[[cell]]
+name = "tcdac"
+schematic = "build/spice/tcdac.spice"
+
+[[bench]]
+name = "m1region"
+deck = "benches/blocks/m1region.sp"
