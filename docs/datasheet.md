@@ -99,7 +99,7 @@ ff, sf, fs and at sf and fs with the resistors at both extremes): at tt,
 trimmed, 25 °C, Vgs 0.478 V, Vth 0.589 V, Vds 93.6 mV, vdsat 43.4 mV; over
 the corners vdsat − Vds is −67.4 mV at best (`m1region` block bench,
 schematic rcomp and tcdac, TOP forced to 0.5 V, `make m1region` on commit
-e11d50a, `docs/runs/m1-region.md`). Why: the kit's res_high_po has a
+ae1b910, `docs/runs/m1-region.md`). Why: the kit's res_high_po has a
 positive TC, so M1 must give the negative TC, which nfet_01v8 has only near
 threshold, where vdsat is about 1.6 kT/q (32 mV at −40 °C). Its current
 then follows an exponential law (0.27 / 1.73 / 4.69 µA at −40 / 25 / 85 °C,

@@ -9,7 +9,8 @@ recorded attempts; otherwise the landed sizes stay, the region is stated,
 and `rcomp-triode` stays pending with the best figure. Pending key:
 `rcomp-triode`.
 
-Landed (commit 4cbc962, `docs/runs/m1-region.md`): R1 8 × W/L 1/6.5 µm,
+Landed (`make m1region` on commits e11d50a and ae1b910, the same figures,
+`docs/runs/m1-region.md`): R1 8 × W/L 1/6.5 µm,
 shunt RSH 2 × 1/6.5 µm, M1 W/L 90/1 (9 fingers), TC taps at (143 + c)/455.
 M1 is saturated in weak inversion at every point of the bench: tt, trimmed,
 25 °C, Vds 93.6 mV against vdsat 43.4 mV, Vgs 0.478 V against Vth 0.589 V.
