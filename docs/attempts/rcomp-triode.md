@@ -17,6 +17,11 @@ M1 is saturated in weak inversion at every point of the bench: tt, trimmed,
 
 ## Analysis (the kit's models)
 
+The figures in this section come from scratch ngspice decks on this machine
+(the kit's combined models as the `m1region` run includes them, tt unless
+said; not committed): they are analysis that steered the attempts. Every
+attempt's figures below come from the committed benches.
+
 - vdsat in weak inversion. nfet_01v8 W/L 10/1, Vds 30 mV, the kit's
   combined tt models (a scratch DC sweep of the gate, not kept): vdsat
   32.0 / 32.6 / 41.3 / 56.3 mV at −40 °C for Vg 0.40 / 0.50 / 0.60 / 0.65 V
@@ -140,8 +145,9 @@ Dropped, for three reasons:
 - The window's reach. The TC peaks only 44–58 ppm/°C above zero, inside
   the window at five corners (tt, ff, sf, sf_highres, sf_lowres). At sf with
   high resistors the whole window spans −9 to +14 ppm/°C (landed −13 to
-  +320), and the TC falls over the top 13 codes: a die whose TC mismatch
-  moves it a few ppm/°C has no code left, and the trim's three-point
+  +320), and the TC falls over the top 13 codes: a die whose mismatch
+  moves its TC by more than 9 ppm/°C one way or 14 the other has no code
+  left, and the trim's three-point
   interpolation meets a TC curve that turns over. This is the architecture's
   rule that the window spans the rising side only, and the one room the
   landed window already lacks (`tc-window-skew`).
