@@ -232,5 +232,6 @@ Cause: with a shunt small enough for triode at −40 °C (one unit of 1/3.3 µm,
 1.4 kΩ) and M1 of 1600/1, the landed R1 (8 × 1/6.5 µm, 88% body) rises by
 more than Vmid can fall: the 25..85 °C TC peaks at −135 ppm/°C (tcwin, tt),
 no code reaches zero, and M1 still saturates at −40 °C by 2 mV. Fix (not
-kept): R1 of 1/0.5 µm units, whose zero-TC heads are 56% of them, halves the
+kept): R1 of 1/0.5 µm units, whose heads (326 / 300 / 303 Ω at −40 / 25 /
+85 °C against the body's +6.1%: `benches/blocks/res_head.sp`) are 56% of them, halves the
 swing (attempt 2 of `docs/attempts/rcomp-triode.md`).
