@@ -6,9 +6,14 @@ its four cascoded PMOS outputs is to hold 20 µA within ±3% from −40 to 85 °
 and 1.62 to 1.98 V after a two-temperature production trim. It forces a tap
 of the chip's 1.2 V bandgap across a resistor built to cancel its own
 temperature coefficient: res_high_po (positive TC in this kit) in series with
-an nfet_01v8 in triode below its zero-TC gate voltage (negative TC), shunted
-by res_high_po, its gate following part of its drain through the TC string's
-foot. A 6-bit magnitude code and a 5-bit TC code select taps of two
+an nfet_01v8 below its zero-TC gate voltage (negative TC), shunted by
+res_high_po, its gate following part of its drain through the TC string's
+foot. The specification puts that nfet in triode; in this design it is
+**saturated in weak inversion** (Vds above vdsat at every temperature, code
+and corner of the `m1region` block bench: at tt, trimmed, 25 °C, Vds
+93.6 mV against vdsat 43.4 mV, schematic, `docs/runs/m1-region.md`). Three
+re-sizings that put it in triode left the TC peak inside the window and
+were not kept (`docs/attempts/rcomp-triode.md`); the item is pending. A 6-bit magnitude code and a 5-bit TC code select taps of two
 res_high_po strings; the production procedure sets TC first (25 and 85 °C)
 and magnitude second (25 °C).
 
