@@ -9,7 +9,9 @@ Symbols, per temperature T (C) and supply VDD:
   I1    = (VF + Vos(T) - Vmid) / R1(T)         the OTA forces VF (+ its offset) on TOP
   I1 + I_tc = Vmid / R_sh(T) + I_tri(VQ, Vmid, T)   what reaches MID leaves through
                                                the shunt and the triode nfet
-  IOUT_j = M_j * I1 * (1 + lam * (VDD - VDD0)) the mirror's ratio and line term
+  IOUT_j = M_j(T) * I1 * (1 + lam(T) * (VDD - VDD0))   the mirror's ratio and line term
+Vos(T), M_j(T) and lam(T) are quadratics about 25 C (a value at 25 C and two
+coefficients: three temperatures fix them).
 A resistor is its zero-TC heads plus a body with tc1, tc2 about 25 C. The triode
 nfet follows a charge-based (EKV) channel law, valid from weak to strong
 inversion, with Kn(T) = Kn25 (T/T0)^-mu, Vth(T) = Vth25 - alpha (T - 25 C) and
@@ -57,6 +59,10 @@ class Triode:
     alpha: float = 0.0
     mu: float = 1.5
     n: float = 1.3
+    corr: tuple = ()
+    """corr: the law's residual over the fitted box, empty for none:
+    (temps, box, coefficients) with box = (vg_lo, vg_hi, vd_lo, vd_hi) and one
+    tuple of CORR_TERMS coefficients a temperature (see correction())."""
 
 
 def ekv_f(x):
@@ -66,8 +72,37 @@ def ekv_f(x):
     return soft * soft
 
 
-def triode_current(vg, vd, temp_c, t):
-    """Drain current (A) of the triode nfet, source and body at 0 V."""
+CORR_DEG = (4, 2)          # the residual's degree in the gate and in the drain voltage
+
+
+def corr_basis(vg, vd, box):
+    """The residual's terms at (vg, vd), each voltage scaled to -1..1 over the
+    box and held at its edge outside it."""
+    vg_lo, vg_hi, vd_lo, vd_hi = box
+    q = max(-1.0, min(1.0, (2.0 * vg - vg_lo - vg_hi) / (vg_hi - vg_lo)))
+    d = max(-1.0, min(1.0, (2.0 * vd - vd_lo - vd_hi) / (vd_hi - vd_lo)))
+    return [q ** a * d ** b for a in range(CORR_DEG[0] + 1) for b in range(CORR_DEG[1] + 1)]
+
+
+def correction(vg, vd, temp_c, corr):
+    """ln of the measured over the EKV law's current: a polynomial in the gate
+    and drain voltages at each fitted temperature, its value quadratic
+    (Lagrange) in temperature between them."""
+    temps, box, coeffs = corr
+    basis = corr_basis(vg, vd, box)
+    values = [sum(c * b for c, b in zip(cs, basis)) for cs in coeffs]
+    out = 0.0
+    for i, ti in enumerate(temps):
+        w = 1.0
+        for j, tj in enumerate(temps):
+            if j != i:
+                w *= (temp_c - tj) / (ti - tj)
+        out += w * values[i]
+    return out
+
+
+def ekv_current(vg, vd, temp_c, t):
+    """Drain current (A) of the charge-based law alone, source and body at 0 V."""
     ut = thermal_voltage(temp_c)
     kn = t.kn25 * ((temp_c + KELVIN) / (T0_C + KELVIN)) ** (-t.mu)
     vth = t.vth25 - t.alpha * (temp_c - T0_C)
@@ -76,11 +111,19 @@ def triode_current(vg, vd, temp_c, t):
     return ispec * (ekv_f(vp / ut) - ekv_f((vp - vd) / ut))
 
 
+def triode_current(vg, vd, temp_c, t):
+    """Drain current (A) of the triode nfet, source and body at 0 V: the EKV
+    law times exp(its fitted residual), if the Triode has one."""
+    i = ekv_current(vg, vd, temp_c, t)
+    return i * math.exp(correction(vg, vd, temp_c, t.corr)) if t.corr else i
+
+
 @dataclass(frozen=True)
 class Params:
     """One die's parameters. rho[mag] and k[tc] are the strings' tap ratios;
-    vos25 and vos_tc the OTA's offset (V, V/C); mirror[j] the ratio of output j
-    to I1; lam the line term (1/V)."""
+    vos25, vos_tc, vos_tc2 the OTA's offset (V, V/C, V/C^2); mirror[j] the
+    ratio of output j to I1 at 25 C and mirror_tc[j] its (c1, c2), relative;
+    lam the line term (1/V) at 25 C and lam_tc its (c1, c2), absolute."""
     vbg: float
     rbg: float
     r_mag: Resistor
@@ -92,8 +135,11 @@ class Params:
     triode: Triode
     vos25: float = 0.0
     vos_tc: float = 0.0
+    vos_tc2: float = 0.0
     mirror: tuple = (1.0, 1.0, 1.0, 1.0)
+    mirror_tc: tuple = ((0.0, 0.0),) * 4
     lam: float = 0.0
+    lam_tc: tuple = (0.0, 0.0)
     notes: dict = field(default_factory=dict, compare=False)
 
 
@@ -124,7 +170,8 @@ def solve(p, temp_c, vdd, tc, mag, iterations=200):
     rtc = p.r_tc.at(temp_c)
     if min(r1, rsh, p.r_mag.at(temp_c), rtc) <= 0:
         raise ModelError(f"a resistance is not positive at {temp_c} C")
-    vos = p.vos25 + p.vos_tc * (temp_c - T0_C)
+    dt = temp_c - T0_C
+    vos = p.vos25 + p.vos_tc * dt + p.vos_tc2 * dt * dt
     rho, k = p.rho[mag], p.k[tc]
 
     def nodes(vmid):
@@ -152,5 +199,7 @@ def solve(p, temp_c, vdd, tc, mag, iterations=200):
             break
     vmid = 0.5 * (lo + hi)
     vb, vf, i_tc, vq, i1 = nodes(vmid)
-    line = 1.0 + p.lam * (vdd - VDD0)
-    return Solution(vb, vf, vq, vmid, i1, i_tc, tuple(m * i1 * line for m in p.mirror))
+    lam = p.lam + p.lam_tc[0] * dt + p.lam_tc[1] * dt * dt
+    line = 1.0 + lam * (vdd - VDD0)
+    ratios = (m * (1.0 + c1 * dt + c2 * dt * dt) for m, (c1, c2) in zip(p.mirror, p.mirror_tc))
+    return Solution(vb, vf, vq, vmid, i1, i_tc, tuple(m * i1 * line for m in ratios))

@@ -25,8 +25,9 @@ def nominal():
                   triode=Triode(4.8e-2, 0.623, 3.6e-4, 0.92, 1.48), mirror=(1.0,) * 4, lam=3e-4)
 
 
-ZERO = Sigmas(0.0, 0.0, 0.0, 0.0, (0.0, 0.0, 0.0), 0.0, 0.0, 0.0)
-SOME = Sigmas(0.004, 0.008, 4e-4, 7e-4, (0.001, 0.001, 0.001), reading=2e-5)
+ZERO = Sigmas.plain()
+SOME = Sigmas.plain(vth=4e-4, kn=0.002, vos=7e-4, ratio=0.001, r1=(0.003, 0.01), r_sh=(0.006, 0.02),
+                    mag_unit=0.029, tc_unit=0.012, process=(0.006, 0.009, 0.035, 0.025), reading=2e-5)
 
 
 def test_zero_sigma_gives_the_nominal_die_every_time():
@@ -105,6 +106,55 @@ def test_compare_picks_the_worst_in_both_orders():
         assert t == (85 if second == 0.995 else -40)
 
 
-def test_string_sigma_default_is_the_kit_coefficient():
-    assert SOME.mag_unit == pytest.approx(0.0206)
-    assert SOME.tc_unit == pytest.approx(0.0206 / math.sqrt(0.35 * 17))
+def cov3(sds, corr):
+    """A covariance over the three temperatures: sds, one correlation."""
+    return tuple(tuple(sds[i] * sds[j] * (1.0 if i == j else corr) for j in range(3)) for i in range(3))
+
+
+SET = Sigmas(triode=((3e-3 ** 2, 0.3 * 3e-3 * 0.02), (0.3 * 3e-3 * 0.02, 0.02 ** 2)),
+             vos=cov3((2e-4, 1e-4, 3e-4), 0.5),
+             ratio=(cov3((0.002, 0.001, 0.0015), 0.7), cov3((0.001, 0.001, 0.001), 0.9),
+                    cov3((0.003, 0.001, 0.002), 0.2)),
+             r1=(0.004, 0.02), r_sh=(0.008, 0.04), mag_unit=0.029, tc_unit=0.012,
+             process=(0.006, 0.009, 0.035, 0.025))
+
+
+def test_2000_dies_draw_each_sigma_as_set():
+    import numpy as np
+    from model.dies import MM_TEMPS
+    from model.equations import T0_C
+    nom = nominal()
+    rng = np.random.default_rng(11)
+    dies = [draw(nom, SET, STR, rng) for _ in range(2000)]
+    sd = lambda xs: float(np.std(xs, ddof=1))
+    p_vth, p_kn, p_sheet, p_head = SET.process
+    got, want = {}, {}
+    got["vth"] = sd([d.triode.vth25 for d in dies])
+    want["vth"] = math.hypot(p_vth, 3e-3)
+    got["kn"] = sd([math.log(d.triode.kn25 / nom.triode.kn25) for d in dies])
+    want["kn"] = math.hypot(p_kn, 0.02)
+    got["r1 body"] = sd([d.r1.r25 / nom.r1.r25 for d in dies])
+    want["r1 body"] = math.hypot(p_sheet, 0.004)
+    got["r1 head"] = sd([d.r1.head / nom.r1.head for d in dies])
+    want["r1 head"] = math.hypot(p_head, 0.02)
+    got["shunt head"] = sd([d.r_sh.head / nom.r_sh.head for d in dies])
+    want["shunt head"] = math.hypot(p_head, 0.04)
+    got["sheet"] = sd([d.r_mag.r25 / nom.r_mag.r25 for d in dies])
+    want["sheet"] = p_sheet
+    for i, t in enumerate(MM_TEMPS):
+        dt = t - T0_C
+        got[f"vos {t}"] = sd([d.vos25 + d.vos_tc * dt + d.vos_tc2 * dt * dt for d in dies])
+        want[f"vos {t}"] = math.sqrt(SET.vos[i][i])
+        for j in (1, 2, 3):
+            got[f"ratio {j} {t}"] = sd([d.mirror[j] * (1 + d.mirror_tc[j][0] * dt + d.mirror_tc[j][1] * dt * dt)
+                                        / d.mirror[0] for d in dies])
+            want[f"ratio {j} {t}"] = math.sqrt(SET.ratio[j - 1][i][i])
+    # a tap's ratio spreads as sigma sqrt(n (N - n) / N^3) for n units below it of N
+    for name, taps, total, sigma, field in (("mag", STR.mag_taps, STR.mag_total, SET.mag_unit, "rho"),
+                                            ("tc", STR.tc_taps, STR.tc_total, SET.tc_unit, "k")):
+        for code in (0, len(taps) // 2, len(taps) - 1):
+            n = taps[code]
+            got[f"{name} tap {code}"] = sd([getattr(d, field)[code] for d in dies])
+            want[f"{name} tap {code}"] = sigma * math.sqrt(n * (total - n) / total ** 3)
+    for key in want:
+        assert got[key] == pytest.approx(want[key], rel=0.10), key

@@ -77,3 +77,36 @@ def test_codes_outside_the_tables_fail():
         solve(resistive(), 25, 1.8, 1, 0)
     with pytest.raises(ModelError):
         solve(resistive(r1=Resistor(-1.0)), 25, 1.8, 0, 0)
+
+
+def balanced(vmid=0.09, temp_c=25.0, r_tc=1.0e6):
+    """Params whose MID balances at vmid by construction, with a finite TC
+    string and a live triode: the shunt is chosen last, from the node's
+    currents written out here term by term (VBG's node, the TC string's
+    current into MID, the triode's current at its gate)."""
+    vbg, rbg, r_mag, r1 = 1.2, 5e3, Resistor(1.8e6), Resistor(20e3, 5e-4, 0.0, 2400)
+    rho, k, vos = 0.41, 0.35, 1e-3
+    tri = Triode(kn25=4.8e-2, vth25=0.62, alpha=4e-4, mu=1.2, n=1.45)
+    g_bg, g_mag, g_tc = 1 / rbg, 1 / r_mag.at(temp_c), 1 / r_tc
+    vb = (vbg * g_bg + vmid * g_tc) / (g_bg + g_mag + g_tc)     # KCL at the VBG pin
+    i1 = (rho * vb + vos - vmid) / r1.at(temp_c)
+    i_tc = (vb - vmid) / r_tc                                     # flows into MID
+    vq = vmid + k * (vb - vmid)
+    i_tri = triode_current(vq, vmid, temp_c, tri)
+    rsh = vmid / (i1 + i_tc - i_tri)
+    p = Params(vbg=vbg, rbg=rbg, r_mag=r_mag, rho=(rho,), r_tc=Resistor(r_tc), k=(k,), r1=r1,
+               r_sh=Resistor(rsh), triode=tri, vos25=vos, mirror=(1.0, 1.01, 0.99, 1.0))
+    return p, dict(vb=vb, vq=vq, i1=i1, i_tc=i_tc, i_tri=i_tri)
+
+
+def test_known_answer_with_the_tc_string_and_a_live_triode():
+    p, want = balanced()
+    assert want["i_tc"] > 0.5e-6 and want["i_tri"] > 0.5e-6     # both terms matter here
+    s = solve(p, 25, 1.8, 0, 0)
+    assert s.vmid == pytest.approx(0.09, rel=1e-6)
+    assert s.vbg_pin == pytest.approx(want["vb"], rel=1e-9)
+    assert s.vq == pytest.approx(want["vq"], rel=1e-6)
+    assert s.i_tc == pytest.approx(want["i_tc"], rel=1e-5)
+    assert s.i1 == pytest.approx(want["i1"], rel=1e-6)
+    assert s.iout[2] == pytest.approx(0.99 * want["i1"], rel=1e-6)
+

@@ -24,8 +24,9 @@ def test_probes_reach_top_in_the_extracted_core(tmp_path):
                       ".param vbg=1.2 rbg=5000\n.temp 25\n")
     die = SimulatedDie(header=header, netlist=NETLIST, workdir=tmp_path, vbg=1.2, rbg=5000,
                        name="probe")
-    values, _ = die.run("model-rcomp", fit.rcomp_deck(), dut=False, consumers=False)
-    r1, rsh, triode, _ = fit.rcomp_from(values)
+    vqs, forces = fit.sweep(1.2)
+    values = fit.run_steps(die, "model-rcomp", *fit.rcomp_deck(vqs, forces))
+    r1, rsh, triode, _ = fit.rcomp_from(values, vqs, forces, 8 * 299.5, 2 * 299.5)
     # 8 segments of 1 x 6.5 um and 2 of them: about 19 and 4.8 kOhm at 25 C
     assert 15e3 < r1.at(25) < 25e3
     assert 3.5e3 < rsh.at(25) < 6.5e3
