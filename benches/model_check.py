@@ -2,7 +2,7 @@
 
 The model's parameters come from block decks of this run's netlist alone
 (model.fit.fit_blocks: single resistors, the forced core, the strings, the
-core in its loop), never from the macro die that it is compared with. The
+core in its loop, the mirror with I1 read at a held MID), never from the macro die that it is compared with. The
 transistor die of this run is trimmed once by the production procedure; model
 and transistors are then evaluated at those same codes over the trimmed
 bench's grid (-40..85 C, 1.62..1.98 V, four outputs). The model never trims
@@ -14,7 +14,7 @@ Figures:
   error_pct        the worst |I_model / I_transistors - 1| over the grid
   error_t, error_v where that worst lies (C, V)
   error_ends_pct   the same at the code ends, 1.8 V; error_ends_tc, _mag, _t
-  triode_fit_pct   the EKV law's worst miss of its own sweep points
+  triode_fit_pct   the triode law's worst miss of its own sweep points
   vq_min_v, vq_max_v  the gate voltages that the code ends reach, inside the
                    sweep of sweep_vq_min_v..sweep_vq_max_v (checked)
   the fitted parameters, for the record: r1_kohm, r1_tc1_ppm, r1_head_ohm,

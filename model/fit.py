@@ -21,12 +21,18 @@ extracted, bias and the strings as schematics), run through a die's run()
            every other tap from the string's unit counts (xschem/gen_dac.py);
   loop     bias and the core enabled in its loop, VF driven at the default
            code's tap, VQ following MID as the TC string makes it, the
-           consumers on the outputs: the OTA's offset V(TOP) - VF, each
-           output's ratio to I1 = (V(TOP) - V(MID)) / R1 (R1 from rcomp), and
-           the line term from 1.62 and 1.98 V, at -40, 25 and 85 C.
+           consumers on the outputs: the OTA's offset V(TOP) - VF at 1.8 V and
+           the line term from IOUT0 at 1.62 and 1.98 V, at -40, 25 and 85 C;
+  mirror   the same loop with MID held at 0 V by a source, so that all of I1
+           leaves through it (the shunt and the triode carry nothing at 0 V):
+           I1 set near 20 uA by VF = 20 uA R1(T) and read there, and each
+           output's ratio to it, at -40, 25 and 85 C.
 A resistor's heads are the kit deck's head of its width, one a device; its
 body's r25, tc1 and tc2 pass through the three temperatures. The triode's
-EKV parameters are a least-squares fit to the sweep.
+EKV parameters are a least-squares fit to the sweep, and the law's residual
+over the sweep's box a polynomial at each temperature (fit_triode).
+Every deck is a list of operating points whose values are printed into a
+file once all have run (op_steps, run_steps).
 """
 
 import json

@@ -210,3 +210,40 @@ instead of transient time=0 value"), so the "power-up" started from the
 powered state and checked nothing; and it was no faster (clean-clone CI run
 of 45940e4: the trimmed bench's samples took 220 s each against 195). Fix:
 reverted; the power-up is a deck of its own again, its supply a ramp alone.
+
+## Model: model_check compared the die with itself
+Cause: the OTA's offset, the mirror's ratios and the line term were read
+from the transistor die that model_check then compared with, and R1 and the
+shunt fitted through that die's three temperatures, so at the trim point the
+model returned the die's own current: dropping the TC string's current into
+MID moved the agreement 0.13%, a swapped sign 0.27%, both inside the 0.5%
+row (design review T2). Fix: every parameter from block decks of the same
+netlist (`model/fit.py`: single resistors, the forced core, the strings, the
+core in its loop, the mirror with I1 read at a held MID), and a unit test
+with a known answer that a swapped sign of the string's current fails.
+
+## Model: the 1000 dies drew mismatch about fixed nominals
+Cause: each die was a mismatch draw about the corner's fitted nominal, the
+offsets and ratios at 25 °C only, the string units without the kit's head
+term, R1's TC fixed: with every sigma tripled the yield stayed 100% (design
+review T3). Fix: dies draw the kit's process spreads (nfet Vth and Kn,
+res_high_po sheet and heads) and mismatch of the triode's Vth and Kn, R1's
+and the shunt's heads and bodies apart, the units with both kit terms, and
+the offsets and ratios at −40, 25 and 85 °C (`model/dies.py`); a test draws
+2000 dies and finds each sigma within 10% of its set value.
+
+## Model: two kit figures typed by hand
+Cause: the fit took two 300 Ω heads a res_high_po segment; the kit's model
+(`models_resistors.spice`) has one head element a device, 345.83/(w + 0.156)
+Ω, 299.5 Ω at w = 1 µm, and a head mismatch of 6.3%/√w beside the body's
+2.06%·µm/√(w·l) (design review T4). Fix: `model/kit.py` holds the kit's
+expressions, a test reads them from the kit's files, and the fit measures
+each width's head at the run's corner from single devices at l and 2l.
+
+## Model: printed values cut by ngspice's notes
+Cause: the first run of the wider rcomp sweep printed `p44_top = 7.98Note:
+Starting dynamic gmin stepping` — ngspice writes its notes to stderr
+unbuffered and its printed values to stdout in blocks, both into one log, so
+a note can land inside a value. Fix: every model deck keeps each operating
+point's values in its own plot and prints them all into a file at the end
+(`model.fit.op_steps`, `run_steps`); a garbled line there is an error.
