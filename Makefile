@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout extract test trim model plots signoff crossings clean
+.PHONY: all setup netlists layout extract test trim model model-skew plots signoff crossings clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -65,6 +65,12 @@ trim: setup netlists layout
 model: setup netlists layout
 	signoff sim signoff/iref.toml model_check --corner tt
 	signoff sim signoff/iref.toml model_yield --corner tt
+
+# The model's yield at the skew corners, sf and fs with the resistors at both
+# extremes (benches/blocks/model.toml; outside CI, tens of minutes): writes
+# docs/runs/model-skew.md.
+model-skew: setup netlists layout
+	benches/blocks/model_skew.sh docs/runs/model-skew.md
 
 # The datasheet's curves from the last whole sign-off run (build/signoff/iref);
 # matplotlib is pinned for the docs alone.

@@ -88,8 +88,8 @@ def op_steps(steps, out):
     """Control lines of a deck of operating points. steps: (setup lines,
     {name: expression}) each; every operating point keeps its values in its
     own plot (op1, op2, ...), and all are printed at the end into the file out,
-    never into the log: ngspice writes its notes (gmin stepping) to stderr,
-    and a note can land inside a printed line there."""
+    never into the log: ngspice's notes (gmin stepping) reach the log through
+    another buffer than its printed values and can land inside a value."""
     lines, prints = [], []
     for k, (setup, values) in enumerate(steps, 1):
         lines += [*setup, "op", *(f"let {n} = {e}" for n, e in values.items())]

@@ -242,8 +242,8 @@ each width's head at the run's corner from single devices at l and 2l.
 
 ## Model: printed values cut by ngspice's notes
 Cause: the first run of the wider rcomp sweep printed `p44_top = 7.98Note:
-Starting dynamic gmin stepping` — ngspice writes its notes to stderr
-unbuffered and its printed values to stdout in blocks, both into one log, so
-a note can land inside a value. Fix: every model deck keeps each operating
+Starting dynamic gmin stepping` — the note and the printed values reach
+the one log through separate buffers (the values in blocks), so a note can
+land inside a value. Fix: every model deck keeps each operating
 point's values in its own plot and prints them all into a file at the end
 (`model.fit.op_steps`, `run_steps`); a garbled line there is an error.
