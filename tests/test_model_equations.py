@@ -110,3 +110,31 @@ def test_known_answer_with_the_tc_string_and_a_live_triode():
     assert s.i1 == pytest.approx(want["i1"], rel=1e-6)
     assert s.iout[2] == pytest.approx(0.99 * want["i1"], rel=1e-6)
 
+
+
+def test_a_swapped_sign_of_the_tc_string_current_fails():
+    """The node written with the TC string's current leaving MID (the slip
+    of design review T2): its shunt balances MID at 0.09 V only with the sign
+    swapped, so solve, which counts the current into MID, lands elsewhere, by
+    far more than the known answer's tolerance; and the string's load on the
+    VBG pin, swapped, would move VBG' by more than its tolerance too."""
+    from dataclasses import replace
+    p, want = balanced()
+    rsh_swapped = 0.09 / (want["i1"] - want["i_tc"] - want["i_tri"])
+    s = solve(replace(p, r_sh=Resistor(rsh_swapped)), 25, 1.8, 0, 0)
+    assert abs(s.vmid / 0.09 - 1.0) > 0.05           # 10% here
+    right = solve(p, 25, 1.8, 0, 0)
+    g_bg, g_mag, g_tc = 1 / p.rbg, 1 / p.r_mag.at(25), 1 / p.r_tc.at(25)
+    vb_swapped = (p.vbg * g_bg - right.vmid * g_tc) / (g_bg + g_mag + g_tc)
+    assert abs(vb_swapped / right.vbg_pin - 1.0) > 1e-6
+
+
+def test_the_tc_string_moves_the_answer():
+    """With the string's resistance finite, its current moves MID and I1 by
+    more than the known answer's tolerance: a model that dropped it fails."""
+    from dataclasses import replace
+    p, want = balanced()
+    with_string = solve(p, 25, 1.8, 0, 0)
+    without = solve(replace(p, r_tc=Resistor(math.inf)), 25, 1.8, 0, 0)
+    assert abs(without.vmid / with_string.vmid - 1.0) > 0.02   # 4.5% here
+    assert abs(without.i1 / with_string.i1 - 1.0) > 0.01       # 1.6% here
