@@ -247,3 +247,16 @@ the one log through separate buffers (the values in blocks), so a note can
 land inside a value. Fix: every model deck keeps each operating
 point's values in its own plot and prints them all into a file at the end
 (`model.fit.op_steps`, `run_steps`); a garbled line there is an error.
+
+## Model: the model fault failed through a law extrapolated past its fit
+Cause: with `tcdac_foot_long` the codes put the triode's gate at 0.57–0.60 V
+while the rcomp sweep stopped at 0.52 V, so model_yield failed on the law's
+extrapolation, and the patch said the chosen code's TC was "far from zero"
+where it was −12 ppm/°C (design review T5). Fix: the rcomp sweep's VQ and
+current ranges follow the strings' unit counts of the netlist being fitted
+(`model.fit.sweep`), so the patched netlist is fitted over its own codes
+(0.463–0.690 V against 0.509–0.605 V reached); `model.fit.cover` fails a fit
+that a code leaves. Runs of 8339de2 with the patch at tt: the transistor die
+trims to TC 29, MAG 13, error 4.02% (flat from 25 to 85 °C, 4% low at
+−40 °C); the model lies within 0.05% of it at those codes, and model_yield
+gives 0% at tt and ss_cold. The patch now says that.
