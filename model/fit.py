@@ -515,7 +515,8 @@ def fit_blocks(die):
 
 def cover(params, temps=FIT_TEMPS, vdd=1.8):
     """Every code end (TC 0/31 x MAG 0/63) at temps must put VQ and the
-    current into MID inside the rcomp sweep: (lowest VQ, highest VQ, lowest
+    current into MID inside the rcomp sweep, and VQ and MID inside the box
+    over which the triode's law was fitted: (lowest VQ, highest VQ, lowest
     current, highest current) that the codes reach; a FitError if outside."""
     from model.equations import solve
     vq_lo, vq_hi = params.notes["sweep_vq"]
@@ -525,13 +526,20 @@ def cover(params, temps=FIT_TEMPS, vdd=1.8):
         for tc in (0, len(params.k) - 1):
             for mag in (0, len(params.rho) - 1):
                 s = solve(params, t, vdd, tc, mag)
-                seen.append((s.vq, s.i1 + s.i_tc))
-    vq = [x for x, _ in seen]
-    cur = [y for _, y in seen]
+                seen.append((s.vq, s.i1 + s.i_tc, s.vmid))
+    vq = [x for x, _, _ in seen]
+    cur = [y for _, y, _ in seen]
+    mid = [z for _, _, z in seen]
     if min(vq) < vq_lo or max(vq) > vq_hi or min(cur) < a_lo or max(cur) > a_hi:
         raise FitError(f"the codes reach VQ {min(vq):.4g}..{max(vq):.4g} V and "
                        f"{min(cur) * 1e6:.4g}..{max(cur) * 1e6:.4g} uA into MID, outside the rcomp "
                        f"sweep's {vq_lo:.4g}..{vq_hi:.4g} V, {a_lo * 1e6:.4g}..{a_hi * 1e6:.4g} uA")
+    if params.triode.corr:
+        g_lo, g_hi, d_lo, d_hi = params.triode.corr[1]
+        if min(vq) < g_lo or max(vq) > g_hi or min(mid) < d_lo or max(mid) > d_hi:
+            raise FitError(f"the codes reach VQ {min(vq):.4g}..{max(vq):.4g} V and MID "
+                           f"{min(mid):.4g}..{max(mid):.4g} V, outside the triode law's fitted "
+                           f"{g_lo:.4g}..{g_hi:.4g} V and {d_lo:.4g}..{d_hi:.4g} V")
     return min(vq), max(vq), min(cur), max(cur)
 
 

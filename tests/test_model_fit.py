@@ -295,3 +295,49 @@ def test_noise_garbled_fails(case):
         freqs, dens = [20.0, 1e3, 1e5], [1e-10, 1e-11, 1e-12]
     with pytest.raises(noise.NoiseError):
         noise.noise_from(values, freqs, dens)
+
+
+PRODUCT_UNITS = (tuple(800 + 8 * m for m in range(64)), 2500, tuple(143 + c for c in range(32)), 455)
+FAULT_UNITS = (PRODUCT_UNITS[0], 2500, tuple(183 + c for c in range(32)), 455)
+
+
+@pytest.mark.parametrize("units, vq_hi", [(PRODUCT_UNITS, 174 / 455 * 1.2 + 281 / 455 * 0.2 + 0.02),
+                                          (FAULT_UNITS, 214 / 455 * 1.2 + 241 / 455 * 0.2 + 0.02)])
+def test_sweep_follows_the_strings_units(monkeypatch, units, vq_hi):
+    """The rcomp sweep from the strings of the netlist being fitted: the
+    lowest tap at MID = 0 to the highest at MID_MAX_V (0.2 V), 20 mV beyond;
+    a longer foot (the model fault) moves both ends up."""
+    monkeypatch.setattr(fit, "string_units", lambda: units)
+    vqs, forces = fit.sweep(1.2)
+    assert vqs[0] == pytest.approx(units[2][0] / 455 * 1.2 - 0.02, rel=1e-9)
+    assert vqs[-1] == pytest.approx(vq_hi, rel=1e-9)
+    assert len(vqs) == fit.SWEEP_POINTS
+    span = 1304 / 800
+    assert forces[0] == pytest.approx(0.9 * 20e-6 / span, rel=1e-9)
+    assert forces[-1] == pytest.approx(1.1 * 20e-6 * span, rel=1e-9)
+
+
+def swept(vq=(0.2, 0.8), amps=(1e-6, 80e-6), box=(0.2, 0.8, 0.0, 0.4)):
+    """params() with a sweep's notes and a zero residual over box."""
+    from dataclasses import replace
+    from model.equations import corr_basis
+    zero = tuple(0.0 for _ in corr_basis(0.0, 0.0, (0, 1, 0, 1)))
+    tri = replace(TRUE, corr=((-40.0, 25.0, 85.0), box, (zero,) * 3))
+    return replace(params(), triode=tri, notes={"sweep_vq": vq, "sweep_a": amps})
+
+
+def test_cover_passes_codes_inside_and_returns_their_range():
+    lo, hi, a_lo, a_hi = fit.cover(swept())
+    assert 0.2 < lo < hi < 0.8 and 1e-6 < a_lo < a_hi < 80e-6
+    assert hi - lo > 0.03                       # the window's 31 codes and both temperatures
+
+
+@pytest.mark.parametrize("where", ["vq_lo", "vq_hi", "a_lo", "a_hi", "box_vq", "box_mid"])
+def test_cover_refuses_a_code_outside_the_sweep_or_the_fit(where):
+    lo, hi, a_lo, a_hi = fit.cover(swept())
+    bad = {"vq_lo": dict(vq=(lo + 1e-3, 0.8)), "vq_hi": dict(vq=(0.2, hi - 1e-3)),
+           "a_lo": dict(amps=(a_lo * 1.01, 80e-6)), "a_hi": dict(amps=(1e-6, a_hi * 0.99)),
+           "box_vq": dict(box=(0.2, hi - 1e-3, 0.0, 0.4)),
+           "box_mid": dict(box=(0.2, 0.8, 0.0, 0.01))}[where]
+    with pytest.raises(fit.FitError):
+        fit.cover(swept(**bad))
