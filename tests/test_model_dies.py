@@ -139,6 +139,14 @@ def test_2000_dies_draw_each_sigma_as_set():
     want["r1 head"] = math.hypot(p_head, 0.02)
     got["shunt head"] = sd([d.r_sh.head / nom.r_sh.head for d in dies])
     want["shunt head"] = math.hypot(p_head, 0.04)
+    # R1's rise from 25 to 85 C spreads with its head share: R = H + B g(T),
+    # d ln(R85 / R25) = H B (g85 - 1) / (R25 R85) (db - dh), db and dh the
+    # body's and the head's relative deviations, drawn apart
+    h, b, r25, r85 = nom.r1.head, nom.r1.r25, nom.r1.at(25), nom.r1.at(85)
+    g85 = (r85 - h) / b
+    got["r1 tc"] = sd([math.log(d.r1.at(85) / d.r1.at(25)) for d in dies])
+    want["r1 tc"] = h * b * (g85 - 1.0) / (r25 * r85) * math.hypot(math.hypot(p_sheet, 0.004),
+                                                                   math.hypot(p_head, 0.02))
     got["sheet"] = sd([d.r_mag.r25 / nom.r_mag.r25 for d in dies])
     want["sheet"] = p_sheet
     for i, t in enumerate(MM_TEMPS):
