@@ -21,7 +21,10 @@ printf '%s\n' $corners | xargs -P "$jobs" -I{} sh -c \
   echo "netlist that signoff simulates there (the core extracted from build/layout/core.gds,"
   echo "capacitance only; bias, magdac and tcdac as schematics), 1000 dies drawn over"
   echo "process and mismatch and trimmed by trim/'s procedure. Each line is what the bench"
-  echo "printed; a failed run is kept as it failed."
+  echo "printed; a failed run is kept as it failed. Process is drawn about each corner's"
+  echo "fit: where the corner already holds the resistors at the kit's extreme (high +14%,"
+  echo "low -15%: Kit and tool notes, Kit devices), the dies add the kit's die-to-die spread beyond it."
+  echo "Below the figures, the lost dies (over 3%) by their codes, from model-dies.csv."
   for c in $corners; do
     echo
     echo "## $c"
@@ -29,6 +32,9 @@ printf '%s\n' $corners | xargs -P "$jobs" -I{} sh -c \
     log="build/model-skew/$c/spec/model_yield/$c/command.log"
     figs=$( [ -f "$log" ] && grep -E '^[a-z_][a-z0-9_]* = ' "$log")
     if [ -n "$figs" ]; then echo '```'; echo "$figs"; echo '```'; fi
+    dies="build/model-skew/$c/spec/model_yield/$c/model-dies.csv"
+    [ -f "$dies" ] && awk -F, 'NR > 1 && $1 > 3 { n++; m0 += ($3 == 0); m63 += ($3 == 63); cl += $4 }
+      END { printf "\nLost dies: %d; at MAG 0: %d; at MAG 63: %d; with the TC code clamped: %d.\n", n, m0, m63, cl }' "$dies"
     echo
     grep -v '^Not a sign-off' "build/model-skew/$c.txt" | sed 's/^/    /'
   done
