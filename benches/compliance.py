@@ -1,9 +1,16 @@
 """Bench compliance: each output held by a source swept from 0.3 V to
 VDD - 0.5 V while the other three sit at 0.8 V, trimmed codes.
 
+The sweep's step is the nearest to 50 mV that divides the range, so that
+its last point is VDD - 0.5 V itself (the design review's T8); a sweep
+whose first or last point is not the range's end is a broken bench (exit 1),
+never a figure.
+
 Figure:
   change_pct   (max - min) / min of the swept output's current, one a output
 """
+
+import math
 
 from benches import measure
 from benches.bench import corner, figure, main, trimmed_die, waves
@@ -11,15 +18,23 @@ from benches.bench import corner, figure, main, trimmed_die, waves
 LOW, HELD, STEP = 0.3, 0.8, 0.05
 
 
+def sweep(low, top, step):
+    """(step, points): the step nearest below `step` that divides low..top."""
+    count = max(1, math.ceil((top - low) / step - 1e-9))
+    return (top - low) / count, count + 1
+
+
 def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
     top = vdd - 0.5
+    step, _ = sweep(LOW, top, STEP)
     held = [f"vo{k} IOUT{k} 0 {HELD}" for k in range(4)]
     for k in range(4):
         body = [*die.setup(temp, vdd, codes.tc, codes.mag), *held,
-                ".control", f"dc vo{k} {LOW} {top:.4f} {STEP}"]
-        _, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False)
+                ".control", f"dc vo{k} {LOW} {top:.9g} {step:.12g}"]
+        volts, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False)
+        measure.check_sweep(volts, LOW, top)
         figure("change_pct", measure.change_pct(current))
 
 

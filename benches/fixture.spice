@@ -11,9 +11,29 @@
 * output resistance). Measurement points:
 *   i(vvdd)         the supply source's current (negative = drawn)
 *   v(VBG)          the macro's VBG pin; (vbg - v(VBG))/rbg is its load current
+*   v(BGS)          the bench bandgap's own output, before its rbg
 
-* Chip bandgap: a temperature-flat source behind its real output impedance.
-vbgsrc BGS 0 {vbg}
+* Chip bandgap (a bench source outside the macro; design review T7): a
+* temperature-flat output behind its real output impedance rbg, which runs
+* from VDD as the chip's bandgap does. Below regulation its output follows
+* the supply less its output stage's headroom (0.25 V: a PMOS source in
+* saturation), so it regulates at vbg from VDD = vbg + 0.25 V (1.45 V at
+* 1.2 V) up; its own start-up and settling is a first-order lag of 1 us. A
+* chip's bandgap can be no earlier than its supply and no higher than the
+* supply less its headroom, and is late by its own start-up: never 1.2 V
+* while VDD is 0. At every supply of the range (1.62..1.98 V) its DC value
+* is vbg exactly: min() picks vbg, the lag's capacitor carries no DC current
+* and ebg copies its node, so every operating point is that of a flat source
+* at vbg (it holds for vbg up to 1.37 V). The lag resistor is noiseless, so
+* the bandgap's noise is rbg's alone, as before.
+* BGRDY is the bandgap's ready request: 1 (running), which every deck keeps;
+* the startup bench alters its waveform (alter @vbgrdy[pwl]) to bring VBG
+* late while the macro is enabled.
+vbgrdy BGRDY 0 dc 1 pwl(0 1 1 1)
+bbgt   BGT 0 V = 'V(BGRDY) * min(vbg, max(0, V(VDD) - 0.25))'
+rbglag BGT BGL 1k noisy=0
+cbglag BGL 0 1n
+ebg    BGS 0 BGL 0 1
 rbgout BGS VBG {rbg}
 
 * Static code and enable drivers: CMOS logic on the macro's own supply, each

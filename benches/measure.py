@@ -140,6 +140,66 @@ def tstart_s(times_s, signals_a, t0_s, finals_a, tol=0.01):
     return max(0.0, last_out - t0_s) if last_out > -math.inf else 0.0
 
 
+def peak_a(signals_a):
+    """Each signal's peak: its largest value (A, sourced positive), one a
+    signal. A dip below zero is not a peak: a reading of the wrong sign
+    gives the negative of its smallest value, never its size."""
+    peaks = [float(_finite(f"signal {k}", s).max()) for k, s in enumerate(signals_a)]
+    if not peaks:
+        raise MeasureError("signals: none")
+    return peaks
+
+
+def startup_case(times_s, signals_a, start_s, event_s, end_s, final_s, band_a, tol=0.01):
+    """One start-up case of a transient: the samples from start_s to end_s
+    (the case's own stretch, from the edge that begins it to the next one).
+
+    Each signal's final value is its mean over the last final_s of the
+    stretch and must lie within band_a (low, high), else a circuit failure.
+    tstart (tstart_s) counts from event_s, the case's own event (VDD
+    reaching 1.62 V, EN rising, VBG arriving), which need not be the start
+    of the stretch: a case that waits for VBG after EN is judged from VBG.
+    The peaks (peak_a) cover the whole stretch, the wait included.
+    Returns (tstart in s, [peak of each signal in A])."""
+    t = _finite("times", times_s)
+    if not start_s <= event_s < end_s:
+        raise MeasureError(f"case: the event at {event_s:g} s lies outside its stretch "
+                           f"{start_s:g}..{end_s:g} s")
+    if not 0 < final_s < end_s - event_s:
+        raise MeasureError(f"case: the final stretch {final_s:g} s does not fit after the event")
+    stretch = (t >= start_s) & (t < end_s)
+    tail = stretch & (t >= end_s - final_s)
+    if tail.sum() < 2:
+        raise MeasureError("case: fewer than two samples in its final stretch")
+    signals = []
+    for k, signal in enumerate(signals_a):
+        s = _finite(f"signal {k}", signal)
+        if s.shape != t.shape:
+            raise MeasureError(f"signal {k}: length differs from the times")
+        signals.append(s)
+    if not signals:
+        raise MeasureError("case: no signals")
+    finals = [float(s[tail].mean()) for s in signals]
+    check_band("the case's end", finals, *band_a)
+    tstart = tstart_s(t[stretch], [s[stretch] for s in signals], event_s, finals, tol)
+    return tstart, peak_a([s[stretch] for s in signals])
+
+
+def check_sweep(values_v, first_v, last_v, tol_v=1e-6):
+    """A DC sweep's points must run upward from first_v and end at last_v,
+    each within tol_v (1 uV: ngspice prints nine digits), else the sweep did
+    not cover the range asked and no figure may come of it (MeasureError)."""
+    v = _finite("sweep points", values_v)
+    if v.size < 2:
+        raise MeasureError("sweep points: fewer than two")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("sweep points: not rising")
+    if abs(v[0] - first_v) > tol_v:
+        raise MeasureError(f"sweep points: the first is {v[0]:.9g} V, not {first_v:.9g} V")
+    if abs(v[-1] - last_v) > tol_v:
+        raise MeasureError(f"sweep points: the last is {v[-1]:.9g} V, not {last_v:.9g} V")
+
+
 def check_band(what, finals_a, low_a, high_a):
     """Every output's final value lies within low..high (A): a macro that
     never restarted (outputs at leakage) or runs away fails here, though its

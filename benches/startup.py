@@ -1,26 +1,38 @@
-"""Bench startup: the trimmed macro from a supply ramp of {tramp} from 0 V,
-then EN low and high again, in one transient at the corner.
+"""Bench startup: the trimmed macro in one transient at the corner, three
+cases one after another, each with its own event:
 
-Figure, twice (the ramp, then the enable):
+  ramp     VDD ramps from 0 V in {tramp}, EN high (it follows VDD) and the
+           bench bandgap following VDD until it regulates (benches/
+           fixture.spice); event: VDD reaching 1.62 V
+  enable   EN low, then high again, the bandgap running; event: EN rising
+  late VBG EN and the bandgap low together, then EN high while the bandgap
+           stays dead (VF near 0, the slew boost holding the outputs) and
+           VBG arriving 20 us later; event: VBG arriving (the bandgap's
+           ready edge; its own 1 us start-up counts in the figure)
+
+Figures, in that order, for each case:
   tstart_us   the last instant any output lies outside +-1% of its final
-              value, less the instant VDD reaches 1.62 V (or EN rises),
-              floored at 0 (the design review's R7)
+              value, less the case's event, floored at 0 (the design
+              review's R7); the row reads every one, so the worst case
+  ipeak_ua    each output's peak current over the case's whole stretch,
+              from the edge that begins it (the wait for VBG included),
+              IOUT0..3 in order; printed, no row
 
-It is a circuit failure (the figure prints as nan) unless every output ends the ramp and the
-enable within 19.4..20.6 uA and lies below 0.2 uA before EN rises again: a
-macro that never restarts, or that EN never turns off, fails.
+It is a circuit failure (tstart_us prints as nan) unless every output ends
+each case within 19.4..20.6 uA and lies below 0.2 uA before EN rises again:
+a macro that never restarts, or that EN never turns off, fails.
 """
 
 import os
 
-import numpy as np
-
 from benches import measure
 from benches.bench import corner, figure, main, trimmed_die, waves
 
-SETTLE = 150e-6      # after each start, before the final value is taken
+SETTLE = 150e-6      # after each case's event, before the next case
 OFF = 30e-6          # EN low
+VBG_LATE = 20e-6     # the late case: VBG arrives this long after EN rises
 FINAL = 5e-6         # the final value is the mean of this last stretch
+EDGE = 1e-9          # every control edge
 BAND = (19.4e-6, 20.6e-6)
 OFF_MAX = 0.2e-6
 VDD_MIN = 1.62
@@ -32,31 +44,45 @@ def seconds(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
+def pwl(points):
+    """A step waveform from (time, level) corners, each step EDGE long."""
+    out = [f"0 {points[0][1]}"]
+    for (t, level), (_, before) in zip(points[1:], points[:-1]):
+        out += [f"{t:.9g} {before}", f"{t + EDGE:.9g} {level}"]
+    return " ".join(out)
+
+
 def run():
     die, codes = trimmed_die()
     vdd, temp = corner()
     tramp = seconds(os.environ["SIGNOFF_TRAMP"])
-    t_off = tramp + SETTLE
-    t_on = t_off + OFF
-    stop = t_on + SETTLE
+    off1 = tramp + SETTLE          # end of the ramp case: EN low
+    on1 = off1 + OFF               # the enable case: EN high
+    off2 = on1 + SETTLE            # EN and the bandgap low
+    on2 = off2 + OFF               # the late case: EN high, the bandgap dead
+    vbg_on = on2 + VBG_LATE        # VBG arrives
+    stop = vbg_on + SETTLE
+    enable = pwl([(0, 1), (off1, 0), (on1, 1), (off2, 0), (on2, 1)])
+    ready = pwl([(0, 1), (off2, 0), (vbg_on, 1)])
     body = [*die.setup(temp, vdd, codes.tc, codes.mag, supply=f"pwl(0 0 {tramp:.6g} {vdd})",
-                       enable=f"pwl(0 1 {t_off:.6g} 1 {t_off + 1e-9:.6g} 0 {t_on:.6g} 0 {t_on + 1e-9:.6g} 1)"),
-            ".control", f"tran 20n {stop:.6g} 0 50n uic"]
-    t, supply, *outs = waves(die, "startup", body, ["v(VDD)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"])
-    ramp, off, on = t < t_off, (t >= t_on - FINAL) & (t < t_on), t >= t_on
-
-    def finals(window_end):
-        stretch = (t >= window_end - FINAL) & (t < window_end)
-        return [float(o[stretch].mean()) for o in outs]
-
-    after_ramp = finals(t_off)
-    measure.check_band("after the ramp", after_ramp, *BAND)
-    measure.check_off("EN low", [o[off] for o in outs], OFF_MAX)
-    after_enable = finals(stop + 1e-12)
-    measure.check_band("after the enable", after_enable, *BAND)
+                       enable=f"pwl({enable})"),
+            ".control", f"alter @vbgrdy[pwl] = [ {ready} ]", f"tran 20n {stop:.9g} 0 50n uic"]
+    t, supply, bgs, *outs = waves(die, "startup", body,
+                                  ["v(VDD)", "v(BGS)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"])
+    # the bench's own bandgap must be dead when EN rises in the late case
+    dead = (t >= on2) & (t < vbg_on)
+    if not dead.any() or bgs[dead].max() > 0.01 * die.vbg:
+        raise measure.MeasureError("the bench bandgap is not dead while it waits for VBG "
+                                   f"({bgs[dead].max() if dead.any() else 'no samples'} V)")
+    for start, end in ((off1, on1), (off2, on2)):
+        low = (t >= end - FINAL) & (t < end)
+        measure.check_off(f"EN low before {end * 1e6:.6g} us", [o[low] for o in outs], OFF_MAX)
     t_supply = measure.first_crossing_s(t, supply, min(VDD_MIN, vdd) * (1 - 1e-6))
-    figure("tstart_us", 1e6 * measure.tstart_s(t[ramp], [o[ramp] for o in outs], t_supply, after_ramp))
-    figure("tstart_us", 1e6 * measure.tstart_s(t[on], [o[on] for o in outs], t_on, after_enable))
+    for start, event, end in ((0.0, t_supply, off1), (on1, on1, off2), (on2, vbg_on, stop + 1e-12)):
+        tstart, peaks = measure.startup_case(t, outs, start, event, end, FINAL, BAND)
+        figure("tstart_us", 1e6 * tstart)
+        for peak in peaks:
+            figure("ipeak_ua", 1e6 * peak)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,9 @@ Guards (design review R12), by count, never by time:
   - every reading: supply current less the four outputs >= 3 uA and each
     output >= 1 uA, else the bias did not start (DeadDie);
   - once a die, before its first reading: a transient with VDD ramped from
-    0 V to the reading's supply in 10 us (EN high), 80 us long; the first
+    0 V to the reading's supply in 10 us (EN high; VBG rising with VDD
+    behind its rbg, as the fixture's bandgap does, never at vbg while VDD
+    is 0: the design review's T7), 80 us long; the first
     operating point must agree with its final IOUT0 within 0.5%, else the
     operating point sits on another state (DeadDie);
   - an ngspice error line, a failed run, a failed source stepping, a
@@ -255,7 +257,9 @@ class SimulatedDie:
                 f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}"]
 
     def _power_up(self, temp_c, vdd, tc, mag):
-        """Final IOUT0 (A) of the power-up transient, and its log."""
+        """Final IOUT0 (A) of the power-up transient, and its log. The
+        fixture's bandgap rises with VDD (benches/fixture.spice): the
+        transient's operating point at t = 0, VDD at 0 V, has VBG at 0 V."""
         body = self.setup(temp_c, vdd, tc, mag, f"PWL(0 0 {RAMP_S:g} {{vdd}})") + [
             ".control", f"tran {TSTEP_S:g} {POWERUP_S:g}",
             "let iout0_end = vm0#branch[length(vm0#branch)-1]", "print iout0_end"]
