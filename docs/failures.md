@@ -210,3 +210,35 @@ instead of transient time=0 value"), so the "power-up" started from the
 powered state and checked nothing; and it was no faster (clean-clone CI run
 of 45940e4: the trimmed bench's samples took 220 s each against 195). Fix:
 reverted; the power-up is a deck of its own again, its supply a ramp alone.
+
+## Startup bench: the bandgap was 1.2 V from t = 0
+Cause: the bench's bandgap was a flat 1.2 V source, so VBG stood at 1.2 V
+while VDD ramped from 0 V and charged VF and VQ before the macro had a
+supply; a bandgap arriving late was never run (design review, T7). Fix: the
+fixture's bandgap (`benches/fixture.spice`) follows VDD less 0.25 V up to
+vbg, with a 1 µs lag, behind its rbg of 5 kΩ, and has a ready input; the
+startup bench adds a case with VBG 20 µs after EN, and the die's power-up
+starts with VBG at 0 V. Every operating point stays that of the flat source:
+the trimmed bench at tt (`signoff sim signoff/iref.toml trimmed --corner tt
+--samples 0`, schematic with the core extracted) at commit 2854f57 and at
+its parent a2ee902 printed the same figures, and its 54 readings agree
+within 1e-9 relative.
+
+## Compliance bench: the sweep stopped at 1.10 V
+Cause: `dc vo 0.3 1.12 0.05` stops at the last whole step below its end,
+1.10 V at ss_cold, so VDD − 0.5 V was never simulated (design review, T8).
+Fix: the step is the one nearest below 50 mV that divides 0.3 V..VDD − 0.5 V
+(48.2 mV, 18 points at 1.62 V), and a sweep whose first or last point is
+not the range's end is a broken bench, never a figure.
+
+## Macro: with EN high and VBG late, the outputs pulse
+Cause, read from the outputs alone (the boost's own nodes were not probed):
+with VBG at 0 V nothing regulates; the outputs kick to a first peak, then
+pulse every 3.5–8 µs until VBG arrives, which fits the OTA's slew boost
+(above, "ota: start-up too slow without help") firing each time the output
+current falls below its detector's threshold. The startup bench's late case
+(`signoff sim signoff/iref.toml startup --corner C`, tramp = 1 µs, commit
+2854f57, schematic with the core extracted): first peak 43 µA, then
+4.1–25 µA (tt); 28 µA, then 1.8–19 µA (ss_cold); 56 µA, then 8.5–31 µA
+(ff_hot). Fix: none yet. The start-up row holds: the late case settles in
+11.9–13.9 µs from VBG's ready edge; the peaks are printed.
