@@ -152,8 +152,8 @@ def inverters(sh, bits, x0, y0):
 
 # ------------------------------------------------------------ magnitude DAC
 # One unit segment for the whole string, ends included (the design review, R8):
-# every segment carries the same share of head (whose TC is not the body's),
-# so each tap's ratio,
+# every segment carries the same share of zero-TC head (299.5 Ohm at -40, 25
+# and 85 C: benches/blocks/res_head.sp), so each tap's ratio,
 # and VF's TC, is the same at every code. W/L 1/1 um is about 700 Ohm (of it
 # about 300 Ohm head).
 # Steps are whole units and must stay within 0.55..0.70% of VF while 63 of

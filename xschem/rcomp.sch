@@ -11,8 +11,8 @@ R1 (res_high_po, positive TC) from TOP to MID in series with the nfet M1
 The TC string (tcdac) is footed on MID, so VQ = k*VBG + (1-k)*Vmid: the gate
 follows a = 1 - k = 0.62..0.68 of the drain over the TC window.
 R1 and the shunt are one unit segment, W/L 1/6.5 um (about 2.5 kOhm, of it
-about 300 Ohm head, whose TC is not the body's: 326 / 300 / 303 Ohm
-at -40 / 25 / 85 C, benches/blocks/res_head.sp), so their TCs and mismatch track.
+about 300 Ohm head with no TC: 299.5 Ohm at -40, 25 and 85 C,
+benches/blocks/res_head.sp), so their TCs and mismatch track.
 Sizes chosen with the tcwin block bench at the five block-bench corners.
 M1's REGION: saturated in weak inversion, NOT in triode (Vds above vdsat
 at every temperature, TC code and corner of the m1region bench; tt, trimmed,

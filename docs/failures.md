@@ -232,8 +232,8 @@ Cause: with a shunt small enough for triode at −40 °C (one unit of 1/3.3 µm,
 1.4 kΩ) and M1 of 1600/1, the landed R1 (8 × 1/6.5 µm, 88% body) rises by
 more than Vmid can fall: the 25..85 °C TC peaks at −135 ppm/°C (tcwin, tt),
 no code reaches zero, and M1 still saturates at −40 °C by 2 mV. Fix (not
-kept): R1 of 1/0.5 µm units, whose heads (326 / 300 / 303 Ω at −40 / 25 /
-85 °C against the body's +6.1%: `benches/blocks/res_head.sp`) are 56% of them, halves the
+kept): R1 of 1/0.5 µm units, whose heads (299.5 Ω at −40, 25 and 85 °C, no TC:
+`benches/blocks/res_head.sp`) are 56% of them, halves the
 swing (attempt 2 of `docs/attempts/rcomp-triode.md`).
 
 ## Model: model_check compared the die with itself
@@ -317,3 +317,12 @@ current falls below its detector's threshold. The startup bench's late case
 4.1–25 µA (tt); 28 µA, then 1.8–19 µA (ss_cold); 56 µA, then 8.5–31 µA
 (ff_hot). Fix: none yet. The start-up row holds: the late case settles in
 11.9–13.9 µs from VBG's ready edge; the peaks are printed.
+
+## res_head deck: the head's TC read from a model no bench simulates
+Cause: `benches/blocks/res_head.sp` first loaded libs.tech/ngspice's
+library, whose older libs.ref res_high_po gives the head tc1 −430 ppm/°C
+(326 / 300 / 303 Ω at −40 / 25 / 85 °C); rcomp's schematic, a comment in the
+strings' generator, a failure note and the rcomp-triode record were changed
+to say so. signoff's header loads libs.tech/combined, whose head has no TC.
+Fix: the deck loads libs.tech/combined's library (head 299.5 Ω at all three
+temperatures), and the four texts say so again.

@@ -208,13 +208,12 @@ Vmid must then fit under 32 mV, which leaves M1 too little range of gate
 voltage between its zero-TC point and the TC peak (20–23 codes) to cover
 the kit's corner spread of the zero (27 codes).
 
-## A correction to the analysis above
+## The head's TC, checked
 The analysis takes the res_high_po head element as having no TC, as the
-architecture's "The kit's signs" says. The kit's model file gives the head
-model tc1 −430 ppm/°C and tc2 +12 ppm/°C² about 30 °C, and a run of single
-devices (`ngspice -b benches/blocks/res_head.sp`, tt, no mismatch) gives the
-head of a W = 1 µm device as 326.1 / 300.2 / 303.3 Ω at −40 / 25 / 85 °C
-(the body 308.2 / 316.9 / 327.9 Ω a µm). The swing estimates above are
-therefore approximate (a head-heavy unit rises less from −40 to 85 °C than
-its body share alone says); the attempts' figures are from ngspice runs of
-the kit's own models and stand as recorded.
+architecture's "The kit's signs" says. A run of single devices in the models
+that signoff's header loads (`ngspice -b benches/blocks/res_head.sp`, tt, no
+mismatch, libs.tech/combined) gives the head of a W = 1 µm device as
+299.5 Ω at −40, 25 and 85 °C and the body as 315.6 / 324.5 / 335.7 Ω a µm.
+An earlier form of that deck loaded libs.tech/ngspice's library, whose older
+libs.ref model gives the head tc1 −430 ppm/°C (326 / 300 / 303 Ω); no bench
+here simulates that model, and the analysis above stands.
