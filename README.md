@@ -82,9 +82,15 @@ ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
 Still open (`signoff/pending`, printed by CI; none is a row of the
-specification): the layout fault (no slip that LVS passes fails a row:
-`docs/attempts/fault-layout.md`) and the TC window at sf with high resistors
-(`docs/attempts/tc-window-skew.md`).
+specification that fails at its corners):
+- `rcomp-triode`: rcomp's M1 is saturated in weak inversion, not in triode
+  (three re-sizings recorded in `docs/attempts/rcomp-triode.md`);
+- `tc-window-skew`: the TC window at sf with high resistors and fs with low
+  ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
+- `model-yield-skew`: the model's yield at sf and fs with low resistors is
+  98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
+- `bias-drawn`, `magdac-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of
+  the macro is not drawn yet; each has one locked row waiting for its layout.
 
 ## Set-up
 
@@ -133,6 +139,8 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
 | `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
+| `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
+| `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |
 | `make clean` | removes `build/` |
 
 ## Ports
@@ -155,7 +163,7 @@ about 40 s to parse, and each operating point 1.5–3 s.
 `spice/iref.spice` the hand-written top · `layout/` the core's Magic Tcl
 script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) ·
 `benches/` fixture, consumer models, the command benches and the core's loop
-deck; `benches/blocks/` block benches outside CI (`make crossings`) · `trim/`
+deck; `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
 the production trim procedure · `model/` the error and noise model (node
 equations, their fit from the signed-off netlist, sampled dies, noise) ·
 `signoff/` the locked limits, the two

@@ -3,8 +3,9 @@
 Each finding of the design review of the plan (R1–R12), each case of the
 second review of the plan (D1–D3), and each finding of the review of the
 drawn core and the model (S1–S5, and the three repairs asked of the landed
-design), with the test or run that answers it in this project, or a plain
-statement that it is still open. The first table's figures are from the
+design), and each finding of the review of the signed-off design (T1–T9),
+with the test or run that answers it in this project, or a plain statement
+that it is still open. The first table's figures are from the
 schematics (the xschem leaf cells netlisted and simulated in ngspice through
 the sign-off command), from runs made before the core was drawn; the second
 table says for each figure whether it is from the schematic or from the
@@ -45,3 +46,23 @@ are `signoff sim signoff/iref.toml BENCH --corner C --samples 0` or the whole
 | S3 | a schematic fault in rcomp never reaches an extracted simulation | True: every bench simulates the core extracted from its layout, so a slip in rcomp's schematic alone runs nowhere. Its reason differs here: this sign-off's LVS merges series resistors and compares the merged length (a shunt drawn 2 × 8 µm: "xrc/XRSH_0 is res_high_po W=1 L=13 in the schematic and W=1 L=16 in the layout"), so a longer or shorter rcomp resistor is refused by LVS; but it does not compare the number of segments, each of which carries its own head element in the kit's model (design review, third stage, T6; see S5). The model-moving fault is planted in tcdac, which stays schematic: `[[fault]]` tcdac_foot_long (`tests/faults/tcdac_foot_long.patch`) fails `model_yield`. | shown |
 | S4 | the extracted core has no rcomp to fit | `model/fit.py` fits R1, the shunt (absolute values, heads at the kit's 300 Ω each) and the triode from the core of the signed-off netlist with a current forced into TOP, the OTA offset as V(TOP) − VF and the mirror's ratios from the macro. `tests/test_model_probe.py` runs that deck on `build/extracted/core.spice` (`make extract`) and reads R1 and the shunt through TOP. | shown |
 | S5 | a wider TC window lets the trim absorb the shunt faults | The layout fault was sized after repair 1 and the widened window, in the direction the trim can't absorb: `[[fault]]` rcomp_resegmented (`tests/faults/rcomp_resegmented.patch`) draws R1 and the shunt in twice the segments of the same lengths. DRC and LVS pass (`signoff run signoff/core.toml --only drc,lvs` on a copy with the patch); each added segment brings one kit head of about 299 Ω, and the trimmed bench at ss_cold (core extracted) gave MAG 63 (the top), IOUT 19.08 µA, error 5.58%: `iout_error` fails (`docs/attempts/fault-layout.md`, last section, which also corrects the earlier premise that a slip LVS passes can add only capacitance). The OTA-input fault is planted in the drawn core (schematic and layout together). | shown (faults check: see the README) |
+
+## The review of the signed-off design (third stage, T1–T9)
+
+Each figure names its run and says whether it is from the schematic (bias,
+magdac and tcdac; rcomp and the strings in the block benches), from the
+core extracted from its layout (capacitance only), or from the model. Runs
+on commit 1ccb906 are `signoff sim signoff/iref.toml BENCH --corner C
+--samples 0`, one at a time, with the core extracted.
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| T1 | rcomp's nfet is not in triode | The `m1region` block bench (`make m1region`, `docs/runs/m1-region.md`, commit ae1b910, schematic rcomp and tcdac, TOP forced to 0.5 V) prints M1's Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the corner's trim code and at codes 0 and 31, at tt, ss, ff, sf and fs: Vds is above vdsat at every point (tt, trim code, 25 °C: 93.6 mV against 43.4 mV). Three re-sizings for triode are recorded in `docs/attempts/rcomp-triode.md`; the best (attempt 2) is in triode everywhere with 2.7 mV to spare but has the TC peak inside the window at five of nine corners, so the landed sizes stay. `xschem/rcomp.sch`, the README and the datasheet state the region. | pending (`rcomp-triode`) with the best figure and the reason |
+| T2 | model_check can hardly fail | `model/fit.py` fits every parameter from block decks at the corner through the sign-off's header and netlist (the kit's single devices, rcomp alone with TOP forced over every code's VQ, the strings alone, the core fed as the macro feeds it for the offset and line term, the mirror with MID held for its ratios), never from the compared die. `tests/test_model_equations.py`: a known-answer `solve` with a finite TC-string resistance and a live triode; a swapped sign of the TC string's current fails it. model_check at tt on commit 1ccb906 (model fitted on the extracted core, against the transistor die trimmed to TC 15, MAG 32): `error_pct` 0.0154% (row: at most 0.5), `error_ends_pct` 0.0274% (worst at TC 31, MAG 0, 85 °C). | shown |
+| T3 | the 1000 dies say little | `model/dies.py` draws process (nfet Vth 6 mV, Kn 0.90%, the body's sheet 3.5%, the heads 2.5%, from the kit's statistics block) and mismatch (the triode's Vth and Kn, R1's and the shunt's heads and bodies apart, the strings' units with the head term, the OTA's offset and the output ratios at −40, 25 and 85 °C); `tests/test_model_dies.py`: 2000 dies give each sigma within 10%. model_yield at tt on commit 1ccb906 (model): yield 100%, worst die 1.78% (TC 9, MAG 30), 99th percentile 1.61%. `make model-skew` (`docs/runs/model-skew.md`, model): yield 100% at sf and fs with high resistors, 98.7% with low ones, every lost die at MAG 0. | shown; the low-resistor skew corners below 99% (pending `model-yield-skew`) |
+| T4 | two kit figures typed wrong | `model/kit.py` takes the res_high_po figures from the kit's combined models, the ones the sign-off's header loads: one head element 345.8312/(weff + 0.1558) Ω a device (299.5 Ω at w = 1 µm, no TC: `benches/blocks/res_head.sp` gives 299.5 Ω at −40, 25 and 85 °C), the body's tc1 +514 ppm/°C, mismatch 2.06%·µm/√(w·l) for the body and 6.3%/√w for the head, apart; `tests/test_model_kit.py` reads those numbers from the kit's files. | fixed |
+| T5 | the model fault fails for a reason its text doesn't give | The rcomp fit's VQ sweep covers every code's VQ, the fault's too (0.463–0.690 V for the patched string), and `cover()` makes the fit fail if any code end (TC 0 and 31 × MAG 0 and 63 at the three temperatures) puts VQ, MID or the current outside the fitted box. The patch's text now gives the transistor and model figures of runs with the fit covering it (commit 8339de2, tt: die trimmed to TC 29, MAG 13, error 4.02%; model within 0.05% at those codes; model_yield 0% at tt and ss_cold). | fixed |
+| T6 | a layout slip that LVS passes does fail a row | `[[fault]]` rcomp_resegmented (`tests/faults/rcomp_resegmented.patch`): R1 and the shunt drawn in twice the segments of the same lengths; DRC and LVS pass; the trimmed bench at ss_cold gave MAG 63 (the top), IOUT 19.08 µA, error 5.58% (extracted). See S5. | shown by the faults check (README) |
+| T7 | start-up never starts from a dead bandgap | The fixture's bandgap follows VDD less 0.25 V with a 1 µs lag behind its 5 kΩ, and the die's power-up starts with VBG at 0 V; the startup bench adds a case with VBG 20 µs after EN and prints each output's peak current. Startup at ss_cold on commit 1ccb906 (extracted core): 13.8–17.4 µs on the 1 µs ramp, 0–17.45 µs on the 100 µs ramp (row: at most 50), peaks 22.0–39.8 µA. With VBG late the outputs pulse until it arrives (`docs/failures.md`). | shown; the pulses recorded, not removed |
+| T8 | the compliance sweep stops short | `benches/compliance.py`: the step divides 0.3 V..VDD − 0.5 V, and a sweep whose last point is not VDD − 0.5 V is a broken bench (`tests/test_startup_compliance.py`). Compliance at ss_cold on commit 1ccb906 (extracted core): 18 points from 0.300 to 1.120 V in steps of 48.2 mV, the last at 1.1200 V; output change 0.115% (row: at most 1). | fixed |
+| T9 | documents say more than the runs | The README's table is signoff's `table.md` pasted as it is, with a column for extracted or schematic; `tc_untrimmed` at each corner; R2, R3 and D3 above are answered from the 455-unit string; `signoff/pending` says code 1 at sf with high resistors is not clamped, and gives the fs run at 1.98 V and 85 °C. | fixed |
