@@ -101,13 +101,18 @@ def mc_histogram(folder, run, out):
 
 def yield_histogram(folder, run, out):
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=110)
+    errors = {}
     for corner in CORNERS:
         path = Path(folder, "spec", "model_yield", corner, "model-dies.csv")
         with open(path) as f:
-            errors = [float(r["error_pct"]) for r in csv.DictReader(f)]
-        if len(errors) != 1000:
-            raise SystemExit(f"{path}: {len(errors)} dies, not 1000")
-        ax.hist(errors, bins=40, histtype="step", label=corner)
+            errors[corner] = [float(r["error_pct"]) for r in csv.DictReader(f)]
+        if len(errors[corner]) != 1000:
+            raise SystemExit(f"{path}: {len(errors[corner])} dies, not 1000")
+    # one set of bins for every corner, so that the heights compare
+    top = max(3.2, max(max(e) for e in errors.values()) * 1.02)
+    bins = [top * i / 64 for i in range(65)]
+    for corner in CORNERS:
+        ax.hist(errors[corner], bins=bins, histtype="step", label=corner)
     ax.axvline(3.0, color="0.6", lw=0.8, ls="--")
     finish(fig, ax, ("worst |I/20 µA − 1| after trim (%)", "dies",
                      "Model: 1000 dies a corner, trimmed through the model tester"),

@@ -30,54 +30,66 @@ and magnitude second (25 °C).
 ## Results
 
 ### The macro (`signoff/iref.toml`)
-From `signoff run signoff/iref.toml` on the tree of commit 5e81432
-(2026-12-24, 8 cores): last line `SIGNOFF PASS iref` (spec 18 of 18, faults
-3 of 3). The clean-clone CI run of commit a57ac0f printed the same worst
-figures in every row and `SIGNOFF PASS iref` (faults 3 of 3). Every transistor row runs with the **core extracted** (ota, mirror
-and rcomp drawn by `layout/core.tcl`, Magic's extraction, capacitance only)
-and bias, magdac and tcdac as **schematics** (the xschem leaf cells; they are
-not drawn), at the three sign-off corners and, for the _mc rows, in a
-30-sample fixed-seed mismatch run at tt, each die trimmed by the production
-procedure first. The two model rows come from the **model** (`model/`), its
-parameters fitted on that same extracted netlist at each corner. The
-sign-off's own table says "met on the schematic" for every row, since three
-of the four cells have no layout. "Worst" is the worst value over the
-corners (and samples, for the _mc rows); the table is signoff's own
-(`build/signoff/iref/spec/table.md`), with the row names added. The
-clean-clone CI run is below.
+The clean-clone CI run of commit e218830 (2026-12-25, 8 cores, 25.2
+minutes): last line `SIGNOFF PASS iref` (spec 18 of 18, faults 4 of 4:
+`ota_inputs_swapped`, `startup_tied_off`, `tcdac_foot_long`,
+`rcomp_resegmented`). Every transistor row runs with the **core extracted**
+(ota, mirror and rcomp drawn by `layout/core.tcl`, Magic's extraction,
+capacitance only) and bias, magdac and tcdac as **schematics** (the xschem
+leaf cells; they are not drawn yet), at the three sign-off corners and, for
+the mismatch rows, in a 30-sample fixed-seed mismatch run at tt, each die
+trimmed by the production procedure first. The two model rows come from the
+**model** (`model/`), its parameters fitted on that same netlist at each
+corner. The table below is signoff's own (`build/signoff/iref/spec/table.md`
+of that run), pasted as it is, with one column added: what each row ran on.
+Its status column says "met on the schematic" for every row because three of
+the four leaf cells have no layout; the core in each of those runs is the
+extracted one.
 
-| row | what | limit | worst | unit | where | status |
-|---|---|---|---|---|---|---|
-| `iout_tt` | Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.019 | uA | tt | met, core extracted |
-| `iout_corner` | Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.23 | uA | ss_cold | met, core extracted |
-| `iout_error` | After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1521 | % | ss_cold | met, core extracted |
-| `iout_error_mc` | As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.4555 | % | tt sample 10 | met, core extracted |
-| `tc_trimmed` | After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.802 | ppm/C | tt | met, core extracted |
-| `tc_trimmed_mc` | As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 95.585 | ppm/C | tt sample 6 | met, core extracted |
-| `tc_untrimmed` | Box TC at the default codes, before trim (reported) | no limit | 83.489 | ppm/C | tt | measured, core extracted (stretch) |
-| `tc_trimmed_stretch` | Stretch: box TC after trim at typical | at most 100 | 91.802 | ppm/C | tt | met, core extracted (stretch) |
-| `line_regulation` | After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10397 | %/V | ss_cold | met, core extracted |
-| `line_regulation_stretch` | Stretch: line regulation | at most 0.3 | 0.10397 | %/V | ss_cold | met, core extracted (stretch) |
-| `compliance` | Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.11189 | % | ss_cold | met, core extracted |
-| `mag_step_max` | Largest magnitude-code step, relative to the current | at most 0.8 | 0.70826 | % | tt | met, core extracted |
-| `mag_monotonic` | Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58957 | % | tt | met, core extracted |
-| `mag_tc_shift` | End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.648 | ppm/C | tt | met, core extracted |
-| `tc_monotonic` | Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 9.4902 | ppm/C | ff_hot | met, core extracted |
-| `supply_current` | VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.959 | uA | tt | met, core extracted |
-| `phase_margin` | Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.267 | deg | ss_cold | met, core extracted |
-| `gain_margin` | Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.351 | dB | ss_cold | met, core extracted |
-| `startup` | From the end of a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.457 | us | ff_hot tramp=100u | met, core extracted |
-| `model_yield` | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | 100 | % | tt | met, model fitted on the core extracted |
-| `model_agreement` | Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.009643 | % | tt | met, model fitted on the core extracted |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run on |
+|---|---|---|---|---|---|---|---|---|
+| Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.019 | uA | tt | 20.017 | 20.019 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.23 | uA | ss_cold | 19.948 | 20.23 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1521 | % | ss_cold | 0.80414 | 1.1521 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.4555 | % | tt sample 10 | 0.68368 | 1.4555 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.802 | ppm/C | tt | 86.75 | 91.802 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 95.585 | ppm/C | tt sample 6 | 84.982 | 95.585 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Box TC at the default codes, before trim (reported) | no limit | 83.489 | ppm/C | tt | 53.69 | 122.07 | measured on the schematic (stretch) | core extracted; bias, magdac, tcdac schematic |
+| Stretch: box TC after trim at typical | at most 100 | 91.802 | ppm/C | tt | 91.802 | 91.802 | met on the schematic (stretch) | core extracted; bias, magdac, tcdac schematic |
+| After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10397 | %/V | ss_cold | 0.040012 | 0.10397 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Stretch: line regulation | at most 0.3 | 0.10397 | %/V | ss_cold | 0.040012 | 0.10397 | met on the schematic (stretch) | core extracted; bias, magdac, tcdac schematic |
+| Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.11515 | % | ss_cold | 0.11515 | 0.11515 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Largest magnitude-code step, relative to the current | at most 0.8 | 0.70826 | % | tt | 0.70826 | 0.70826 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58957 | % | tt | 0.58957 | 0.58957 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.648 | ppm/C | tt | 14.648 | 14.648 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 9.4902 | ppm/C | ff_hot | 9.4902 | 10.984 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.96 | uA | tt | 33.96 | 33.96 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.267 | deg | ss_cold | 71.267 | 73.072 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.351 | dB | ss_cold | 18.351 | 21.584 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| From VDD reaching 1.62 V on a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 18.443 | us | ff_hot tramp=100u | 0 | 18.443 | met on the schematic | core extracted; bias, magdac, tcdac schematic |
+| Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | 99.5 | % | ff_hot | 99.5 | 100 | met on the schematic | model, fitted on the core extracted (bias, magdac, tcdac schematic) |
+| Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.015424 | % | tt | 0.015424 | 0.015424 | met on the schematic | model, fitted on the core extracted (bias, magdac, tcdac schematic) |
+
+`tc_untrimmed` (box TC at the default codes TC 16, MAG 32; reported, no
+limit) at each corner of the same run: 83.5 ppm/°C at tt, **122.1 at
+ss_cold** (the worst), 53.7 at ff_hot; signoff's "Worst" column names tt
+only because the row has no limit. The model's yield at each corner: 100%
+at tt (worst die 1.78%), 100% at ss_cold (1.75%), 99.5% at ff_hot (4.46%;
+the five lost dies all trimmed to MAG 0, as at the low-resistor skew
+corners below). The
+start-up row at each corner (ramps of 1 and 100 µs, EN, and VBG 20 µs
+late): 13.5 µs at tt, 17.4 at ss_cold, 18.4 at ff_hot; each output's peak
+current over those cases 20.2–49.5, 22.0–39.8 and 20.2–58.8 µA.
 
 ### The drawn core (`signoff/core.toml`)
-`signoff run signoff/core.toml` in the clean-clone CI run of commit a57ac0f: `SIGNOFF PASS core`. DRC
-zero (Magic's full rules and the kit's KLayout deck), LVS match (netgen), area
-1.0671·10⁵ µm², 137 extracted devices, one a finger, none with m=. Its one
-locked row, `core_phase_margin` (at least 60°), on the extracted core with
-VF fed through magdac and its two MIM units, VQ through tcdac and the
-biases from bias (schematic fixtures of the deck): 72.58° at tt, 71.21° at
-ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
+`signoff run signoff/core.toml` in the same clean-clone CI run: `SIGNOFF
+PASS core`. DRC zero (Magic's full rules and the kit's KLayout deck), LVS
+match (netgen: 51 devices and 16 ports after merging), area
+1.0671·10⁵ µm², 137 devices in the extracted netlist, one a finger, none
+with m=. Its one locked row, `core_phase_margin` (at least 60°), on the
+extracted core with VF fed through magdac and its two MIM units, VQ through
+tcdac and the biases from bias (schematic fixtures of the deck): 72.58° at
+tt, 71.21° at ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
@@ -102,11 +114,12 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 
 `.ci/run` runs `make test` (which draws and extracts the core), draws the
 core again (`make layout`) and then `signoff run` on each configuration in
-`signoff/`. The whole of CI took 22.8 minutes (1366 s) on 8 cores in the
-clean-clone run of commit a57ac0f, with the core extracted in every bench
-and the model's benches, within the specification's aim of 30 minutes
-(tests 14 s, core sign-off 33 s for its spec, macro spec 1054 s, macro faults
-252 s). The run of commit 45940e4, whose dies ran their power-up transient
+`signoff/`. The whole of CI took 25.2 minutes (1513 s) on 8 cores in the
+clean-clone run of commit e218830 (2026-12-25), with the core extracted in
+every bench and the model's benches, within the specification's aim of 30
+minutes (tests 50 s, core sign-off 35 s for its spec, macro spec 1028 s,
+macro faults 389 s for four faults). The run of commit a57ac0f, with three
+faults and the model fitted on the compared die, took 22.8 minutes; that of 45940e4, whose dies ran their power-up transient
 in the die's session (since reverted, `docs/failures.md`), took 37.3
 minutes (2236 s); that of 39f93bb, before the model's benches, 23.6. It
 scales with the number of cores: the `trimmed` bench's 33 dies (three

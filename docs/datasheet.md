@@ -7,7 +7,8 @@ from: **extracted** (the drawn core — OTA, mirror and rcomp — extracted from
 its layout, capacitance only, with bias and the two strings as xschem
 schematics: every sign-off row), **schematic** (block benches on the leaf
 schematics alone) or **model** (`model/`, fitted from the extracted
-netlist). Unless a line says otherwise the run is `signoff run signoff/iref.toml` on the tree of commit 5e81432 (2026-12-24); each bench's
+netlist). Unless a line says otherwise the run is `signoff run signoff/iref.toml` in
+the clean-clone CI run of commit e218830 (2026-12-25); each bench's
 printed values are in its run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 
 ## Conditions
@@ -43,10 +44,18 @@ printed values are in its run folder (`build/signoff/iref/spec/BENCH/CORNER/comm
 | box TC after trim, worst output and supply | 91.8 ppm/°C | 86.7 ppm/°C | 91.7 ppm/°C | ≤ 150 (stretch ≤ 100 at tt) |
 | box TC at the default codes (TC 16, MAG 32) | 83.5 ppm/°C | 122.1 ppm/°C | 53.7 ppm/°C | reported |
 | line regulation, worst output and temperature | 0.044 %/V | 0.104 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
-| output change, 0.3 V to VDD − 0.5 V | | 0.11% | | ≤ 1% at ss_cold |
+| output change, 0.3 V to VDD − 0.5 V (18 points, the last at VDD − 0.5 V) | | 0.115% | | ≤ 1% at ss_cold |
 | phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 72.6° / 19.4 dB | 71.3° / 18.4 dB | 72.4° / 20.4 dB | ≥ 60° / ≥ 10 dB |
-| start-up after a supply ramp (1 µs, 100 µs) or EN, worst | 13.2 µs | 17.4 µs | 18.5 µs | ≤ 50 µs |
+| start-up from VDD reaching 1.62 V on a supply ramp (1 µs, 100 µs), from EN, and from VBG arriving 20 µs after EN, worst | 13.5 µs | 17.4 µs | 18.4 µs | ≤ 50 µs |
+| each output's peak current over those start-up cases | 20.2–49.5 µA | 22.0–39.8 µA | 20.2–58.8 µA | reported |
 | supply current less the four outputs | 34.0 µA | | | ≤ 80 µA at tt |
+
+Start-up with the chip's bandgap late (EN high, VBG arriving 20 µs later):
+with nothing to regulate to, the outputs pulse until VBG arrives (first
+peaks 43, 28 and 56 µA at tt, ss_cold and ff_hot, in the run of commit
+2854f57 that `docs/failures.md` records), then settle in 11.9–13.9 µs from
+VBG's ready edge (this run). A consumer that must not see those pulses
+holds EN low until the bandgap is ready.
 
 Mismatch, 30 fixed-seed samples at tt, each trimmed by the procedure
 (extracted): worst error 1.46% (sample 10; the best 0.68%), worst trimmed
@@ -69,7 +78,7 @@ locked row of at least 60°): 72.6° at tt, 71.2° at ss_cold, 72.4° at ff_hot.
 | TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −196 to +215 ppm/°C at tt, −229 to +164 at ss_cold, −163 to +247 at ff_hot (tcsweep bench, extracted); the smallest rise a code 11.0, 9.9 and 9.5 ppm/°C |
 | untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (extracted) |
 | trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (extracted) |
-| the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim clamps at code 1, about 1.6 ppm/°C off zero (pending) |
+| the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim picks code 1, not clamped, about 1.6 ppm/°C off zero with no room below it (pending) |
 
 The trimmed box TC is curvature, not a trim error: after trim the current
 is a parabola in temperature. At tt, IOUT0 at 1.8 V after the procedure
@@ -136,23 +145,34 @@ default solver):
 string's ratio, R1 and the shunt with their tc1, tc2 and heads, the triode
 by a charge-based channel law with Kn(T), Vth(T) and its slope factor, the
 gate VQ = k·VBG′ + (1 − k)·Vmid, the OTA offset, the TC string's current
-into MID, the mirror's ratios and line term), with parameters fitted from
-operating points of the same extracted netlist (`model/fit.py`).
+into MID, the mirror's ratios and line term). Its parameters are fitted at
+each corner from block decks of the same netlist (the kit's single devices,
+rcomp alone with TOP forced over every code's VQ, the strings alone, the
+core fed as the macro feeds it, the mirror with MID held; `model/fit.py`),
+never from the die it is compared with.
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| model against transistors, trimmed die, worst point of the grid (model_check) | 0.0096% (65 °C, 1.62 V) | | | ≤ 0.5% |
-| yield of 1000 dies after the procedure, tester with noise and ±1 °C (model_yield) | 100% | 100% | 100% | ≥ 99% |
-| the same with an ideal tester | 100% | 100% | 100% | |
-| worst error of the 1000 dies / 99th percentile | 1.80% / 1.58% | 1.77% / 1.57% | 1.67% / 1.59% | ≤ 3% |
+| model against transistors, die trimmed by the procedure (TC 15, MAG 32), worst point of the grid (model_check) | 0.0154% (0 °C, 1.98 V) | | | ≤ 0.5% |
+| the same at the code ends TC 0, 31 × MAG 0, 63 (`error_ends_pct`) | 0.0274% (TC 31, MAG 0, 85 °C) | | | reported |
+| yield of 1000 dies after the procedure, tester with noise and ±1 °C (model_yield) | 100% | 100% | 99.5% | ≥ 99% |
+| the same with an ideal tester | 100% | 100% | 99.5% | |
+| worst error of the 1000 dies / 99th percentile | 1.78% / 1.61% | 1.75% / 1.60% | 4.46% / 2.35% | ≤ 3% |
 | dies lost with a clamped TC code | 0 | 0 | 0 | |
 
-Sigmas from 30 fixed-seed mismatch runs of the extracted core at each corner
-(tt): R1 0.39%, shunt 0.76%, the triode's threshold 0.38 mV, the OTA's
-offset 554 µV, an output's ratio to IOUT0 0.13%; the strings' units from
-the kit's resistor mismatch (2.06% for 1 µm²). Fitted at tt: R1 19.91 kΩ
-(tc1 583 ppm/°C), the shunt 4.98 kΩ, the triode's Vth 0.636 V, α 0.31
-mV/°C, slope factor 1.48.
+A die draws process (the kit's statistics, shared by the die: the nfet's
+Vth 6 mV and Kn, the res_high_po sheet 3.5% and heads) about the corner's
+fit, and mismatch: the strings' units with the kit's head and body terms
+(one unit's sigma 2.93% in magdac, 0.92% in tcdac at tt), R1's body 0.29%
+and head 2.23% apart, the triode's Vth 0.44 mV and Kn 0.08%, the OTA's
+offset 545 / 554 / 550 µV at −40 / 25 / 85 °C and an output's ratio to
+IOUT0 0.15% (the last three from 30 fixed-seed mismatch runs of the
+netlist). At ff_hot, with the resistors at the kit's low extreme, the five
+lost dies are all trimmed to MAG 0, the bottom of the magnitude range; the
+skew corners with low resistors lose 13 dies of 1000 the same way (`make
+model-skew`, `docs/runs/model-skew.md`, pending). Fitted at tt: R1 19.91 kΩ
+(body tc1 503 ppm/°C, eight heads 2.40 kΩ), the shunt 4.98 kΩ, the
+triode's Vth 0.604 V, α 0.357 mV/°C, slope factor 1.46.
 
 ![The model's 1000 dies at each corner: worst error after trim](yield_histogram.png)
 
@@ -168,7 +188,8 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
-of `signoff run signoff/iref.toml` on the tree of commit 5e81432 (2026-12-24), and by `docs/plot_layout.py` from `build/layout/core.gds`.
+of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
+e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`.
 
 ## Trim procedure
 
