@@ -33,15 +33,19 @@ build/spice/%.spice: xschem/%.sch
 build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirror.spice build/spice/rcomp.spice
 	cat $^ > $@
 
-# The core's layout: layout/core.tcl in Magic, batch (GDS and .mag in build/layout).
-layout: build/layout/core.gds
-# A fresh folder every time: Magic would load a stale generated device cell
-# of the same name from an earlier drawing instead of the one just made.
-build/layout/core.gds: $(wildcard layout/*.tcl)
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >core.log 2>&1 </dev/null
-	@grep -q "^core.tcl: done" build/layout/core.log || { tail -n 30 build/layout/core.log; echo "layout/core.tcl did not finish" >&2; exit 1; }
-	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+# The drawn blocks: layout/BLOCK.tcl in Magic, batch, each in a fresh folder
+# of its own (build/layout/BLOCK.d: Magic would load a stale generated device
+# cell of the same name from an earlier drawing instead of the one just made);
+# its GDS is copied to build/layout/BLOCK.gds. A block's script may source
+# parts of its own from layout/, so any script's change redraws them all.
+LAYOUTS := core
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@rm -rf build/layout/$*.d && mkdir -p build/layout/$*.d
+	cd build/layout/$*.d && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >../$*.log 2>&1 </dev/null
+	@grep -q "^$*.tcl: done" build/layout/$*.log || { tail -n 30 build/layout/$*.log; echo "layout/$*.tcl did not finish" >&2; exit 1; }
+	@test -s build/layout/$*.d/$*.gds || { echo "Magic wrote no $*.gds" >&2; exit 1; }
+	cp build/layout/$*.d/$*.gds $@
 
 # The core's extracted netlist, as every bench simulates it (the model's
 # probe test reads it): signoff's own extraction, after its LVS match.

@@ -1,6 +1,6 @@
 # core: the drawn part of scout-iref (ota + rcomp + mirror), as one cell.
-# Run by `make layout` in build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
+# Run by `make layout` in build/layout/core.d:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/core.tcl
 # It writes core.gds and the .mag files there (never committed).
 #
 # Floorplan (um): the OTA at the bottom left and rcomp beside it, the mirror

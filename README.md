@@ -146,7 +146,7 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws the core (`layout/core.tcl` in Magic, batch) into an emptied `build/layout/`: `core.gds` and its .mag files |
+| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
