@@ -44,9 +44,10 @@ def corner():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
-def trimmed_die():
-    """This run's die (corner and seed), trimmed: (die, codes)."""
-    die = SimulatedDie.from_env()
+def trimmed_die(top=None):
+    """This run's die (corner and seed), trimmed: (die, codes). top as
+    SimulatedDie's (False: the netlist is the whole macro)."""
+    die = SimulatedDie.from_env(top)
     codes, _ = trim_die(die, ORDER)
     figure("tc_code", codes.tc)
     figure("mag_code", codes.mag)

@@ -81,6 +81,26 @@ def test_a_reading_of_the_stand_in(die_of):
     assert hot.iout[0] < cold.iout[0]
 
 
+def test_a_die_whose_netlist_is_the_whole_macro(kit, tmp_path, monkeypatch):
+    # the flat extracted macro (signoff/macro.toml) comes as the netlist
+    # itself: no top is included, and the die reads as with the top
+    header, _, init = kit
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    die = SimulatedDie(False, header=header, netlist=TOY, workdir=tmp_path / "flat",
+                       vbg=VBG, rbg=RBG)
+    assert not any(str(ROOT / "spice" / "iref.spice") in line for line in die.includes())
+    assert sum(str(TOY) in line for line in die.includes()) == 1
+    reading = die.read(25, 1.8, 16, 32)
+    assert 20.0e-6 < reading.iout[0] < 22.5e-6
+
+
+def test_a_missing_top_is_an_error(kit, tmp_path):
+    header, netlist, _ = kit
+    with pytest.raises(DieError, match="is not a file"):
+        SimulatedDie(tmp_path / "nothing.spice", header=header, netlist=netlist,
+                     workdir=tmp_path / "w", vbg=VBG, rbg=RBG)
+
+
 def test_a_die_whose_bias_never_starts_is_an_error_not_a_figure(die_of):
     with pytest.raises(DeadDie, match="bias did not start") as error:
         die_of(DEAD).read(25, 1.8, 16, 32)

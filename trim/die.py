@@ -2,7 +2,8 @@
 
 A die is a corner and a seed: the header ($SIGNOFF_HEADER) and the netlist of
 the leaf cells ($SIGNOFF_NETLIST) that signoff writes for it, with the macro's
-top (spice/iref.spice), the bench fixture, the macro's instance and the
+top (spice/iref.spice; none where that netlist is the whole macro extracted
+flat, as signoff/macro.toml gives it), the bench fixture, the macro's instance and the
 consumer models. The macro's netlist takes seconds to expand (thousands of
 string segments) and an operating point about a second, so a die keeps one
 ngspice session (pipe mode): the netlist is parsed once, and each reading sets
@@ -182,8 +183,9 @@ class SimulatedDie:
 
     def __init__(self, top=None, *, header=None, netlist=None, workdir=None,
                  vbg=None, rbg=None, name="die", timeout=TIMEOUT_S, ngspice="ngspice"):
-        self.top = Path(top or ROOT / "spice" / "iref.spice").resolve()
-        if not self.top.is_file():
+        # top=False: the netlist is the whole macro (subcircuit iref) itself
+        self.top = None if top is False else Path(top or ROOT / "spice" / "iref.spice").resolve()
+        if self.top is not None and not self.top.is_file():
             raise DieError(f"the macro's top {self.top} is not a file")
         self.header = _file(header, "SIGNOFF_HEADER")
         self.netlist = _file(netlist, "SIGNOFF_NETLIST")
@@ -209,7 +211,8 @@ class SimulatedDie:
         return cls(top, name=f"{corner}-seed{seed}" if seed else corner)
 
     def includes(self, dut=True, consumers=True):
-        files = [self.header, self.netlist, self.top, ROOT / "benches" / "fixture.spice"]
+        files = [self.header, self.netlist] + ([self.top] if self.top else [])
+        files += [ROOT / "benches" / "fixture.spice"]
         files += [ROOT / "benches" / "dut.spice"] if dut else []
         files += [ROOT / "benches" / "consumers.spice"] if consumers else []
         return [f'.include "{f}"' for f in files]
