@@ -44,7 +44,7 @@ set RW   1.0           ;# body width
 set HEAD 2.16          ;# head length (xpc)
 set BODY 0.84          ;# drawn body: Magic extracts l = BODY + 0.16 = 1 um
 set UH   [expr {2 * $HEAD + $BODY}]
-set PY   [expr {$UH + 1.0}]             ;# row pitch
+set PY   [expr {$UH + 1.6}]             ;# row pitch: a 1.6 um gap holds the row shield
 # Tap positions N(m) in units above FOOT, m = 0..63: xschem/gen_dac.py,
 # mag_taps() (LVS checks them against the schematic).
 set TAPS {839 844 849 854 859 865 871 877 883 889 895 901 907 913 919 925 931
@@ -146,7 +146,7 @@ foreach j $TAPS {
     set c [expr {min([md_col $r [expr {$u - 1}]], [md_col $r $u])}]
     dict incr rowtaps $r
     set t [expr {[dict get $rowtaps $r] - 1}]
-    lappend yA [expr {$YA + $r * $PY + 0.2 + 0.6 * $t}]
+    lappend yA [expr {$YA + $r * $PY + 0.25 + 0.52 * $t}]
     lappend tapx $c
     lappend tapside [expr {$u % 2 == 1 ? "top" : "bot"}]
     if {$t > 9} { error "magdac: more than ten taps in row $r" }
@@ -231,6 +231,29 @@ if {$rl % 2 == 1} { error "magdac: the last row must run left to right" }
 set y0 [expr {$YA + $rl * $PY}]
 foreach h0 [list $y0 [expr {$y0 + $HEAD + $BODY}]] {
     md_r metal1 [expr {$XA + $cf * $PX}] $h0 [expr {$XA + ($NC - 1) * $PX}] [expr {$h0 + $HEAD}]
+}
+
+# row shields: a grounded strip of head material (xpc, li, mcon, met1) along
+# each gap between rows, joined to the dummy columns' VSS strips. Without
+# them every head couples to the head above it in the next row (57 to 113
+# units further along the string): the extracted string is then a
+# two-dimensional mesh, and each operating point of a bench that holds it
+# took several times longer (docs/failures.md). A poly, li and met1 shield
+# does not stop Magic's coupling between xpc heads; an xpc strip does. The
+# met1 and mcon break at the row's end link (met1); the xpc strip passes
+# under it.
+for {set r 0} {$r < $NR - 1} {incr r} {
+    set yg [expr {$YA + $r * $PY + $UH + ($PY - $UH) / 2.0}]
+    set xl [expr {$XA + 0.1}]
+    set xr [expr {$XA + ($NC - 1) * $PX + 0.9}]
+    md_r xpc $xl [expr {$yg - 0.3}] $xr [expr {$yg + 0.3}]
+    set c [md_col $r [expr {$R - 1}]]
+    set xa [expr {$XA + $c * $PX - 0.4}]
+    set xb [expr {$XA + $c * $PX + $RW + 0.4}]
+    foreach {x0 x1} [list $xl $xa $xb $xr] {
+        md_r metal1 $x0 [expr {$yg - 0.3}] $x1 [expr {$yg + 0.3}]
+        md_r viali [expr {$x0 + 0.08}] [expr {$yg - 0.215}] [expr {$x1 - 0.08}] [expr {$yg + 0.215}]
+    }
 }
 
 # VBG: the top head of the last unit, via1 and met2 up to the top edge

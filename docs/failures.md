@@ -326,3 +326,51 @@ strings' generator, a failure note and the rcomp-triode record were changed
 to say so. signoff's header loads libs.tech/combined, whose head has no TC.
 Fix: the deck loads libs.tech/combined's library (head 299.5 Ω at all three
 temperatures), and the four texts say so again.
+
+## magdac layout: notches between via pads on one wire
+Cause: in the first drawing of `layout/magdac.tcl`, the tree's input jogs
+(met1, 0.3 µm) and the channel's tracks (met3, 0.3 µm) were narrower than
+the via pads at their ends (0.44 µm); where a jog or a track was short, the
+two pads left a notch under the metal's spacing (Magic met1.2 and met3.2,
+KLayout m1.2 and m3.2, all inside one net), and the lone met3 pads of the
+tree's input stacks (0.44 µm square) were under met3's minimum area (m3.6).
+Fix: jogs, stubs and tracks as wide as their pads, met3 and met4 pads
+0.5 µm square.
+
+## magdac layout: the MIM units stacked 0.6 µm apart
+Cause: the two cap_mim_m3_1 units were first stacked at the left edge with
+their bottom plates 0.6 µm apart, under the kit's 1.2 µm between bottom
+plates (capm.2b) and its 1.34 µm from a MIM to unrelated met3 (capm.11).
+Fix: side by side under the tree, 1.4 µm apart, each bottom plate on the
+VSS strap.
+
+## magdac layout: VF shorted to VSS through the MIM generator's strip
+Cause: the kit's cap_mim_m3_1 generator draws a via3 and a met4 strip on the
+bottom plate up each unit's right edge (also with bconnect 0); the met4
+strip that joined both top plates to VF crossed the first unit's strip, and
+LVS found the ports VSS and VF shorted. Fix: VF reaches the top plates from
+above, on a met4 strip over both units and a stub down into each plate.
+
+## magdac layout: tap strips and contact rows against the contact rules
+Cause: the tap strips' contacts ran to the strips' ends (licon.7: 0.12 µm of
+tap beyond the contact in one direction), the diffusion contact rows had
+their li cut flush with the contact (li.5: 0.08 µm in one direction), and
+the foot switch's tap strip had mcon without met1 over it (m1.4). Fix: the
+tap strips drawn as rcomp's ring is (contacts 0.34 µm inside each end, met1
+over the mcon), li 0.08 µm past each contact row.
+
+## magdac layout: the extracted string simulated ten times slower
+Cause: in the first drawing the rows were 1 µm apart, and Magic's extraction
+coupled each head to the head facing it in the next row, 4 to 112 units
+further along the string (the serpentine turns at each row end): the
+string's matrix became a two-dimensional mesh, and each operating point of
+the extracted magdac took about 1.4 s against 0.2 s for its schematic (a
+deck of 30 codes at tt, ngspice alone); the macro's trimmed bench at tt,
+whose die takes an operating point a reading, went from 1.5–3 s to about
+19 s a reading. Fix: a 1.6 µm gap between rows holding a grounded strip of
+head material (xpc, li, mcon, met1, joined to the dummy columns' VSS). A
+strip of poly, li and met1 did not stop the coupling between xpc heads
+(Magic's sidewall rule for xpc looks through poly); an xpc strip does. The
+extracted magdac then takes 0.42 s an operating point against the
+schematic's 0.21 s (the same 30-code deck); the rest is the tap tracks' met2
+over the rows and a few couplings at the straps.
