@@ -365,9 +365,9 @@ coupled each head to the head facing it in the next row, 4 to 112 units
 further along the string (the serpentine turns at each row end): the
 string's matrix became a two-dimensional mesh, and each operating point of
 the extracted magdac took about 1.4 s against 0.2 s for its schematic (a
-deck of 30 codes at tt, ngspice alone); the macro's trimmed bench at tt,
-whose die takes an operating point a reading, went from 1.5–3 s to about
-19 s a reading. Fix: a 1.6 µm gap between rows holding a grounded strip of
+deck of 30 codes at tt, ngspice alone), and a run of the macro's trimmed
+bench at tt with it took 15–19 s a reading (on a machine shared with other
+runs) where the README gives 1.5–3 s. Fix: a 1.6 µm gap between rows holding a grounded strip of
 head material (xpc, li, mcon, met1, joined to the dummy columns' VSS). A
 strip of poly, li and met1 did not stop the coupling between xpc heads
 (Magic's sidewall rule for xpc looks through poly); an xpc strip does. The
