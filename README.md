@@ -93,6 +93,22 @@ tt, 71.21° at ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
+### The drawn magdac (`signoff/magdac.toml`)
+The magnitude string, its tree, code inverters, foot switch and VF's two MIM
+units, drawn by `layout/magdac.tcl`: the string as one array of 45 rows of
+57 equal units with a dummy at each row end, running row by row so that
+neighbouring codes sit in neighbouring units; the tree beside it. DRC zero
+(Magic and the kit's KLayout deck), LVS match, 191.9 × 312.2 µm. Its locked
+row `magdac_step_max` (at most 0.8%) on the extracted cell, VBG behind
+5 kΩ and the OTA's input device on VF (`signoff sim signoff/magdac.toml
+magdac_steps --corner C`, commit 734686e): 0.6997% at tt and ss_cold,
+0.6996% at ff_hot; smallest step 0.5856%. Since that commit every bench of
+`signoff/iref.toml` simulates magdac extracted too; the figures in the table
+above are from e218830, with magdac as a schematic (figures with it
+extracted: `docs/datasheet.md`, "Layout (drawn magdac)").
+
+![The drawn magdac: the tree on the left, the tap channel, the string's array](docs/magdac_layout.png)
+
 Still open (`signoff/pending`, printed by CI; none is a row of the
 specification that fails at its corners):
 - `rcomp-triode`: rcomp's M1 is saturated in weak inversion, not in triode
@@ -101,8 +117,8 @@ specification that fails at its corners):
   ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
 - `model-yield-skew`: the model's yield at sf and fs with low resistors is
   98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
-- `bias-drawn`, `magdac-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of
-  the macro is not drawn yet; each has one locked row waiting for its layout.
+- `bias-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of the macro is not
+  drawn yet; each has one locked row waiting for its layout.
 
 ## Set-up
 
@@ -146,7 +162,7 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
+| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`, and magdac, `layout/magdac.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |

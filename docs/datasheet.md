@@ -184,12 +184,54 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 ![The drawn core](core_layout.png)
 
+## Layout (drawn magdac)
+
+The magnitude DAC is one cell drawn by `layout/magdac.tcl`: 191.9 × 312.2 µm
+(its outline; 5.997·10⁴ µm² as signoff measures it), DRC zero (Magic's full
+rules and the kit's KLayout deck), LVS match against `xschem/magdac.sch`
+(`signoff run signoff/magdac.toml`). From the left: the tree, one column a
+level (MAG5 outermost, MAG0 next to the string), each column with its code
+inverter at its foot; a channel of vertical met3 tracks that brings each tap
+from its row to its tree input; the string. Under the tree, VF's two
+cap_mim_m3_1 units side by side; under the string's first unit, the foot
+switch. Ports on metal: MAG5..MAG0 and EN on met1 at the bottom edge, VSS
+(met3 strap) along the bottom edge, VBG (met2) at the top edge, VDD (met3)
+above the tree, VF (met2) at the tree's left edge.
+
+The string is 2513 equal res_high_po units (W/L 1/1 µm, each one device, so
+each carries its own head element in simulation as in the schematic) in one
+array of 45 rows of 57 units, all drawn alike and in one direction, a dummy
+unit at each end of every row and the last row filled with dummies (both
+heads on VSS: 142 dummies, which LVS drops as shorted). The string runs row
+by row, left to right and back, so neighbouring codes sit in neighbouring
+units; the taps lie in rows 14 to 22. A grounded strip of head material
+between the rows keeps each head from coupling to the one facing it in the
+next row (`docs/failures.md`). Extracted (capacitance only): 2655
+res_high_po, 265 transistors, 2 MIM units, none with m=.
+
+VF at all 64 codes on the extracted cell, VBG from 1.2 V behind 5 kΩ, codes
+and EN at VDD, VF loaded by the OTA's input device (`signoff sim
+signoff/magdac.toml magdac_steps --corner C`, commit 734686e):
+
+| corner | VF(0) | VF(63) | smallest step | largest step (row: ≤ 0.8%) |
+|---|---|---|---|---|
+| tt | 0.39962 V | 0.6015 V | 0.5856% | 0.6997% |
+| ss_cold | 0.39971 V | 0.60165 V | 0.5856% | 0.6997% |
+| ff_hot | 0.39948 V | 0.60129 V | 0.5855% | 0.6996% |
+
+The schematic at tt (`--schematic`) gives the same steps to within 1·10⁻⁵ %
+(0.58554..0.69964%). Every step is positive; the deck prints
+`monotonic = 0` and a second `step_max_pct = 100` if one is not.
+
+![The drawn magdac: the tree on the left, the tap channel, the string's array; VF's MIM units under the tree](magdac_layout.png)
+
 ## Pictures
 
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
-e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`.
+e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
+and (magdac_layout, commit 734686e) `build/layout/magdac.gds`.
 
 ## Trim procedure
 
