@@ -223,6 +223,23 @@ The schematic at tt (`--schematic`) gives the same steps to within 1·10⁻⁵ %
 (0.58554..0.69964%). Every step is positive; the deck prints
 `monotonic = 0` and a second `step_max_pct = 100` if one is not.
 
+The macro with magdac extracted as well as the core (bias and tcdac
+schematics), beside the clean-clone CI run of e218830 (magdac schematic);
+runs of `signoff sim signoff/iref.toml BENCH --corner C --samples 0` at
+commit 734686e:
+
+| bench, corner | figure | magdac extracted | e218830 (schematic) |
+|---|---|---|---|
+| trimmed, tt | codes TC, MAG | 15, 32 | 15, 32 |
+| trimmed, tt | outputs after trim | 20.017–20.019 µA | 20.017–20.019 µA |
+| trimmed, tt | iout_error | 1.138% | 1.139% |
+| trimmed, tt | trimmed box TC | 91.82 ppm/°C | 91.80 ppm/°C |
+| trimmed, tt | untrimmed box TC | 83.49 ppm/°C | 83.49 ppm/°C |
+| magsweep, tt | largest / smallest MAG step | 0.7083% / 0.5896% | 0.708% / 0.590% |
+| magsweep, tt | end-point TC change | 14.68 ppm/°C | 14.65 ppm/°C |
+| stability, ss_cold | phase margin (worst of three codes) | 71.31° | 71.27° |
+| stability, ss_cold | gain margin | 18.20 dB | 18.35 dB |
+
 ![The drawn magdac: the tree on the left, the tap channel, the string's array; VF's MIM units under the tree](magdac_layout.png)
 
 ## Pictures
