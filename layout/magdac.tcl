@@ -23,6 +23,8 @@
 # gradient bends the law smoothly. Each unit is one device, as in the
 # schematic, so each carries its own head element in simulation. The
 # dummies (both heads on VSS, as in rcomp) are dropped by LVS as shorted.
+# A grounded strip of head material between the rows keeps each head from
+# coupling to the one facing it in the next row (the row shields, below).
 #
 # Layers: li and met1 in the devices and the string (series straps, tap
 # stubs); met2 for each tap's track along its row and the tree's level-to-
