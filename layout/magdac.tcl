@@ -31,7 +31,10 @@
 # level wires; met3 for the channel and the supply straps; met4 for the
 # channel's run into the tree and VF to the MIM top plates.
 #
-# Ports, labelled on metal in this cell: VDD VSS VBG EN MAG5..MAG0 VF.
+# Ports, each a met3 pad 1.6 um along the outline's edge, its outer side on
+# it, labelled on met3: VF, VSS and VDD on the right edge (VF in the lower
+# half); MAG5..MAG0, VBG and EN on the top edge. No met5; no met4 within 3 um
+# of the outline.
 
 drc off
 snap internal
@@ -96,6 +99,22 @@ proc md_via {x y a b} {
 proc md_label {name layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
+}
+
+# a port: a met3 pad 1.6 um along the edge, 1.6 um deep, its outer side on
+# the edge (top: y = e, centred on x = c; right: x = e, centred on y = c),
+# labelled on met3, with vias from metal a up to it at its middle
+proc md_pad {name c e side a} {
+    if {$side eq "top"} {
+        set r [list [expr {$c - 0.8}] [expr {$e - 1.6}] [expr {$c + 0.8}] $e]
+        set v [list $c [expr {$e - 0.8}]]
+    } else {
+        set r [list [expr {$e - 1.6}] [expr {$c - 0.8}] $e [expr {$c + 0.8}]]
+        set v [list [expr {$e - 0.8}] $c]
+    }
+    md_r metal3 {*}$r
+    if {$a < 3} { md_via {*}$v $a 3 }
+    md_label $name metal3 {*}$r
 }
 
 # poly contact to a gate line at (x, y)
@@ -187,6 +206,11 @@ for {set m 0} {$m < 64} {incr m} {
 set XA [expr {$XC0 + 0.9 * [llength $trk_end] + 1.5}]   ;# array's left edge
 set XR [expr {$XA + ($NC - 1) * $PX + $RW}]              ;# array's right edge
 set YAT [expr {$YA + $NR * $PY - 1.0}]                   ;# array's top edge
+# the outline's top and right edges, where the ports lie: the top of VBG's
+# met2, and 0.2 um beyond the array, where the rpm implant that Magic writes
+# round the string's heads ends in the GDS
+set YE  [expr {$YAT + 1.0}]
+set XE  [expr {$XR + 0.2}]
 
 # ==== the string's array ===========================================================
 for {set r 0} {$r < $NR} {incr r} {
@@ -262,8 +286,8 @@ for {set r 0} {$r < $NR - 1} {incr r} {
 set xvb [expr {$XA + ($cf - 1) * $PX + $RW / 2.0}]
 set yvb [expr {$y0 + $UH - 0.5}]
 md_via $xvb $yvb 1 2
-md_r metal2 [expr {$xvb - 0.3}] [expr {$yvb - 0.2}] [expr {$xvb + 0.3}] [expr {$YAT + 1.0}]
-md_label VBG metal2 [expr {$xvb - 0.3}] $YAT [expr {$xvb + 0.3}] [expr {$YAT + 1.0}]
+md_r metal2 [expr {$xvb - 0.3}] [expr {$yvb - 0.2}] [expr {$xvb + 0.3}] $YE
+md_pad VBG $xvb $YE top 2
 
 # taps: a met1 stub in the gap beside the tap's strap, via1 onto its met2 track
 for {set m 0} {$m < 64} {incr m} {
@@ -300,13 +324,19 @@ md_r metal1 $xf0 3.8 [expr {$xf0 + $RW}] [expr {$YA + 1.0}]
 # source to the p-tap strip below (li), the strip to the left dummy column's VSS
 md_tap psubdiff psubdiffcont [expr {$XA + 0.3}] 2.45 [expr {$XA + 12.0}] 2.62
 md_r locali [expr {$xf0 - 0.02}] 2.45 [expr {$xf1 + 0.02}] 3.385
-# gate: poly contact and EN on met1 down to the bottom edge
+# gate: poly contact; EN on met1 to the right, then met4 straight up the
+# array (6 um right of VBG's pad) and met3 to its pad on the top edge
 set xe [expr {$XA + 12.6}]
 md_sq poly $xe 3.625 0.5
 md_sq pc $xe 3.625 0.17
 md_mcon $xe 3.625
-md_r metal1 [expr {$xe - 0.15}] 0 [expr {$xe + 0.15}] 3.8
-md_label EN metal1 [expr {$xe - 0.15}] 0 [expr {$xe + 0.15}] 1.0
+set xen [expr {$xvb + 6.0}]
+md_r metal1 [expr {$xe - 0.2}] 3.425 [expr {$xen + 0.22}] 3.825
+md_via $xen 3.625 1 4
+md_r metal4 [expr {$xen - 0.4}] 3.375 [expr {$xen + 0.4}] [expr {$YE - 3.55}]
+md_via $xen [expr {$YE - 3.8}] 3 4
+md_r metal3 [expr {$xen - 0.8}] [expr {$YE - 4.05}] [expr {$xen + 0.8}] $YE
+md_pad EN $xen $YE top 3
 
 # ==== the tree ===================================================================
 for {set k 0} {$k < $NL} {incr k} {
@@ -322,11 +352,14 @@ for {set k 0} {$k < $NL} {incr k} {
     md_r metal1 [expr {$x0 + 9.85}] [expr {$YI - 1.0}] [expr {$x0 + 10.32}] [expr {$YTOP + 1.5}]
     md_via [expr {$x0 + 10.085}] [expr {$YTOP + 1.0}] 1 3
     # gate lines: A (MAGk) from the bottom edge, B (MAGk_B) from the inverter
-    md_r metal1 [expr {$x0 + 1.45}] 0 [expr {$x0 + 1.75}] [expr {$YTOP - 0.5}]
+    md_r metal1 [expr {$x0 + 1.45}] [expr {$YI - 0.3}] [expr {$x0 + 1.75}] [expr {$YTOP - 0.5}]
     md_r metal1 [expr {$x0 + 2.25}] [expr {$YI + 0.3}] [expr {$x0 + 2.55}] [expr {$YTOP - 0.5}]
     md_r metal1 [expr {$x0 + 8.35}] [expr {$YI + 0.3}] [expr {$x0 + 8.65}] [expr {$YTOP - 0.5}]
     md_r metal1 [expr {$x0 + 9.15}] [expr {$YI - 0.3}] [expr {$x0 + 9.45}] [expr {$YTOP - 0.5}]
-    md_label $bit metal1 [expr {$x0 + 1.45}] 0 [expr {$x0 + 1.75}] 1.0
+    # the port: line A straight up past the VDD strap (met1 under its met3)
+    # to its met3 pad on the top edge
+    md_r metal1 [expr {$x0 + 1.45}] [expr {$YTOP - 0.5}] [expr {$x0 + 1.75}] [expr {$YE - 0.8}]
+    md_pad $bit [expr {$x0 + 1.6}] $YE top 1
 
     # the code inverter (nfet 0.5/0.15, pfet 1/0.15): gate on both A lines,
     # output up both B lines (met2), sources to the tap strips (li)
@@ -391,37 +424,50 @@ for {set k 0} {$k < $NL} {incr k} {
 
 # ==== VF's two MIM units (cap_mim_m3_1, 30 x 30 um) ================================
 # Side by side under the tree, 1.4 um apart (capm.2b: bottom plates 1.2 um
-# apart); bottom plates (met3) on the VSS strap. Top plates (met4) joined to
-# VF from above by a met4 strip over both units (the generator's bottom-plate
-# strip of met4 runs up each unit's right edge, so nothing crosses it); VF
-# comes from the last level on met2 and drops on met4 down the tree's left edge.
+# apart), 3 um above the bottom edge (no met4 within 3 um of the outline);
+# bottom plates (met3) joined to the VSS strap by a met3 strip under each.
+# Top plates (met4) joined to VF from above by a met4 strip over both units
+# (the generator's bottom-plate strip of met4 runs up each unit's right edge,
+# so nothing crosses it); VF comes from the last level on met2 and drops on
+# met4 down the tree's left column, 3 um inside the left edge. The strip runs
+# on past the units to a via3, and VF leaves on met3 straight to its pad on
+# the right edge, over the grounded row shield between rows 3 and 4.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 30
 dict set p l 30
 foreach {name xm} [list CVF0 $XT CVF1 [expr {$XT + 31.86 + 1.4}]] {
-    box values ${xm}um 2.0um ${xm}um 2.0um
+    box values ${xm}um 3.0um ${xm}um 3.0um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    md_r metal3 $xm 1.9 [expr {$xm + 31.86}] 3.1
 }
 select clear
 set yvf $yc([expr {$NL - 1}],0)
-md_via 1.5 $yvf 2 4
-md_r metal4 1.1 33.0 1.9 $yvf
-md_r metal4 1.1 33.0 [expr {$XT + 50.0}] 33.8
+md_via 3.5 $yvf 2 4
+md_r metal4 3.1 34.0 3.9 $yvf
+set xvf [expr {$XT + 67.0}]
+md_r metal4 3.1 34.0 [expr {$xvf + 0.25}] 34.8
 foreach xs [list [expr {$XT + 16.0}] [expr {$XT + 49.0}]] {
-    md_r metal4 [expr {$xs - 0.4}] 28.0 [expr {$xs + 0.4}] 33.8
+    md_r metal4 [expr {$xs - 0.4}] 29.0 [expr {$xs + 0.4}] 34.8
 }
-md_label VF metal2 1.5 [expr {$yvf - 0.15}] 3.0 [expr {$yvf + 0.15}]
+set yvfp [expr {$YA + 3 * $PY + $UH + ($PY - $UH) / 2.0}]
+md_via $xvf 34.4 3 4
+md_r metal3 [expr {$xvf - 0.25}] [expr {$yvfp - 0.8}] $XE [expr {$yvfp + 0.8}]
+md_pad VF $yvfp $XE right 3
 
 # ==== supply straps (met3) =========================================================
+# VSS's pad on the right dummy column's VSS strip (via1, via2), over the row
+# shield between rows 1 and 2; VDD's strap runs on straight across the
+# array (met3 is free above the channel) to its pad on the right edge.
 md_r metal3 0 0 $XR 2.0
-md_label VSS metal3 0 0 1.0 2.0
+md_pad VSS [expr {$YA + $PY + $UH + ($PY - $UH) / 2.0}] $XE right 1
 md_r metal3 $XT $YTOP [expr {$X0L0 + 10.6}] [expr {$YTOP + 2.0}]
-md_label VDD metal3 $XT $YTOP [expr {$XT + 1.0}] [expr {$YTOP + 2.0}]
+md_r metal3 [expr {$X0L0 + 10.6}] [expr {$YTOP + 0.2}] $XE [expr {$YTOP + 1.8}]
+md_pad VDD [expr {$YTOP + 1.0}] $XE right 3
 
 # ---- write -------------------------------------------------------------------------
 select top cell
 box values 0 0 0 0
-puts "magdac: array ${R} x ${NR} units, [llength $trk_end] channel tracks, outline [format %.2f $XR] x [format %.2f [expr {$YAT + 1.0}]] um"
+puts "magdac: array ${R} x ${NR} units, [llength $trk_end] channel tracks, outline [format %.2f $XE] x [format %.2f $YE] um"
 writeall force
 gds write magdac.gds
 puts "magdac.tcl: done"
