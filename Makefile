@@ -38,8 +38,10 @@ build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirro
 # cell of the same name from an earlier drawing instead of the one just made);
 # its GDS is copied to build/layout/BLOCK.gds. A block's script may source
 # parts of its own from layout/, so any script's change redraws them all.
-LAYOUTS := core
+LAYOUTS := core tcdac
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+# tcdac's script reads its string's sizes from the schematic's generator.
+build/layout/tcdac.gds: xschem/gen_dac.py
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	@rm -rf build/layout/$*.d && mkdir -p build/layout/$*.d
 	cd build/layout/$*.d && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >../$*.log 2>&1 </dev/null
