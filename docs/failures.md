@@ -326,3 +326,12 @@ strings' generator, a failure note and the rcomp-triode record were changed
 to say so. signoff's header loads libs.tech/combined, whose head has no TC.
 Fix: the deck loads libs.tech/combined's library (head 299.5 Ω at all three
 temperatures), and the four texts say so again.
+
+## tcdac_steps: the code loop read no VQ
+Cause: the deck's `.control` loop keeps its sums in the `const` plot,
+since every `op` makes a new plot current; `let const.vnow = v(VQ)` in the
+new plot does not create a vector there, it only assigns one that exists,
+so every code printed an empty VQ and the figure failed (first run of
+`signoff sim signoff/tcdac.toml tcdac_steps --corner tt`, extracted tcdac).
+Fix: the loop's vectors are made in `const` before the first `op`; 32
+codes, step_min_mv 2.025 at tt.
