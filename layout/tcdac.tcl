@@ -25,10 +25,12 @@
 # left out of the array, above the tree.
 # The tree on the left: one row a level, level 0 (TC0) on top, each a row of
 # transmission gates (pfet above nfet, W/L 1/0.5), the level's code
-# inverter at its left end; gate buses on met1 (b below, b_B nearer the
-# devices; b_B above, then b), met2 hops to the farther bus; a level's
-# outputs drop on met3 to the next level's inputs; the taps drop on met3
-# from their tracks to level 0. MFOOT (2/0.15) below the array's left edge.
+# inverter at its left end; gate buses on met1 (below the nfets b_B nearer
+# the devices, then b; above the pfets b, then b_B), met2 hops to the
+# farther bus; a level's outputs drop on met3 to the next level's inputs;
+# the taps drop on met3 from their tracks to level 0. MFOOT (2/0.15) at the
+# bottom, left of the array: its drain on met2 to FOOT, its source (MID) and
+# gate (EN) down to the bottom edge.
 #
 # Ports, labelled on metal in this cell: VDD VSS VBG MID EN TC4..TC0 VQ
 # (build/spice/tcdac.spice).

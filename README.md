@@ -93,6 +93,30 @@ tt, 71.21° at ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
+### The drawn tcdac (`signoff/tcdac.toml`)
+From commit 2af15b2 on, tcdac is drawn (`layout/tcdac.tcl`) and every macro
+bench simulates it extracted (capacitance only), beside the extracted core;
+the table above is from the CI run before it. `signoff run
+signoff/tcdac.toml` on that commit: `SIGNOFF PASS tcdac`. DRC zero (Magic's
+full rules and the kit's KLayout deck), LVS match, 127.2 × 225.7 µm
+(2.871·10⁴ µm²), 469 res_high_po units (455 and 14 dummies) and 135
+transistors in the extracted netlist. The string's 455 units of 0.35 × 17 µm
+are painted alike, one direction, in 7 serpentine rows of 65 with a dummy at
+each row end, taps 0..31 in neighbouring units of the third row; the tap
+tree, code inverters and foot switch beside it. Its locked row,
+`tcdac_monotonic` (smallest rise of VQ from one TC code to the next, at
+least 0), on the extracted tcdac with its foot on rcomp's MID and TOP held at
+VF from magdac at MAG 32 (`benches/tcdac_steps.sp`): 2.025 mV at tt, 2.318 at
+ss_cold, 1.846 at ff_hot. With tcdac extracted in the macro (`signoff sim
+signoff/iref.toml trimmed --corner tt --samples 0` and `… tcsweep --corner
+tt --samples 0`, commit d669388): TC 15, MAG 32, IOUT 20.017–20.019 µA,
+iout_error 1.139%, box TC 91.83 ppm/°C, tc_untrimmed 83.51 ppm/°C;
+tc_monotonic 10.983 ppm/°C, TC −195.7..+214.8 ppm/°C: each within
+0.03 ppm/°C and 0.001 µA of the CI run's (tcdac schematic), whose TC range
+rounds to the same −196..+215.
+
+![The drawn tcdac: the string array on the right, the tap tree at the bottom left, the tap tracks between](docs/tcdac_layout.png)
+
 Still open (`signoff/pending`, printed by CI; none is a row of the
 specification that fails at its corners):
 - `rcomp-triode`: rcomp's M1 is saturated in weak inversion, not in triode
@@ -101,8 +125,8 @@ specification that fails at its corners):
   ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
 - `model-yield-skew`: the model's yield at sf and fs with low resistors is
   98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
-- `bias-drawn`, `magdac-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of
-  the macro is not drawn yet; each has one locked row waiting for its layout.
+- `bias-drawn`, `magdac-drawn`, `macro-drawn`: the rest of the macro is
+  not drawn yet; each has one locked row waiting for its layout.
 
 ## Set-up
 
@@ -113,7 +137,7 @@ On a fresh machine of this project's kind, two commands do all the set-up:
                   # draws and extracts the core)
 
 `.ci/run` runs `make test` (which draws and extracts the core), draws the
-core again (`make layout`) and then `signoff run` on each configuration in
+drawn blocks (`make layout`: the core and tcdac) and then `signoff run` on each configuration in
 `signoff/`. The whole of CI took 25.2 minutes (1513 s) on 8 cores in the
 clean-clone run of commit e218830 (2026-12-25), with the core extracted in
 every bench and the model's benches, within the specification's aim of 30
@@ -146,7 +170,7 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
+| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`, and tcdac, `layout/tcdac.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
@@ -174,12 +198,14 @@ about 40 s to parse, and each operating point 1.5–3 s.
 `xschem/` leaf cells (`gen_dac.py` types out the two DAC schematics) ·
 `spice/core.spice` the hand-written core (ota, mirror, rcomp) and
 `spice/iref.spice` the hand-written top · `layout/` the core's Magic Tcl
-script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) ·
+script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) and
+tcdac's (`tcdac.tcl`, its string's sizes read from `xschem/gen_dac.py`) ·
 `benches/` fixture, consumer models, the command benches and the core's loop
 deck; `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
 the production trim procedure · `model/` the error and noise model (node
 equations, their fit from the signed-off netlist, sampled dies, noise) ·
-`signoff/` the locked limits, the two
-configurations (`iref.toml` the macro, `core.toml` the drawn core) and the
+`signoff/` the locked limits, the
+configurations (`iref.toml` the macro, `core.toml` the drawn core,
+`tcdac.toml` the drawn tcdac) and the
 pending list · `tests/` · `docs/` review table, failures, attempts at
 figures still missed, runs, datasheet and its pictures with their scripts.

@@ -184,12 +184,36 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 ![The drawn core](core_layout.png)
 
+## Layout (extracted tcdac)
+
+tcdac (the TC string, its tap tree, code inverters and foot switch) is one
+cell drawn by `layout/tcdac.tcl`, which reads the string's sizes from
+`xschem/gen_dac.py`: 127.2 × 225.7 µm, 2.871·10⁴ µm², DRC zero (Magic and
+the kit's KLayout deck), LVS match, 469 res_high_po units (455 and 14
+dummies) and 135 transistors (`signoff run signoff/tcdac.toml`, commit
+2af15b2). The string's 455 units of 0.35 × 17 µm are painted alike, one
+direction, at the kit's 0.83 µm pitch, in 7 rows of 65 run as a serpentine
+with a dummy unit at each row end; one device a unit, so the extracted
+netlist has one head element a unit, as the schematic. Taps 0..31 are 32
+neighbouring units of the third row. VQ from one TC code to the next, on the
+extracted tcdac, its foot on rcomp's MID with TOP held at VF (magdac at MAG
+32), VBG behind 5 kΩ (`benches/tcdac_steps.sp`, same run):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| smallest rise of VQ a code | 2.025 mV | 2.318 mV | 1.846 mV | at least 0 |
+| largest rise of VQ a code | 2.302 mV | 2.401 mV | 2.100 mV | — |
+| VQ at codes 0 and 31 | 0.4418, 0.5095 V | 0.4437, 0.5173 V | 0.4357, 0.4964 V | — |
+
+![The drawn tcdac](tcdac_layout.png)
+
 ## Pictures
 
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
-e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`.
+e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
+and `build/layout/tcdac.gds` (commit 2af15b2).
 
 ## Trim procedure
 
