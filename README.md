@@ -111,9 +111,12 @@ ss_cold, 1.846 at ff_hot. With tcdac extracted in the macro (`signoff sim
 signoff/iref.toml trimmed --corner tt --samples 0` and `… tcsweep --corner
 tt --samples 0`, commit d669388): TC 15, MAG 32, IOUT 20.017–20.019 µA,
 iout_error 1.139%, box TC 91.83 ppm/°C, tc_untrimmed 83.51 ppm/°C;
-tc_monotonic 10.983 ppm/°C, TC −195.7..+214.8 ppm/°C: each within
-0.03 ppm/°C and 0.001 µA of the CI run's (tcdac schematic), whose TC range
-rounds to the same −196..+215.
+tc_monotonic 10.983 ppm/°C, TC −195.7..+214.8 ppm/°C; `trimmed` at
+ss_cold: TC 19, MAG 50, 20.225–20.230 µA, 1.152%, box 86.77 ppm/°C; at
+ff_hot: TC 12, MAG 9, 19.948–19.949 µA, 0.804%, box 91.75 ppm/°C. Each
+agrees with the CI run's (tcdac schematic) to the digits that this README
+and the datasheet print of it: the same codes, currents within 0.001 µA,
+TCs within 0.03 ppm/°C where two decimals are printed.
 
 ![The drawn tcdac: the string array on the right, the tap tree at the bottom left, the tap tracks between](docs/tcdac_layout.png)
 

@@ -205,6 +205,11 @@ extracted tcdac, its foot on rcomp's MID with TOP held at VF (magdac at MAG
 | largest rise of VQ a code | 2.302 mV | 2.401 mV | 2.100 mV | — |
 | VQ at codes 0 and 31 | 0.4418, 0.5095 V | 0.4437, 0.5173 V | 0.4357, 0.4964 V | — |
 
+The schematic gives the same at tt within 6 µV of VQ (step_min_mv 2.0248,
+`signoff sim signoff/tcdac.toml tcdac_steps --corner tt --schematic`, commit
+d68fee8): the extraction adds only capacitance, and each unit keeps its own
+head element.
+
 ![The drawn tcdac](tcdac_layout.png)
 
 ## Pictures
