@@ -29,11 +29,18 @@
 # the devices, then b; above the pfets b, then b_B), met2 hops to the
 # farther bus; a level's outputs drop on met3 to the next level's inputs;
 # the taps drop on met3 from their tracks to level 0. MFOOT (2/0.15) at the
-# bottom, left of the array: its drain on met2 to FOOT, its source (MID) and
-# gate (EN) down to the bottom edge.
+# bottom, left of the array: its drain on met2 to FOOT.
 #
-# Ports, labelled on metal in this cell: VDD VSS VBG MID EN TC4..TC0 VQ
-# (build/spice/tcdac.spice).
+# Ports (build/spice/tcdac.spice), as the macro's top finds them: each a
+# met3 pad 1.6 um along the outline's edge, its outer side on the outline,
+# labelled on met3 (no other label). The outline is the extent of all the
+# paint: its left edge at x = 0 (the pads), its top at YE (the pads).
+# Left edge, bottom up: MID (met3 from MFOOT's source, under the tree), VQ
+# (met3 from level 4's join), VSS and VDD (stacks on level 2's rails), EN
+# (met3 from MFOOT's gate up beside the tree and over the tap tracks). Top
+# edge: TC0..TC4 from the left, each on a met4 column of its own that rises
+# from its level's riser; VBG near the right end. No met5, and met4 only
+# for the TC columns, at least 3.55 um inside the outline.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -71,6 +78,20 @@ proc v1 {x y {hx 0.19}} {
 }
 proc v2 {x y} { sq metal2 $x $y 0.2; sq metal3 $x $y 0.2; sq via2 $x $y 0.14 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc v3 {x y} { sq metal3 $x $y 0.25; sq metal4 $x $y 0.25; sq via3 $x $y 0.16 }
+# a port: met3 pad 1.6 um along the edge, d um deep, its outer side on the
+# outline (left: x = 0, centred on y = c; top: y = YE, centred on x = c),
+# labelled on met3
+proc pad {name side c {d 1.6}} {
+    global YE
+    if {$side eq "left"} {
+        set b [list 0 [expr {$c - 0.8}] $d [expr {$c + 0.8}]]
+    } else {
+        set b [list [expr {$c - 0.8}] [expr {$YE - $d}] [expr {$c + 0.8}] $YE]
+    }
+    r metal3 {*}$b
+    lab $name metal3 {*}$b
+}
 proc lab {name layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
@@ -127,11 +148,16 @@ set X0 [expr {$XI + 2.4}]   ;# level 0, gate 0
 set YT 45.0                 ;# base of level 0's row
 set XVDD 68.5               ;# VDD riser joining the rows' VDD rails
 set XA 70.0                 ;# the array's tap ring, left side
+# left-edge ports' heights: MID and VQ under level 4's inputs, VSS and VDD
+# on level 2's rails
+set YMID 5.0; set YVQ 10.0; set YVSS [expr {$YT - 2 * $RP + 0.25}]; set YVDD [expr {$YT - 2 * $RP + $yVDD}]
 set SD 0.395                ;# source/drain contact column from a device's centre
 
 # centre of gate i of level k; its input column (even i: left, odd: right)
 proc tgx {k i} { global X0 PT; expr {$X0 + $PT * ($i * (1 << $k) + ((1 << $k) - 1) / 2.0)} }
 proc tgin {k i} { global SD; expr {[tgx $k $i] + ($i % 2 ? $SD : -$SD)} }
+# met4 column of port TC$k: 3 um clear of the left edge, TC4's the rightmost
+proc tcx {k} { expr {3.8 + 0.8 * $k} }
 
 for {set k 0} {$k < 5} {incr k} {
     set y0 [expr {$YT - $k * $RP}]
@@ -153,7 +179,14 @@ for {set k 0} {$k < 5} {incr k} {
     r metal2 [expr {$XAC - 0.2}] [expr {$y0 + $yA}] [expr {$XAC + 0.2}] [expr {$y0 + $yC}]
     v1 $XAC [expr {$y0 + $yA}]
     v1 $XAC [expr {$y0 + $yC}]
-    lab $bit metal2 [expr {$XAC - 0.2}] [expr {$y0 + $yA}] [expr {$XAC + 0.2}] [expr {$y0 + $yC}]
+    # the port: a met3 jog from the riser to the level's own met4 column
+    # (level 4's lowest, clear of the VQ and MID pads; the rest below the
+    # level's inputs), which rises to the top edge
+    set yj [expr {$y0 + ($k == 4 ? 1.5 : 2.8)}]
+    v2 $XAC $yj
+    r metal3 [expr {$XAC - 0.2}] [expr {$yj - 0.2}] [tcx $k] [expr {$yj + 0.2}]
+    v3 [tcx $k] $yj
+    set tcy($k) $yj
     r metal2 [expr {$XBD - 0.2}] [expr {$y0 + $yB}] [expr {$XBD + 0.2}] [expr {$y0 + $yD}]
     v1 $XBD [expr {$y0 + $yB}]
     v1 $XBD [expr {$y0 + $yD}]
@@ -212,11 +245,11 @@ for {set k 0} {$k < 5} {incr k} {
                 v12 $xn [expr {$y0 + $yS}]
                 r metal3 [expr {$xn - 0.2}] [expr {$y0 + $yS - $RP}] [expr {$xn + 0.2}] [expr {$y0 + $yS}]
             } else {
-                # VQ: the last join, on met3 down to the bottom edge
+                # VQ: the last join, on met3 down and left to its pad
                 set xq [expr {($xa + $xb) / 2.0}]
                 v12 $xq [expr {$y0 + $yS}]
-                r metal3 [expr {$xq - 0.2}] 0 [expr {$xq + 0.2}] [expr {$y0 + $yS}]
-                lab VQ metal3 [expr {$xq - 0.2}] 0 [expr {$xq + 0.2}] 1.0
+                r metal3 [expr {$xq - 0.2}] [expr {$YVQ - 0.2}] [expr {$xq + 0.2}] [expr {$y0 + $yS}]
+                r metal3 0 [expr {$YVQ - 0.2}] [expr {$xq + 0.2}] [expr {$YVQ + 0.2}]
             }
         }
     }
@@ -224,7 +257,11 @@ for {set k 0} {$k < 5} {incr k} {
 set yVDD_top [expr {$YT + $yVDD}]
 set yVDD_bot [expr {$YT - 4 * $RP + $yVDD}]
 r metal2 [expr {$XVDD - 0.2}] $yVDD_bot [expr {$XVDD + 0.2}] $yVDD_top
-lab VDD metal2 [expr {$XVDD - 0.2}] $yVDD_bot [expr {$XVDD + 0.2}] $yVDD_top
+# VSS and VDD: a stack on level 2's rails at the riser's column
+foreach yy [list $YVSS $YVDD] { v12 $XAC $yy }
+pad VSS left $YVSS
+pad VDD left $YVDD
+pad VQ left $YVQ
 
 # ---- the string array ------------------------------------------------------------
 set PX 0.83                          ;# unit pitch (the kit's 0.35 um cell's)
@@ -310,12 +347,12 @@ foreach {a b c d} [list $XA [expr {$YR0 + 0.4}] [expr {$XA + 0.17}] [expr {$YR1 
     r psubdiffcont $a $b $c $d
     r viali $a $b $c $d
 }
-lab VSS metal1 $XA $YR0 $XR [expr {$YR0 + 0.17}]
 
 # ---- taps: jog, track, drop --------------------------------------------------------
 # Tracks in a gap, from its top down: the row above's bottom taps (jogs
 # down), its riser, the row below's top taps (jogs up); so no jog crosses
 # another's track end.
+set ytmax 0
 dict for {g cs} $gapn {
     set t 0
     set cs [lreverse $cs]
@@ -336,6 +373,7 @@ dict for {g cs} $gapn {
             r metal3 [expr {$xj - 0.2}] [expr {min($yh, $yt)}] [expr {$xj + 0.2}] [expr {max($yh, $yt)}]
             v2 $xj $yt
         }
+        set ytmax [expr {max($ytmax, $yt)}]
         set xi [tgin 0 $c]
         r metal2 $xi [expr {$yt - 0.15}] $xj [expr {$yt + 0.15}]
         v2 $xi $yt
@@ -344,15 +382,33 @@ dict for {g cs} $gapn {
     }
 }
 
-# ---- VBG, FOOT, MFOOT --------------------------------------------------------------
+# ---- VBG and the TC ports on the top edge ------------------------------------------
+set YE [expr {$YR1 + 1.0}]           ;# the top edge
+# VBG: met2 up from the last unit's top head, left to its pad (4 um in from the corner)
 set xv [expr {[ux [upos [expr {$NROW - 1}] [expr {$NCOL - 1}]]] + 0.175}]
 set yv [expr {[uy [expr {$NROW - 1}]] + $HD + $LB + $HD / 2.0}]
+set xvp [expr {$xv - 3.0}]
 v1 $xv $yv
-set YTOP [expr {$YR1 + 1.0}]
-r metal2 [expr {$xv - 0.2}] $yv [expr {$xv + 0.2}] $YTOP
-lab VBG metal2 [expr {$xv - 0.2}] [expr {$YTOP - 1.0}] [expr {$xv + 0.2}] $YTOP
+r metal2 [expr {$xv - 0.2}] $yv [expr {$xv + 0.2}] [expr {$YE - 0.6}]
+r metal2 $xvp [expr {$YE - 1.0}] [expr {$xv + 0.2}] [expr {$YE - 0.6}]
+v2 $xvp [expr {$YE - 0.8}]
+pad VBG top $xvp
+# TC0..TC4: each met4 column turns right (TC4 lowest) to its pad, 6 um apart;
+# the pad is 4.05 um deep to land its via3, keeping met4 3.55 um off the edge
+for {set k 0} {$k < 5} {incr k} {
+    set xp [expr {5.0 + 6.0 * $k}]
+    set yt [expr {$YE - 6.0 - $k}]
+    r metal4 [expr {[tcx $k] - 0.2}] $tcy($k) [expr {[tcx $k] + 0.2}] [expr {$yt + 0.2}]
+    r metal4 [expr {[tcx $k] - 0.2}] [expr {$yt - 0.2}] [expr {$xp + 0.2}] [expr {$yt + 0.2}]
+    r metal4 [expr {$xp - 0.2}] [expr {$yt - 0.2}] [expr {$xp + 0.2}] [expr {$YE - 3.8}]
+    v3 $xp [expr {$YE - 3.8}]
+    pad TC$k top $xp 4.05
+}
+
+# ---- FOOT, MFOOT ---------------------------------------------------------------------
 # MFOOT 2/0.15 below level 4's VSS rail, left of the ring: drain to FOOT,
-# source to MID, gate to EN, each to the bottom edge
+# source to MID (met3 left to its pad), gate to EN (met3 right, up beside
+# the tree and over the tap tracks, left to its pad)
 set xf 64.0
 set yf 3.5
 fet n MFOOT $xf $yf 2 0.15
@@ -365,10 +421,19 @@ r metal2 [expr {$xd - 0.2}] [expr {$yf + 0.7}] [expr {$xd + 0.2}] [expr {$yfoot 
 r metal2 [expr {$xd - 0.2}] [expr {$yfoot - 0.2}] $xfoot [expr {$yfoot + 0.2}]
 set xs [expr {$xf - 0.4}]
 v1 $xs [expr {$yf - 0.2}]
-r metal2 [expr {$xs - 0.2}] 0 [expr {$xs + 0.2}] [expr {$yf - 0.2}]
-lab MID metal2 [expr {$xs - 0.2}] 0 [expr {$xs + 0.2}] 1.0
-r metal1 [expr {$xf - 0.15}] 0 [expr {$xf + 0.15}] [expr {$yf - 1.12}]
-lab EN metal1 [expr {$xf - 0.15}] 0 [expr {$xf + 0.15}] 1.0
+r metal2 [expr {$xs - 0.2}] [expr {$yf - 0.2}] [expr {$xs + 0.2}] $YMID
+v2 $xs $YMID
+r metal3 0 [expr {$YMID - 0.2}] [expr {$xs + 0.2}] [expr {$YMID + 0.2}]
+pad MID left $YMID
+set ye 1.7                           ;# EN's stack under the gate contact
+set xe [expr {$XVDD - 0.5}]          ;# EN's riser, right of the last tap drop
+set YEN [expr {round($ytmax + 3.0)}] ;# EN's run, over the highest tap track
+r metal1 [expr {$xf - 0.15}] [expr {$ye - 0.19}] [expr {$xf + 0.15}] [expr {$yf - 1.12}]
+v12 $xf $ye
+r metal3 [expr {$xf - 0.2}] [expr {$ye - 0.2}] [expr {$xe + 0.2}] [expr {$ye + 0.2}]
+r metal3 [expr {$xe - 0.2}] [expr {$ye - 0.2}] [expr {$xe + 0.2}] [expr {$YEN + 0.2}]
+r metal3 0 [expr {$YEN - 0.2}] [expr {$xe + 0.2}] [expr {$YEN + 0.2}]
+pad EN left $YEN
 # the foot switch's substrate tap, beside it, on met1 up to level 4's VSS rail
 tapstrip psubdiff psubdiffcont [expr {$xf - 2.0}] [expr {$xf - 0.8}] [expr {$yf - 2.4}]
 r metal1 [expr {$xf - 2.0}] [expr {$yf - 2.45}] [expr {$xf - 0.8}] [expr {$yf - 2.18}]
