@@ -98,9 +98,17 @@ From commit 2af15b2 on, tcdac is drawn (`layout/tcdac.tcl`) and every macro
 bench simulates it extracted (capacitance only), beside the extracted core;
 the table above is from the CI run before it. `signoff run
 signoff/tcdac.toml` on that commit: `SIGNOFF PASS tcdac`. DRC zero (Magic's
-full rules and the kit's KLayout deck), LVS match, 127.2 × 225.7 µm
-(2.871·10⁴ µm²), 469 res_high_po units (455 and 14 dummies) and 135
-transistors in the extracted netlist. The string's 455 units of 0.35 × 17 µm
+full rules and the kit's KLayout deck), LVS match, 469 res_high_po units
+(455 and 14 dummies) and 135 transistors in the extracted netlist. From
+commit 65ad6d8 on, its ports are met3 pads 1.6 µm along its outline, as the
+macro's top finds them: MID, VQ, VSS, VDD and EN on the left edge, TC0..TC4
+and VBG on the top edge (positions in the datasheet's Layout section); the
+outline is 127.48 × 224.75 µm (2.865·10⁴ µm²). `signoff run
+signoff/tcdac.toml` on 65ad6d8: `SIGNOFF PASS tcdac`, DRC zero, LVS 590
+devices and 11 ports match, `tcdac_monotonic` 2.025, 2.318 and 1.846 mV at
+tt, ss_cold and ff_hot, as before; `signoff sim signoff/iref.toml trimmed
+--corner tt --samples 0` with it extracted: TC 15, MAG 32, 20.017–20.019 µA,
+1.139%, box TC 91.83 ppm/°C, the same as on d669388. The string's 455 units of 0.35 × 17 µm
 are painted alike, one direction, in 7 serpentine rows of 65 with a dummy at
 each row end, taps 0..31 in neighbouring units of the third row; the tap
 tree, code inverters and foot switch beside it. Its locked row,

@@ -188,10 +188,11 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 tcdac (the TC string, its tap tree, code inverters and foot switch) is one
 cell drawn by `layout/tcdac.tcl`, which reads the string's sizes from
-`xschem/gen_dac.py`: 127.2 × 225.7 µm, 2.871·10⁴ µm², DRC zero (Magic and
-the kit's KLayout deck), LVS match, 469 res_high_po units (455 and 14
-dummies) and 135 transistors (`signoff run signoff/tcdac.toml`, commit
-2af15b2). The string's 455 units of 0.35 × 17 µm are painted alike, one
+`xschem/gen_dac.py`: outline x 0..127.48, y 0.975..225.72 µm in its GDS
+(127.48 × 224.75 µm, 2.865·10⁴ µm²), DRC zero (Magic and the kit's KLayout
+deck), LVS match (590 devices and 11 ports), 469 res_high_po units (455 and
+14 dummies) and 135 transistors (`signoff run signoff/tcdac.toml`, commit
+65ad6d8). The string's 455 units of 0.35 × 17 µm are painted alike, one
 direction, at the kit's 0.83 µm pitch, in 7 rows of 65 run as a serpentine
 with a dummy unit at each row end; one device a unit, so the extracted
 netlist has one head element a unit, as the schematic. Taps 0..31 are 32
@@ -210,6 +211,25 @@ The schematic gives the same at tt within 6 µV of VQ (step_min_mv 2.0248,
 d68fee8): the extraction adds only capacitance, and each unit keeps its own
 head element.
 
+Its ports, as the macro's top finds them (by label): each a met3 pad 1.6 µm
+along the outline, its outer side on it, labelled on met3; no met5, met4
+only at least 3.55 µm inside the outline (the TC ports' columns). Pads in µm
+(x0 y0 x1 y1), commit 65ad6d8:
+
+| port | edge | pad |
+|---|---|---|
+| MID | left | 0 4.2 1.6 5.8 |
+| VQ | left | 0 9.2 1.6 10.8 |
+| VSS | left | 0 25.25 1.6 26.85 |
+| VDD | left | 0 33.45 1.6 35.05 |
+| EN | left | 0 105.2 1.6 106.8 |
+| TC0 | top | 4.2 221.67 5.8 225.72 |
+| TC1 | top | 10.2 221.67 11.8 225.72 |
+| TC2 | top | 16.2 221.67 17.8 225.72 |
+| TC3 | top | 22.2 221.67 23.8 225.72 |
+| TC4 | top | 28.2 221.67 29.8 225.72 |
+| VBG | top | 121.325 224.12 122.925 225.72 |
+
 ![The drawn tcdac](tcdac_layout.png)
 
 ## Pictures
@@ -218,7 +238,7 @@ Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
 e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
-and `build/layout/tcdac.gds` (commit 2af15b2).
+(commit 2af15b2) and `build/layout/tcdac.gds` (commit 65ad6d8).
 
 ## Trim procedure
 
