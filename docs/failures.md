@@ -374,3 +374,12 @@ strip of poly, li and met1 did not stop the coupling between xpc heads
 extracted magdac then takes 0.42 s an operating point against the
 schematic's 0.21 s (the same 30-code deck); the rest is the tap tracks' met2
 over the rows and a few couplings at the straps.
+
+## tcdac_steps: the code loop read no VQ
+Cause: the deck's `.control` loop keeps its sums in the `const` plot,
+since every `op` makes a new plot current; `let const.vnow = v(VQ)` in the
+new plot does not create a vector there, it only assigns one that exists,
+so every code printed an empty VQ and the figure failed (first run of
+`signoff sim signoff/tcdac.toml tcdac_steps --corner tt`, extracted tcdac).
+Fix: the loop's vectors are made in `const` before the first `op`; 32
+codes, step_min_mv 2.025 at tt.
