@@ -38,7 +38,7 @@ build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirro
 # cell of the same name from an earlier drawing instead of the one just made);
 # its GDS is copied to build/layout/BLOCK.gds. A block's script may source
 # parts of its own from layout/, so any script's change redraws them all.
-LAYOUTS := core
+LAYOUTS := core bias
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	@rm -rf build/layout/$*.d && mkdir -p build/layout/$*.d

@@ -75,11 +75,34 @@ C {devices/lab_pin.sym} 880 360 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 920 390 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 360 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NMOS unit 20/8 (0.44 uA/sq at 25 C, weak inversion): the unit of every NMOS sink} 960 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 620 0 0 {name=RBM W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 620 0 0 {name=RBM0 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 620 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 50 620 2 0 {name=RBM1 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 70 620 2 0 {name=l201 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -100 620 0 0 {name=RBM2 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -120 620 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -250 620 2 0 {name=RBM3 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -230 620 2 0 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -400 620 0 0 {name=RBM4 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 620 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -550 620 2 0 {name=RBM5 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -530 620 2 0 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -700 620 0 0 {name=RBM6 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -720 620 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -850 620 2 0 {name=RBM7 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -830 620 2 0 {name=l207 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 590 0 0 {name=l53 sig_type=std_logic lab=NR}
-C {devices/lab_pin.sym} 200 650 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 620 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {res_high_po 1 x 200 um (about 65 kOhm): sets Ib} 260 610 0 0 0.25 0.25 {}
+N 50 650 200 650 {lab=RB1}
+N -100 590 50 590 {lab=RB2}
+N -250 650 -100 650 {lab=RB3}
+N -400 590 -250 590 {lab=RB4}
+N -550 650 -400 650 {lab=RB5}
+N -700 590 -550 590 {lab=RB6}
+N -850 650 -700 650 {lab=RB7}
+C {devices/lab_pin.sym} -850 590 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {RBM: 200 um of res_high_po 1 um wide (about 65 kOhm body) sets Ib; drawn as 8 series segments of 1 x 25 um} 260 610 0 0 0.25 0.25 {}
+T {in one row with a dummy at each end (layout/bias.tcl); each segment here is one of the drawn ones, so each carries} 260 635 0 0 0.25 0.25 {}
+T {its own head element (about 299 Ohm) in simulation as in the extracted cell: 8 heads, 2.4 kOhm, Ib about 3.5% lower than one piece} 260 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -420 0 0 {name=MSU1A L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -390 0 0 {name=l56 sig_type=std_logic lab=SUA}
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l57 sig_type=std_logic lab=ENB}
