@@ -6,33 +6,35 @@
 #
 # Floor plan, bottom to top (um), every row with its channel of met2 tracks:
 #   channel A   tracks of row A's source/drain stripes
-#   row A       psub ring round the matched NMOS row and RBM:
-#               dummy MN3 MN20..MN23 MN1 MN24..MN27 MSU2 dummy, one 20/8
+#   row A       psub ring round the NMOS 20/8 row, RBM in a ring of its own
+#               beside it:
+#               dummy MN3 MN20..MN23 MN1 MN24..MN27 MSU2 MNC1 dummy, one 20/8
 #               device each at one pitch: the eight K units are placed
 #               symmetrically about MN1 (common centroid), MN3 and MSU2
-#               (the copies of the same unit) next to the end dummies;
-#               RBM beside it, 8 series segments 1 x 25 um in one row, one
-#               pitch apart, all in one direction, a dummy segment at each end
-#   channel AB  row A's gate track (VBN), then row B's stripe tracks
-#   row B       psub ring round the small NMOS devices (MNC1, MNC2, the
-#               EN pull-downs, MSU3, MSU4, the EN inverter's MIN)
-#   channel BC  row B's gate tracks, then row C's stripe tracks
-#   row C       n-well with its n-tap ring: the pfet mirror dummy MP2 MP1 MP3
-#               dummy (4/2 each, one pitch, MP1 the diode in the middle),
-#               the start-up stack MSU1A-C (one diffusion, three fingers of
-#               0.42/20 in series), MPD1, MIP, MPD5, MPC2, MPC1
-#   channel C   row C's gate tracks
+#               (copies of the same unit) beside them, MNC1 (the VCN
+#               branch's 20/8) next to the right end's dummy;
+#               RBM: 8 series segments 1 x 25 um in one row, one pitch
+#               apart, all in one direction, a dummy segment at each end
+#   channel AB  row A's gate tracks, then the stripe tracks of rows B and C
+#   row C       (left) n-well with its n-tap ring: the pfet mirror dummy MP2
+#               MP1 MP3 dummy (4/2 each, one pitch, MP1 the diode in the
+#               middle), the start-up stack MSU1A-C (one diffusion, three
+#               fingers of 0.42/20 in series), MPD1, MIP, MPD5, MPC2, MPC1
+#   row B       (right) psub ring round the small NMOS devices (MNC2, the EN
+#               pull-downs, MSU3, MSU4, the EN inverter's MIN)
+#   channel T   the gate tracks of rows B and C
 # Every device has its gate contacts on top and its stripes leave straight
 # down; gates leave straight up. A track runs from its stubs to its net's
-# vertical met3 trunk in the column at the right edge; the ports' trunks
-# reach the top edge, where they are labelled (VDD VSS EN ENB VBP VBN VCN
-# VCP). Layers: li, met1 (stripes, stubs), met2 (tracks), met3 (trunks).
+# vertical met3 trunk: VDD's on the left edge (its tracks are all in row C's
+# half), the others in the column at the right edge. The ports' trunks reach
+# the top edge, where they are labelled (VDD VSS EN ENB VBP VBN VCN VCP).
+# Layers: li, met1 (stripes, stubs), met2 (tracks), met3 (trunks).
 
 drc off
 snap internal
 
 namespace eval bias {
-    variable trunks {VSS VDD EN ENB VBP VBN VCN VCP SU}
+    variable trunks {VSS EN ENB VBP VBN VCN VCP SU NC1}
     variable ports  {VSS VDD EN ENB VBP VBN VCN VCP}
     variable tracks {}     ;# {net y x} for every via on a track
 }
@@ -175,15 +177,16 @@ set rowA {
     MN26 NR  VBP
     MN27 NR  VBP
     MSU2 VSS SU
+    MNC1 VCN NC1
     DA1  VSS VSS
 }
 set PA 9.18                ;# slot pitch: 20/8 devices 0.9 apart
-set ringA_y1 6.7           ;# inner bottom edge of row A's ring
+set ringA_y1 7.9           ;# inner bottom edge of row A's ring
 set yVSSA [expr {$ringA_y1 - 0.3}]
-set chanA {NR 2.0 VBP 2.8 VBN 3.6 VCP 4.4 SU 5.2}
+set chanA {NR 1.6 VBP 2.4 VBN 3.2 VCP 4.0 SU 4.8 VCN 5.6 NC1 6.4}
 array set tA $chanA
 set tA(VSS) $yVSSA
-set xA0 7.5                ;# centre of slot 0
+set xA0 9.5                ;# centre of slot 0
 set yA [expr {$ringA_y1 + 1.6 + 10.0}]
 set i 0
 foreach {name n0 n1} $rowA {
@@ -194,7 +197,7 @@ foreach {name n0 n1} $rowA {
     incr i
 }
 bias::dummy_gate $devA(0) 0 0
-bias::dummy_gate $devA(12) 0 1
+bias::dummy_gate $devA(13) 0 1
 bias::gbar $devA(1) 0 $devA(11) 0
 
 # RBM: 8 segments 1 x 25 um (body 24.84, Magic extracts l = body + 0.16) in
@@ -204,7 +207,7 @@ set rw 1.0; set head 2.16; set lb 24.84; set rp 1.8
 # Row A's ring stays round the transistors alone (its top within the 15 um
 # latch-up reach of their diffusions); RBM, taller, has a ring of its own
 # that shares the right side of row A's.
-set xAr [expr {[bias::sx $devA(12) 1] + 2.0}]   ;# row A's ring, inner right edge
+set xAr [expr {[bias::sx $devA(13) 1] + 2.0}]   ;# row A's ring, inner right edge
 set xr0 [expr {$xAr + 0.6 + 1.5}]               ;# left edge of the dummy segment
 set yh0 [expr {$yA - 10.0}]                      ;# bottom of the bottom heads
 set yh1 [expr {$yh0 + $head + $lb}]              ;# bottom of the top heads
@@ -250,9 +253,13 @@ bias::on VSS $yVSSA [expr {$xAl - 0.3}]
 bias::on VSS $yVSSA [expr {$xRr + 0.3}]
 
 # ---- channel AB ------------------------------------------------------------
+# row A's gates (VBN, MNC1's VCN) and RBM's dummies' top heads (VSS)
 set y [expr {max($ringA_y2, $ringR_y2) + 0.6 + 0.9}]
 set tAB(VBNg) $y
 bias::gstub $devA(6) 0 VBN $tAB(VBNg)
+set y [expr {$y + $P}]
+set tAB(VCNg) $y
+bias::gstub $devA(12) 0 VCN $tAB(VCNg)
 set y [expr {$y + $P}]
 set tAB(VSSg) $y
 foreach i {0 9} {
@@ -261,65 +268,17 @@ foreach i {0 9} {
     bias::via $x $tAB(VSSg)
     bias::on VSS $tAB(VSSg) $x
 }
+# the stripe tracks of rows B and C (one a net, shared by both rows)
 set y [expr {$y + 1.2}]
-foreach net {VCN NC1 VBP SU VBN VCP ENB} {
-    set tB($net) $y
+foreach net {VCN NC1 VBP SU VBN VCP ENB PC2 PC1} {
+    set tS($net) $y
     set y [expr {$y + $P}]
 }
-set tB(VSS) [expr {$y + 0.2}]
-set ringB_y1 [expr {$tB(VSS) + 0.3}]
-
-# ---- row B: the small NMOS devices -------------------------------------------
-# name w l stripe 0, stripe 1, gate; bottoms of the diffusions aligned
-set rowB {
-    MNC1 20  8    VCN NC1 VCN
-    MNC2 1   6    NC1 VSS VCN
-    MPD6 1   0.5  NC1 VSS ENB
-    MPD4 1   0.5  VCN VSS ENB
-    MPD2 1   0.5  VBN VSS ENB
-    MPD3 1   0.5  VCP VSS ENB
-    MSU3 1   1    VBP VSS SU
-    MSU4 1   0.5  SU  VSS ENB
-    MIN  0.5 0.15 ENB VSS EN
-}
-set ybB [expr {$ringB_y1 + 1.6}]       ;# bottom of every diffusion
-set x [expr {$xA0 - 4.0}]
-set gtop 0
-foreach {name w l n0 n1 g} $rowB {
-    set hw [expr {($l + 0.58) / 2.0}]
-    set x [expr {$x + $hw}]
-    set d [bias::dev $name nfet_01v8 $w $l 1 $x [expr {$ybB + $w / 2.0}]]
-    set devB($name) [list $d $g]
-    bias::sd $d 0 $n0 $tB($n0)
-    bias::sd $d 1 $n1 $tB($n1)
-    set gtop [expr {max($gtop, [dict get $d ghi])}]
-    set x [expr {$x + $hw + 1.2}]
-}
-set xBl [expr {$xA0 - 5.5}]
-set xBr [expr {$x + 0.5}]
-set ringB_y2 [expr {$gtop + 1.2}]
-bias::ring psubdiff psubdiffcont $xBl $ringB_y1 $xBr $ringB_y2
-bias::tie [expr {$xBl - 0.3}] $tB(VSS)
-bias::tie [expr {$xBr + 0.3}] $tB(VSS)
-bias::on VSS $tB(VSS) [expr {$xBl - 0.3}]
-
-# ---- channel BC --------------------------------------------------------------
-set y [expr {$ringB_y2 + 0.6 + 0.9}]
-foreach net {VCN ENB SU EN VSS} {
-    set tBg($net) $y
-    set y [expr {$y + $P}]
-}
-foreach {name dg} [array get devB] {
-    lassign $dg d g
-    bias::gstub $d 0 $g $tBg($g)
-}
-set y [expr {$y + 0.4}]
-foreach net {VBN VBP VCN SU ENB PC2 PC1 VCP} {
-    set tC($net) $y
-    set y [expr {$y + $P}]
-}
-set tC(VDD) [expr {$y + 0.2}]
-set ringC_y1 [expr {$tC(VDD) + 0.3}]
+# the rings' bottom sides: VDD under row C (left), VSS under row B (right)
+set tS(VDD) [expr {$y + 0.2}]
+set tS(VSS) $tS(VDD)
+set ringBC_y1 [expr {$tS(VDD) + 0.3}]
+set ybBC [expr {$ringBC_y1 + 1.6}]     ;# bottom of every diffusion
 
 # ---- row C: the pfets in one n-well --------------------------------------------
 # name w l nf, the stripes' nets (- for none), the fingers' gates (D: dummy)
@@ -336,18 +295,17 @@ set rowC {
     MPC2  1    4    1 {PC1 PC2}         {VCP}
     MPC1  3    0.5  1 {VCP PC1}         {VCP}
 }
-set ybC [expr {$ringC_y1 + 1.6}]
-set x [expr {$xA0 - 4.0}]
+set x [expr {$xA0 - 3.0}]
 set gtop 0
 set gates {}
 foreach {name w l nf nets gs} $rowC {
     set hw [expr {($nf * ($l + 0.29) + 0.29 + 0.36) / 2.0}]
     set x [expr {$x + $hw}]
-    set d [bias::dev $name pfet_01v8 $w $l $nf $x [expr {$ybC + $w / 2.0}]]
+    set d [bias::dev $name pfet_01v8 $w $l $nf $x [expr {$ybBC + $w / 2.0}]]
     set devC($name) $d
     set k 0
     foreach n $nets {
-        if {$n ne "-"} { bias::sd $d $k $n $tC($n) }
+        if {$n ne "-"} { bias::sd $d $k $n $tS($n) }
         incr k
     }
     set j 0
@@ -362,42 +320,78 @@ bias::dummy_gate $devC(DP0) 0 0
 bias::dummy_gate $devC(DP1) 0 1
 bias::gbar $devC(MP2) 0 $devC(MP3) 0
 bias::gbar $devC(MSU1) 1 $devC(MSU1) 2
-set xCl [expr {$xA0 - 5.5}]
+set xCl [expr {$xA0 - 4.5}]
 set xCr [expr {$x + 0.5}]
-set ringC_y2 [expr {$gtop + 1.2}]
-bias::ring nsubdiff nsubdiffcont $xCl $ringC_y1 $xCr $ringC_y2
-bias::rect nwell [expr {$xCl - 0.9}] [expr {$ringC_y1 - 0.9}] [expr {$xCr + 0.9}] [expr {$ringC_y2 + 0.9}]
-bias::tie [expr {$xCl - 0.3}] $tC(VDD)
-bias::tie [expr {$xCr + 0.3}] $tC(VDD)
-bias::on VDD $tC(VDD) [expr {$xCl - 0.3}]
 
-# ---- channel C: row C's gates ---------------------------------------------------
-set y [expr {$ringC_y2 + 0.6 + 0.9 + 0.9}]
-foreach net {VBP ENB VSS EN VCP} {
-    set tCg($net) $y
+# ---- row B: the small NMOS devices, right of row C -------------------------------
+# name w l stripe 0, stripe 1, gate; bottoms of the diffusions aligned
+set rowB {
+    MNC2 1   6    NC1 VSS VCN
+    MPD6 1   0.5  NC1 VSS ENB
+    MPD4 1   0.5  VCN VSS ENB
+    MPD2 1   0.5  VBN VSS ENB
+    MPD3 1   0.5  VCP VSS ENB
+    MSU3 1   1    VBP VSS SU
+    MSU4 1   0.5  SU  VSS ENB
+    MIN  0.5 0.15 ENB VSS EN
+}
+set xBl [expr {$xCr + 0.6 + 0.9 + 2.0}]
+set x [expr {$xBl + 1.5}]
+foreach {name w l n0 n1 g} $rowB {
+    set hw [expr {($l + 0.58) / 2.0}]
+    set x [expr {$x + $hw}]
+    set d [bias::dev $name nfet_01v8 $w $l 1 $x [expr {$ybBC + $w / 2.0}]]
+    bias::sd $d 0 $n0 $tS($n0)
+    bias::sd $d 1 $n1 $tS($n1)
+    lappend gates [list $d 0 $g]
+    set gtop [expr {max($gtop, [dict get $d ghi])}]
+    set x [expr {$x + $hw + 1.2}]
+}
+set xBr [expr {$x + 0.3}]
+
+# ---- the rings of rows B and C, one height ---------------------------------------
+set ringBC_y2 [expr {$gtop + 1.2}]
+bias::ring nsubdiff nsubdiffcont $xCl $ringBC_y1 $xCr $ringBC_y2
+bias::rect nwell [expr {$xCl - 0.9}] [expr {$ringBC_y1 - 0.9}] [expr {$xCr + 0.9}] [expr {$ringBC_y2 + 0.9}]
+bias::tie [expr {$xCl - 0.3}] $tS(VDD)
+bias::tie [expr {$xCr + 0.3}] $tS(VDD)
+bias::on VDD $tS(VDD) [expr {$xCl - 0.3}]
+bias::on VDD $tS(VDD) [expr {$xCr + 0.3}]
+bias::ring psubdiff psubdiffcont $xBl $ringBC_y1 $xBr $ringBC_y2
+bias::tie [expr {$xBl - 0.3}] $tS(VSS)
+bias::tie [expr {$xBr + 0.3}] $tS(VSS)
+bias::on VSS $tS(VSS) [expr {$xBl - 0.3}]
+bias::on VSS $tS(VSS) [expr {$xBr + 0.3}]
+
+# ---- channel T: the gates of rows B and C ------------------------------------------
+set y [expr {$ringBC_y2 + 0.6 + 0.9 + 0.9}]
+foreach net {VBP VCP VCN ENB SU EN VSS} {
+    set tT($net) $y
     set y [expr {$y + $P}]
 }
+# one stub a gate bar (the mirror's three gates, MSU1's two on VSS)
 set seen {}
 foreach gd $gates {
     lassign $gd d j g
-    set key "[dict get $d x] $g"
-    # one stub a gate bar
-    if {$g eq "VBP" && [lsearch $seen VBP] >= 0} continue
-    if {$g eq "VSS" && [lsearch $seen VSSMSU] >= 0} continue
-    if {$g eq "VSS"} { lappend seen VSSMSU }
-    if {$g eq "VBP"} { lappend seen VBP }
-    bias::gstub $d $j $g $tCg($g)
+    set key $g
+    if {$g eq "VSS" && [dict get $d nf] == 3} { set key MSU1VSS }
+    if {$g eq "VBP" || $key eq "MSU1VSS"} {
+        if {[lsearch $seen $key] >= 0} continue
+        lappend seen $key
+    }
+    bias::gstub $d $j $g $tT($g)
 }
 set ytop [expr {$y + 1.0}]
 
 # ---- tracks and trunks -----------------------------------------------------------
 # The trunks' column starts right of the widest row.
-set xT0 [expr {max($xRr, $xBr, $xCr) + 3.0}]
+set xT0 [expr {max($xRr, $xBr) + 3.0}]
 set k 0
 foreach net $bias::trunks {
     set xt($net) [expr {$xT0 + $k * 2.0}]
     incr k
 }
+set xt(VDD) 1.0
 set W [expr {$xT0 + ([llength $bias::trunks] - 1) * 2.0 + 1.5}]
 # group the stubs by track
 foreach v $bias::tracks {
@@ -412,7 +406,7 @@ foreach key [array names tr] {
     set xb [tcl::mathfunc::max {*}$xs]
     bias::rect metal2 [expr {$xa - 0.16}] [expr {$y - 0.2}] [expr {$xb + 0.16}] [expr {$y + 0.2}]
 }
-foreach net $bias::trunks {
+foreach net [concat VDD $bias::trunks] {
     set x $xt($net)
     bias::rect metal3 [expr {$x - 0.4}] 1.0 [expr {$x + 0.4}] $ytop
 }
