@@ -87,6 +87,7 @@ plots:
 signoff: setup netlists layout
 	signoff run signoff/iref.toml
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
 crossings: netlists layout

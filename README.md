@@ -93,6 +93,27 @@ tt, 71.21° at ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ![The drawn core: OTA bottom left, rcomp beside it, the mirror array above, the met3 channel between](docs/core_layout.png)
 
+### The drawn bias (`signoff/bias.toml`)
+Drawn after that CI run by `layout/bias.tcl`; `signoff run
+signoff/bias.toml` on commit 6c27ef9: `SIGNOFF PASS bias`. DRC zero
+(Magic's full rules and the kit's KLayout deck), LVS match, area 11735 µm²
+(outline 176.3 × 68.2 µm), 45 devices in the extracted netlist (the 39 of
+the schematic and six shorted dummies). The beta multiplier's eight K units
+sit in one row of 20/8 devices symmetrically about MN1, with MN3, MSU2 and
+MNC1 beside them and a dummy at each end; the PMOS mirror MP2, MP1, MP3
+between two dummies; RBM in eight series segments of 1 × 25 µm with a dummy
+segment at each end, in a ring of its own. The schematic holds the same
+eight segments, so that it simulates as the extracted cell does: each
+segment carries the kit's head element (about 299 Ω), so the bias current
+is 4.2% lower than with RBM as one piece (1.151 to 1.103 µA at tt, 25 °C,
+schematic; 1.102 µA extracted). Its one locked row, `bias_startup` (at most
+50 µs), on the extracted cell loaded by the core's bias inputs
+(`benches/bias_start.sp`): 5.7 µs at tt, 6.1 at ss_cold, 10.6 at ff_hot
+(worst of ramps of 1 and 100 µs and of EN); the planted fault
+`startup_tied_off` prints no value there, so the row fails.
+
+![The drawn bias: the 20/8 row and RBM at the bottom, the PMOS row (left) and the small NMOS devices (right) above, the met3 trunks at the edges](docs/bias_layout.png)
+
 Still open (`signoff/pending`, printed by CI; none is a row of the
 specification that fails at its corners):
 - `rcomp-triode`: rcomp's M1 is saturated in weak inversion, not in triode
@@ -101,8 +122,8 @@ specification that fails at its corners):
   ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
 - `model-yield-skew`: the model's yield at sf and fs with low resistors is
   98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
-- `bias-drawn`, `magdac-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of
-  the macro is not drawn yet; each has one locked row waiting for its layout.
+- `magdac-drawn`, `tcdac-drawn`, `macro-drawn`: the rest of the macro is
+  not drawn yet; each has one locked row waiting for its layout.
 
 ## Set-up
 
@@ -146,11 +167,11 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
+| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`, and bias, `layout/bias.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
-| `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
+| `make signoff` | the whole sign-off of the three configurations, `signoff/iref.toml`, `signoff/core.toml` and `signoff/bias.toml` (minutes) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
 | `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |
@@ -173,13 +194,14 @@ about 40 s to parse, and each operating point 1.5–3 s.
 
 `xschem/` leaf cells (`gen_dac.py` types out the two DAC schematics) ·
 `spice/core.spice` the hand-written core (ota, mirror, rcomp) and
-`spice/iref.spice` the hand-written top · `layout/` the core's Magic Tcl
-script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) ·
-`benches/` fixture, consumer models, the command benches and the core's loop
-deck; `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
+`spice/iref.spice` the hand-written top · `layout/` the Magic Tcl
+scripts of the drawn blocks (`core.tcl`, with its parts `ota.tcl`,
+`rcomp.tcl`, `mirror.tcl`; `bias.tcl`) ·
+`benches/` fixture, consumer models, the command benches, the core's loop
+deck and bias's start-up deck; `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
 the production trim procedure · `model/` the error and noise model (node
 equations, their fit from the signed-off netlist, sampled dies, noise) ·
-`signoff/` the locked limits, the two
-configurations (`iref.toml` the macro, `core.toml` the drawn core) and the
-pending list · `tests/` · `docs/` review table, failures, attempts at
+`signoff/` the locked limits, the three
+configurations (`iref.toml` the macro, `core.toml` and `bias.toml` the drawn
+blocks) and the pending list · `tests/` · `docs/` review table, failures, attempts at
 figures still missed, runs, datasheet and its pictures with their scripts.

@@ -10,6 +10,8 @@ schematics alone) or **model** (`model/`, fitted from the extracted
 netlist). Unless a line says otherwise the run is `signoff run signoff/iref.toml` in
 the clean-clone CI run of commit e218830 (2026-12-25); each bench's
 printed values are in its run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
+bias has been drawn since that run, and the macro's benches now simulate it
+extracted too; its section below names the runs made with it extracted.
 
 ## Conditions
 
@@ -184,12 +186,54 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 ![The drawn core](core_layout.png)
 
+## bias (drawn, extracted)
+
+The beta multiplier and its copies, drawn by `layout/bias.tcl` (11735 µm²,
+outline 176.3 × 68.2 µm; DRC zero in Magic and the kit's KLayout deck, LVS
+match; 45 devices extracted, six of them shorted dummies), `signoff run
+signoff/bias.toml` on commit 6c27ef9, `SIGNOFF PASS bias`.
+
+| figure | tt | ss_cold | ff_hot | specification |
+|---|---|---|---|---|
+| start-up of every bias output current to within 1%: from VDD reaching 1.62 V on ramps of 1 and 100 µs, and from EN, worst (`bias_startup`, extracted, loaded by the core's bias inputs) | 5.7 µs | 6.1 µs | 10.6 µs | ≤ 50 µs |
+
+RBM is drawn as eight series segments of 1 × 25 µm, and the schematic holds
+the same eight, so that both simulate alike: the kit gives each segment its
+own head element (about 299 Ω), which LVS does not compare (it merges
+series segments). The eight heads lower the bias current by 4.2% from RBM as
+one piece: 1.151 to 1.103 µA at tt, 25 °C, 1.8 V (schematic, operating
+point of a PMOS 4/2 copy of VBP, commit 619afe9); the extracted cell gives
+1.102 µA.
+
+With bias extracted too (core and bias extracted, magdac and tcdac
+schematic; commit 6c27ef9, `signoff sim signoff/iref.toml trimmed --corner
+tt --samples 0` and `signoff sim signoff/iref.toml startup --corner ss_cold
+--samples 0`), beside the clean-clone CI run of e218830 (bias schematic):
+
+| figure | bias extracted | CI, bias schematic |
+|---|---|---|
+| trimmed codes TC / MAG, tt | 15 / 32 | 15 / 32 |
+| output current after trim, tt | 20.017–20.019 µA | 20.017–20.019 µA |
+| worst error after trim, tt | 1.138% | 1.139% |
+| box TC after trim, tt | 91.7 ppm/°C | 91.8 ppm/°C |
+| box TC at the default codes, tt | 83.4 ppm/°C | 83.5 ppm/°C |
+| line regulation, tt | 0.046 %/V | 0.044 %/V |
+| start-up, worst, ss_cold | 17.0 µs | 17.4 µs |
+| each output's peak current over the start-up cases, ss_cold | 23.1–38.4 µA | 22.0–39.8 µA |
+
+The drawn core's own loop with the eight-segment bias as its fixture
+(`signoff run signoff/core.toml`, commit 6c27ef9, extracted): 72.7° at tt,
+71.4° at ss_cold, 72.4° at ff_hot.
+
+![The drawn bias](bias_layout.png)
+
 ## Pictures
 
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
-e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`.
+e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
+and `build/layout/bias.gds` (commit 6c27ef9).
 
 ## Trim procedure
 

@@ -326,3 +326,31 @@ strings' generator, a failure note and the rcomp-triode record were changed
 to say so. signoff's header loads libs.tech/combined, whose head has no TC.
 Fix: the deck loads libs.tech/combined's library (head 299.5 Ω at all three
 temperatures), and the four texts say so again.
+
+## bias layout: the 20/8 row's middle out of the latch-up reach
+Cause: the first drawing put the NMOS 20/8 row and RBM (8 segments 1 x 25
+µm, 29.2 µm tall with their heads) in one substrate ring, whose top side
+then lay 16 µm above the middle of the 20 µm fingers: Magic's DRC found 23
+LU.2 errors (N-diffusion farther than 15 µm from a p-tap) along the row's
+middle (`signoff run signoff/bias.toml --only drc,lvs`). Fix: RBM has a
+ring of its own beside the row, sharing one side; row A's ring top is 1.2
+µm above its gate contacts. DRC zero in Magic and the kit's KLayout deck.
+
+## bias_start bench: a branch current read through a source kept an error of 30% for milliseconds
+Cause: under ngspice's trapezoidal rule, the current read through the zero-volt
+source of an observer branch (a copy of a bias branch on its output's gate)
+kept an error after each edge while every node voltage had settled: the VCN
+branch read 1.04 µA with a 200 ns step limit and 1.12 µA with 50 ns before
+EN was cycled, 1.37–1.50 µA after it, with VCN the same to 2 µV, and the
+error decayed over milliseconds (the devices' charge terms ringing from
+step to step). The first run of the deck at tt (extracted, commit 619afe9)
+printed 150.1 µs for the ramp case. Fix: the deck integrates with Gear
+(`.option method=gear`): 1.094 µA before and after the EN cycle, at either
+step limit; 5.8 and 5.9 µs at tt.
+
+## bias_start bench: the VCP branch seemed to stay on with EN low
+Cause: EN low pulls VCP to VSS by design (the PMOS cascodes stay on, so no
+node under them floats); the deck's VCP observer, a copy of MPC1/MPC2 on
+VCP, then conducts 5.2 µA, and the deck's check that every branch is off
+with EN low printed nan for the enable case. Fix: the off check reads the
+VBP, VBN and VCN observers only; VCP's still counts in the settling time.
