@@ -230,7 +230,7 @@ for {set i 1} {$i < 8} {incr i} {
     bias::rect metal1 $x0 $h0 [expr {$x0 + $rp - $rw}] [expr {$h0 + $head}]
 }
 # ends: segment 1's bottom head to NR, segment 8's bottom head to VSS; the
-# dummies' bottom heads to VSS (their top heads go up to channel AB below)
+# dummies' bottom heads to VSS (their top heads go up to a VSS track of channel AB)
 proc bias::rstub {x yhead net y} {
     rect metal1 [expr {$x-0.2}] [expr {$y - 0.16}] [expr {$x+0.2}] $yhead
     via $x $y
