@@ -16,8 +16,10 @@
 * Figure, for each case: tstart_us, from the event until every observer
 * current stays within 1% of its final value (the mean of the case's last
 * 5 us, 150 us after its event), floored at 0. A case whose final currents
-* are not 0.3..5 uA each (the cell did not start) or whose currents did not
-* fall below 2% of them while EN was low prints tstart_us = nan.
+* are not 0.3..5 uA each (the cell did not start), or an enable case whose
+* VBP, VBN and VCN branches did not fall below 2% of them while EN was low
+* (VCP is pulled to VSS then, so its observer conducts), prints
+* tstart_us = nan, which fails the row.
 .param tev_off = {tramp + 150u}
 .param tev_on = {tramp + 180u}
 .param tstop = {tramp + 330u}
