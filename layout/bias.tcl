@@ -25,10 +25,11 @@
 #   channel T   the gate tracks of rows B and C
 # Every device has its gate contacts on top and its stripes leave straight
 # down; gates leave straight up. A track runs from its stubs to its net's
-# vertical met3 trunk: VDD's on the left edge (its tracks are all in row C's
-# half), the others in the column at the right edge. The ports' trunks reach
-# the top edge, where they are labelled (VDD VSS EN ENB VBP VBN VCN VCP).
-# Layers: li, met1 (stripes, stubs), met2 (tracks), met3 (trunks).
+# vertical met3 trunk, which spans its net's tracks. The ports' trunks rise
+# to the top edge and end in met3 pads there (the macro's port convention:
+# 1.6 x 1.6 um, the outer side on the bounding box, 5 um apart, 3 um clear
+# of the corners), left to right VDD, EN, ENB, VSS, VBP, VBN, VCN, VCP.
+# Layers: li, met1 (stripes, stubs), met2 (tracks), met3 (trunks, pads).
 
 drc off
 snap internal
@@ -383,16 +384,23 @@ foreach gd $gates {
 }
 set ytop [expr {$y + 1.0}]
 
-# ---- tracks and trunks -----------------------------------------------------------
-# The trunks' column starts right of the widest row.
-set xT0 [expr {max($xRr, $xBr) + 3.0}]
+# ---- tracks, trunks and ports ----------------------------------------------------
+# VSS and the four outputs reach channel A, so their trunks stand in the
+# column right of RBM, 5 um apart, VBP VBN VCN VCP at the right end; the two
+# internal trunks (SU, NC1) follow at 2 um, so that VCP's pad stays 3 um
+# from the corner. EN's and ENB's tracks are all above RBM's ring, so their
+# trunks rise from there, 5 um left of VSS's; VDD's rises from its one track
+# over row C's left end.
+set ytop [bias::r5 $ytop]
+set xT0 [expr {max($xRr, $xBr) + 2.0}]
 set k 0
-foreach net $bias::trunks {
-    set xt($net) [expr {$xT0 + $k * 2.0}]
+foreach net {EN ENB VSS VBP VBN VCN VCP} {
+    set xt($net) [expr {$xT0 + ($k - 2) * 5.0}]
     incr k
 }
-set xt(VDD) 1.0
-set W [expr {$xT0 + ([llength $bias::trunks] - 1) * 2.0 + 1.5}]
+set xt(SU) [expr {$xt(VCP) + 2.0}]
+set xt(NC1) [expr {$xt(VCP) + 4.0}]
+set xt(VDD) [expr {$xCl + 2.5}]
 # group the stubs by track
 foreach v $bias::tracks {
     lassign $v net y x
@@ -401,24 +409,36 @@ foreach v $bias::tracks {
 foreach key [array names tr] {
     lassign $key net y
     set xs $tr($key)
-    if {[info exists xt($net)]} { lappend xs $xt($net); bias::via2 $xt($net) $y }
+    if {[info exists xt($net)]} {
+        lappend xs $xt($net)
+        bias::via2 $xt($net) $y
+        lappend ty($net) $y
+    }
     set xa [tcl::mathfunc::min {*}$xs]
     set xb [tcl::mathfunc::max {*}$xs]
     bias::rect metal2 [expr {$xa - 0.16}] [expr {$y - 0.2}] [expr {$xb + 0.16}] [expr {$y + 0.2}]
 }
 foreach net [concat VDD $bias::trunks] {
     set x $xt($net)
-    bias::rect metal3 [expr {$x - 0.4}] 1.0 [expr {$x + 0.4}] $ytop
+    set y1 [expr {$net in $bias::ports ? $ytop : [tcl::mathfunc::max {*}$ty($net)] + 0.3}]
+    bias::rect metal3 [expr {$x - 0.4}] [expr {[tcl::mathfunc::min {*}$ty($net)] - 0.3}] [expr {$x + 0.4}] $y1
 }
 foreach net $bias::ports {
-    set x $xt($net)
-    box values [format %.3fum [expr {$x - 0.4}]] [format %.3fum [expr {$ytop - 1.0}]] \
-        [format %.3fum [expr {$x + 0.4}]] [format %.3fum $ytop]
+    bias::rect metal3 [expr {$xt($net) - 0.8}] [expr {$ytop - 1.6}] [expr {$xt($net) + 0.8}] $ytop
     label $net c metal3
+}
+# the pads against the cell's bounding box (all paint, wells and implants)
+select top cell
+lassign [lmap v [box values] {expr {$v / 200.0}}] bx0 by0 bx1 by1
+foreach net $bias::ports {
+    if {abs($by1 - $ytop) > 0.001 || $xt($net) - 0.8 < $bx0 + 3.0 || $xt($net) + 0.8 > $bx1 - 3.0} {
+        puts "bias.tcl: pad $net breaks the port convention"
+        quit -noprompt
+    }
 }
 
 # ---- write -------------------------------------------------------------------------
-puts "bias: outline [format %.2f $W] x [format %.2f $ytop] um"
+puts "bias: bounding box $bx0 $by0 $bx1 $by1 um"
 select top cell
 box values 0 0 0 0
 writeall force
