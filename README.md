@@ -95,10 +95,15 @@ tt, 71.21° at ss_cold, 72.36° at ff_hot (worst of MAG 32, 0 and 63).
 
 ### The drawn bias (`signoff/bias.toml`)
 Drawn after that CI run by `layout/bias.tcl`; `signoff run
-signoff/bias.toml` on commit 6c27ef9: `SIGNOFF PASS bias`. DRC zero
-(Magic's full rules and the kit's KLayout deck), LVS match, area 11735 µm²
-(outline 176.3 × 68.2 µm), 45 devices in the extracted netlist (the 39 of
-the schematic and six shorted dummies). The beta multiplier's eight K units
+signoff/bias.toml` on commit 0d86205: `SIGNOFF PASS bias`. DRC zero
+(Magic's full rules and the kit's KLayout deck), LVS match, area 11997 µm²
+(bounding box 179.6 × 66.8 µm, x 2.63 to 182.185 and y 1.4 to 68.215 µm from
+the cell's origin), 45 devices in the extracted netlist (the 39 of the
+schematic and six shorted dummies). Its eight ports are met3 pads of
+1.6 × 1.6 µm on the top edge, their upper side on the bounding box (the
+macro's port convention), centres at x = 7.5 (VDD), 147.785 (EN), 152.785
+(ENB), 157.785 (VSS), 162.785 (VBP), 167.785 (VBN), 172.785 (VCN) and
+177.785 µm (VCP); no met4 or met5 in the cell. The beta multiplier's eight K units
 sit in one row of 20/8 devices symmetrically about MN1, with MN3, MSU2 and
 MNC1 beside them and a dummy at each end; the PMOS mirror MP2, MP1, MP3
 between two dummies; RBM in eight series segments of 1 × 25 µm with a dummy
@@ -108,11 +113,11 @@ segment carries the kit's head element (about 299 Ω), so the bias current
 is 4.2% lower than with RBM as one piece (1.151 to 1.103 µA at tt, 25 °C,
 schematic; 1.102 µA extracted). Its one locked row, `bias_startup` (at most
 50 µs), on the extracted cell loaded by the core's bias inputs
-(`benches/bias_start.sp`): 5.7 µs at tt, 6.1 at ss_cold, 10.6 at ff_hot
+(`benches/bias_start.sp`): 5.7 µs at tt, 6.0 at ss_cold, 10.6 at ff_hot
 (worst of ramps of 1 and 100 µs and of EN); the planted fault
 `startup_tied_off` prints no value there, so the row fails.
 
-![The drawn bias: the 20/8 row and RBM at the bottom, the PMOS row (left) and the small NMOS devices (right) above, the met3 trunks at the edges](docs/bias_layout.png)
+![The drawn bias: the 20/8 row and RBM at the bottom, the PMOS row (left) and the small NMOS devices (right) above, the met3 trunks at the right edge, the port pads on the top edge](docs/bias_layout.png)
 
 Still open (`signoff/pending`, printed by CI; none is a row of the
 specification that fails at its corners):

@@ -188,14 +188,31 @@ The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
 
 ## bias (drawn, extracted)
 
-The beta multiplier and its copies, drawn by `layout/bias.tcl` (11735 µm²,
-outline 176.3 × 68.2 µm; DRC zero in Magic and the kit's KLayout deck, LVS
-match; 45 devices extracted, six of them shorted dummies), `signoff run
-signoff/bias.toml` on commit 6c27ef9, `SIGNOFF PASS bias`.
+The beta multiplier and its copies, drawn by `layout/bias.tcl` (11997 µm²,
+bounding box 179.6 × 66.8 µm, x 2.63 to 182.185 and y 1.4 to 68.215 µm from
+the cell's origin; DRC zero in Magic and the kit's KLayout deck, LVS match;
+45 devices extracted, six of them shorted dummies), `signoff run
+signoff/bias.toml` on commit 0d86205, `SIGNOFF PASS bias`.
+
+Ports (the macro's port convention): met3 pads of 1.6 × 1.6 µm on the top
+edge, each with its upper side on the bounding box (y 66.615 to 68.215 µm),
+5 µm or more apart and at least 3 µm from the corners; no met4 or met5 in
+the cell.
+
+| port | pad, x (µm) |
+|---|---|
+| VDD | 6.7 to 8.3 |
+| EN | 146.985 to 148.585 |
+| ENB | 151.985 to 153.585 |
+| VSS | 156.985 to 158.585 |
+| VBP | 161.985 to 163.585 |
+| VBN | 166.985 to 168.585 |
+| VCN | 171.985 to 173.585 |
+| VCP | 176.985 to 178.585 |
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| start-up of every bias output current to within 1%: from VDD reaching 1.62 V on ramps of 1 and 100 µs, and from EN, worst (`bias_startup`, extracted, loaded by the core's bias inputs) | 5.7 µs | 6.1 µs | 10.6 µs | ≤ 50 µs |
+| start-up of every bias output current to within 1%: from VDD reaching 1.62 V on ramps of 1 and 100 µs, and from EN, worst (`bias_startup`, extracted, loaded by the core's bias inputs) | 5.7 µs | 6.0 µs | 10.6 µs | ≤ 50 µs |
 
 RBM is drawn as eight series segments of 1 × 25 µm, and the schematic holds
 the same eight, so that both simulate alike: the kit gives each segment its
@@ -221,6 +238,12 @@ tt --samples 0` and `signoff sim signoff/iref.toml startup --corner ss_cold
 | start-up, worst, ss_cold | 17.0 µs | 17.4 µs |
 | each output's peak current over the start-up cases, ss_cold | 23.1–38.4 µA | 22.0–39.8 µA |
 
+After the ports moved to the top-edge pads (commit 0d86205, the same
+`trimmed` run at tt, core and bias extracted), the trimmed figures are
+unchanged: codes 15 / 32, 20.017–20.019 µA, worst error 1.138%, box TC
+91.7 ppm/°C after trim and 83.4 at the default codes, line regulation
+0.046 %/V. The start-up bench was not rerun on that commit.
+
 The drawn core's own loop with the eight-segment bias as its fixture
 (`signoff run signoff/core.toml`, commit 6c27ef9, extracted): 72.7° at tt,
 71.4° at ss_cold, 72.4° at ff_hot.
@@ -233,7 +256,7 @@ Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
 e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
-and `build/layout/bias.gds` (commit 6c27ef9).
+(commit 6c27ef9) and `build/layout/bias.gds` (commit 0d86205).
 
 ## Trim procedure
 
