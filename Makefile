@@ -38,7 +38,7 @@ build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirro
 # cell of the same name from an earlier drawing instead of the one just made);
 # its GDS is copied to build/layout/BLOCK.gds. A block's script may source
 # parts of its own from layout/, so any script's change redraws them all.
-LAYOUTS := core magdac tcdac
+LAYOUTS := core bias magdac tcdac
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 # tcdac's script reads its string's sizes from the schematic's generator.
 build/layout/tcdac.gds: xschem/gen_dac.py
@@ -89,6 +89,7 @@ plots:
 signoff: setup netlists layout
 	signoff run signoff/iref.toml
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
 crossings: netlists layout

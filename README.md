@@ -144,6 +144,32 @@ TCs within 0.03 ppm/°C where two decimals are printed.
 
 ![The drawn tcdac: the string array on the right, the tap tree at the bottom left, the tap tracks between](docs/tcdac_layout.png)
 
+### The drawn bias (`signoff/bias.toml`)
+Drawn after that CI run by `layout/bias.tcl`; `signoff run
+signoff/bias.toml` on commit 0d86205: `SIGNOFF PASS bias`. DRC zero
+(Magic's full rules and the kit's KLayout deck), LVS match, area 11997 µm²
+(bounding box 179.6 × 66.8 µm, x 2.63 to 182.185 and y 1.4 to 68.215 µm from
+the cell's origin), 45 devices in the extracted netlist (the 39 of the
+schematic and six shorted dummies). Its eight ports are met3 pads of
+1.6 × 1.6 µm on the top edge, their upper side on the bounding box (the
+macro's port convention), centres at x = 7.5 (VDD), 147.785 (EN), 152.785
+(ENB), 157.785 (VSS), 162.785 (VBP), 167.785 (VBN), 172.785 (VCN) and
+177.785 µm (VCP); no met4 or met5 in the cell. The beta multiplier's eight K units
+sit in one row of 20/8 devices symmetrically about MN1, with MN3, MSU2 and
+MNC1 beside them and a dummy at each end; the PMOS mirror MP2, MP1, MP3
+between two dummies; RBM in eight series segments of 1 × 25 µm with a dummy
+segment at each end, in a ring of its own. The schematic holds the same
+eight segments, so that it simulates as the extracted cell does: each
+segment carries the kit's head element (about 299 Ω), so the bias current
+is 4.2% lower than with RBM as one piece (1.151 to 1.103 µA at tt, 25 °C,
+schematic; 1.102 µA extracted). Its one locked row, `bias_startup` (at most
+50 µs), on the extracted cell loaded by the core's bias inputs
+(`benches/bias_start.sp`): 5.7 µs at tt, 6.0 at ss_cold, 10.6 at ff_hot
+(worst of ramps of 1 and 100 µs and of EN); the planted fault
+`startup_tied_off` prints no value there, so the row fails.
+
+![The drawn bias: the 20/8 row and RBM at the bottom, the PMOS row (left) and the small NMOS devices (right) above, the met3 trunks at the right edge, the port pads on the top edge](docs/bias_layout.png)
+
 Still open (`signoff/pending`, printed by CI; none is a row of the
 specification that fails at its corners):
 - `rcomp-triode`: rcomp's M1 is saturated in weak inversion, not in triode
@@ -152,8 +178,8 @@ specification that fails at its corners):
   ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
 - `model-yield-skew`: the model's yield at sf and fs with low resistors is
   98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
-- `bias-drawn`, `macro-drawn`: the rest of the macro is not drawn yet;
-  each has one locked row waiting for its layout.
+- `macro-drawn`: the macro's top is not drawn yet; its locked row waits
+  for its layout.
 
 ## Set-up
 
@@ -197,11 +223,11 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws each block of `LAYOUTS` (now the core, `layout/core.tcl`, magdac, `layout/magdac.tcl`, and tcdac, `layout/tcdac.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
+| `make layout` | draws each block of `LAYOUTS` (the core, `layout/core.tcl`; bias, `layout/bias.tcl`; magdac, `layout/magdac.tcl`; tcdac, `layout/tcdac.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
-| `make signoff` | the whole sign-off of both configurations, `signoff/core.toml` and `signoff/iref.toml` (minutes) |
+| `make signoff` | the whole sign-off of the three configurations, `signoff/iref.toml`, `signoff/core.toml` and `signoff/bias.toml` (minutes) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
 | `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |
@@ -224,15 +250,16 @@ about 40 s to parse, and each operating point 1.5–3 s.
 
 `xschem/` leaf cells (`gen_dac.py` types out the two DAC schematics) ·
 `spice/core.spice` the hand-written core (ota, mirror, rcomp) and
-`spice/iref.spice` the hand-written top · `layout/` the core's Magic Tcl
-script (`core.tcl`, with its parts `ota.tcl`, `rcomp.tcl`, `mirror.tcl`) and
-tcdac's (`tcdac.tcl`, its string's sizes read from `xschem/gen_dac.py`) ·
-`benches/` fixture, consumer models, the command benches and the core's loop
-deck; `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
+`spice/iref.spice` the hand-written top · `layout/` the Magic Tcl
+scripts of the drawn blocks (`core.tcl`, with its parts `ota.tcl`,
+`rcomp.tcl`, `mirror.tcl`; `bias.tcl`; `magdac.tcl`; `tcdac.tcl`, its
+string's sizes read from `xschem/gen_dac.py`) ·
+`benches/` fixture, consumer models, the command benches, the core's loop
+deck and the leaves' decks (bias's start-up, the strings' steps); `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
 the production trim procedure · `model/` the error and noise model (node
 equations, their fit from the signed-off netlist, sampled dies, noise) ·
 `signoff/` the locked limits, the
-configurations (`iref.toml` the macro, `core.toml` the drawn core,
-`tcdac.toml` the drawn tcdac) and the
+configurations (`iref.toml` the macro; `core.toml`, `bias.toml`,
+`magdac.toml` and `tcdac.toml` the drawn leaves) and the
 pending list · `tests/` · `docs/` review table, failures, attempts at
 figures still missed, runs, datasheet and its pictures with their scripts.
