@@ -7,7 +7,7 @@ export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
-NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice
+NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice build/spice/iref.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup netlists layout extract test trim model model-skew plots signoff crossings m1region clean
@@ -38,7 +38,7 @@ build/spice/core.spice: spice/core.spice build/spice/ota.spice build/spice/mirro
 # cell of the same name from an earlier drawing instead of the one just made);
 # its GDS is copied to build/layout/BLOCK.gds. A block's script may source
 # parts of its own from layout/, so any script's change redraws them all.
-LAYOUTS := core bias magdac tcdac
+LAYOUTS := core bias magdac tcdac iref
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 # tcdac's script reads its string's sizes from the schematic's generator.
 build/layout/tcdac.gds: xschem/gen_dac.py
@@ -48,6 +48,21 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	@grep -q "^$*.tcl: done" build/layout/$*.log || { tail -n 30 build/layout/$*.log; echo "layout/$*.tcl did not finish" >&2; exit 1; }
 	@test -s build/layout/$*.d/$*.gds || { echo "Magic wrote no $*.gds" >&2; exit 1; }
 	cp build/layout/$*.d/$*.gds $@
+
+# The macro's top reads the leaves' GDS; its abstract is Magic's LEF of it.
+build/layout/iref.gds: build/layout/bias.gds build/layout/core.gds build/layout/magdac.gds build/layout/tcdac.gds
+layout: build/lef/iref.lef
+build/lef/iref.lef: build/layout/iref.gds
+	@mkdir -p build/lef
+	@test -s build/layout/iref.d/iref.lef || { echo "Magic wrote no iref.lef" >&2; exit 1; }
+	cp build/layout/iref.d/iref.lef $@
+
+# The whole macro's schematic, for the drawn top's LVS and its flat
+# extraction (signoff/macro.toml): the leaves, then spice/iref.spice without
+# its cw_ capacitors (the top's wiring as lumped ideal elements, which LVS
+# refuses; the flat extraction has that wiring itself).
+build/spice/iref.spice: build/spice/bias.spice build/spice/magdac.spice build/spice/tcdac.spice build/spice/core.spice spice/iref.spice
+	{ cat $(filter-out spice/iref.spice,$^); grep -v '^cw_' spice/iref.spice; } > $@
 
 # The core's extracted netlist, as every bench simulates it (the model's
 # probe test reads it): signoff's own extraction, after its LVS match.

@@ -10,8 +10,10 @@
 * iref_core brings the OTA's output (OTAOUT) and the mirror gate (G) out as two
 * ports, so that a stability bench can break the loop there with a probe; the
 * macro iref joins them as one net. bias, magdac and tcdac come from the xschem
-* schematics; core (spice/core.spice, over the leaves ota, mirror and rcomp) is
-* the drawn cell, simulated extracted. The Makefile builds both netlists.
+* schematics and core from spice/core.spice (over ota, mirror and rcomp); all
+* four are drawn (layout/) and the benches simulate them extracted. The drawn
+* top, layout/iref.tcl, places and wires them. The Makefile builds the
+* netlists.
 
 .subckt iref_core VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3 OTAOUT G
@@ -24,18 +26,25 @@ xmag VDD VSS VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF magdac
 xtcd VDD VSS VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ tcdac
 * the drawn core: OTA, pass and output mirror, rcomp (spice/core.spice)
 xcore VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
-* Wire-load estimates of the nets routed between the core, bias and the two
-* strings (about 0.1 fF/um of metal over the routing each needs beside a core
-* of about 300 x 300 um); the core's own nets (TOP, G, OTAOUT and the inner
-* ones) come from its extraction:
-cw_vf   VF     VSS 20f
-cw_vq   VQ     VSS 20f
-cw_mid  MID    VSS 20f
-cw_vbp  VBP    VSS 15f
-cw_vbn  VBN    VSS 15f
-cw_vcn  VCN    VSS 15f
-cw_vcp  VCP    VSS 30f
-cw_en   EN     VSS 20f
+* The drawn top's wiring between the leaves (layout/iref.tcl), as lumped
+* capacitors to VSS for the benches that simulate the leaves extracted one by
+* one (signoff/iref.toml): for each net, the ground and coupling capacitance
+* of the top's own metal in Magic's hierarchical extraction of the drawn macro
+* (capacitance only, commit 5acd7a7 with the top's script of the next commit),
+* rounded up. The leaves' own wiring is in their extractions; the flat
+* extraction of the whole macro (signoff/macro.toml) needs none of these.
+cw_vf   VF     VSS 13f
+cw_vq   VQ     VSS 9f
+cw_mid  MID    VSS 9f
+cw_vbp  VBP    VSS 18f
+cw_vbn  VBN    VSS 17f
+cw_vcn  VCN    VSS 17f
+cw_vcp  VCP    VSS 19f
+cw_en   EN     VSS 125f
+cw_vbg  VBG    VSS 56f
+* the top's wire from the core's OTAOUT row round to its G row (the mirror's
+* gate side, where the stability bench keeps it)
+cw_g    G      VSS 5f
 .ends iref_core
 
 .subckt iref VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
