@@ -101,10 +101,9 @@ plots:
 	$(PYTHON) docs/plot_tcsweep.py build/signoff/iref "$(RUN)"
 
 # The whole sign-off (minutes); only its last line SIGNOFF PASS is signed off.
+CONFIGS := bias core iref macro magdac tcdac
 signoff: setup netlists layout
-	signoff run signoff/iref.toml
-	signoff run signoff/core.toml
-	signoff run signoff/bias.toml
+	@for c in $(CONFIGS); do signoff run signoff/$$c.toml || exit 1; done
 
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
 crossings: netlists layout

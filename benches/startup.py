@@ -18,6 +18,9 @@ Figures, in that order, for each case:
               from the edge that begins it (the wait for VBG included),
               IOUT0..3 in order; printed, no row
 
+The transient's largest step is TMAX_S (200 ns), the resolution of tstart_us;
+its truncation-error control takes shorter steps at every edge.
+
 It is a circuit failure (tstart_us prints as nan) unless every output ends
 each case within 19.4..20.6 uA and lies below 0.2 uA before EN rises again:
 a macro that never restarts, or that EN never turns off, fails.
@@ -33,6 +36,7 @@ OFF = 30e-6          # EN low
 VBG_LATE = 20e-6     # the late case: VBG arrives this long after EN rises
 FINAL = 5e-6         # the final value is the mean of this last stretch
 EDGE = 1e-9          # every control edge
+TMAX_S = 200e-9      # the transient's largest step, and so the figures' resolution
 BAND = (19.4e-6, 20.6e-6)
 OFF_MAX = 0.2e-6
 VDD_MIN = 1.62
@@ -66,7 +70,7 @@ def run():
     ready = pwl([(0, 1), (off2, 0), (vbg_on, 1)])
     body = [*die.setup(temp, vdd, codes.tc, codes.mag, supply=f"pwl(0 0 {tramp:.6g} {vdd})",
                        enable=f"pwl({enable})"),
-            ".control", f"alter @vbgrdy[pwl] = [ {ready} ]", f"tran 20n {stop:.9g} 0 50n uic"]
+            ".control", f"alter @vbgrdy[pwl] = [ {ready} ]", f"tran 50n {stop:.9g} 0 {TMAX_S:g} uic"]
     t, supply, bgs, *outs = waves(die, "startup", body,
                                   ["v(VDD)", "v(BGS)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"])
     # the bench's own bandgap must be dead when EN rises in the late case

@@ -143,6 +143,7 @@ foreach leaf $leaves {
     }
     set dx [expr {$px - $bx}]
     set dy [expr {$py - $by}]
+    puts [format "iref.tcl: %s at x %.3f, y %.3f (its outline %.3f x %.3f um)" $leaf $px $py [width $leaf] [height $leaf]]
     # pins and box in macro coordinates
     lassign $bbox($leaf) x0 y0 x1 y1
     set box($leaf) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from trim.die import DeadDie, DieError, SimulatedDie
+from trim.die import DeadDie, DieError, SimulatedDie, dc_netlist
 from trim.procedure import next_step, trim_die
 from trim.record import read_record
 
@@ -193,3 +193,19 @@ def test_trim_die_function_in_order_a(die_of):
     codes, rows = trim_die(die, "A")
     assert [r.insertion for r in rows[:7]] == [1, 1, 1, 2, 2, 2, 3]
     assert 20 <= codes.tc <= 24 and abs(codes.current_a - 20e-6) < 0.1e-6
+
+
+def test_dc_netlist_drops_capacitors_only(tmp_path):
+    target = tmp_path / "dc.spice"
+    assert dc_netlist(CASES / "caps.spice", target) == 3
+    kept = target.read_text().splitlines()
+    elements = [line.split()[0] for line in kept if line.strip() and line.strip()[0] not in "*+."]
+    assert elements == ["R1", "XCVF0", "X5"]
+    # the MIM instance's continuation stays, the capacitor's does not
+    assert "+ mult=1" in kept and "+ 2f" not in kept
+    assert "* C3 A B 4f is a comment, not an element" in kept
+
+
+def test_dc_netlist_of_a_missing_file_is_an_error(tmp_path):
+    with pytest.raises(DieError):
+        dc_netlist(tmp_path / "none.spice", tmp_path / "dc.spice")

@@ -9,7 +9,9 @@ string segments) and an operating point about a second, so a die keeps one
 ngspice session (pipe mode): the netlist is parsed once, and each reading sets
 the supply and the code bits by `alter`, the temperature by `option temp`, and
 solves an operating point. One session is one mismatch draw: the same header and
-netlist give the same die. Transients and other decks are runs of their own.
+netlist give the same die. The session reads the netlist without its
+capacitors (dc_netlist), which change no operating point. Transients and
+other decks are runs of their own, on the whole netlist.
 
 Guards (design review R12), by count, never by time:
   - every reading: supply current less the four outputs >= 3 uA and each
@@ -51,6 +53,35 @@ _ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular
                     r"source stepping failed", re.I)
 _VALUE = re.compile(r"^\s*([a-z0-9_#().]+)\s*=\s*(\S+)\s*$", re.I)
 _READ = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "i(vvdd)", "v(vbg)"]
+
+
+def dc_netlist(source, target):
+    """Writes a copy of netlist `source` to `target` without its capacitor
+    elements (element lines whose name begins with C, and their continuation
+    lines), for the session's operating points only; returns how many it
+    left out. A capacitor carries no current at DC, so every operating point
+    is the same without them; an extracted netlist's thousands of coupling
+    capacitors only add entries to the matrix, and its factorisation took
+    about ten times as long with them (docs/failures.md). Subcircuit
+    capacitors such as the kit's MIM devices are X instances and stay."""
+    try:
+        lines = Path(source).read_text().splitlines(keepends=True)
+    except OSError as e:
+        raise DieError(f"cannot read the netlist {source} ({e.strerror})") from None
+    kept, dropped, skipping = [], 0, False
+    for line in lines:
+        head = line.lstrip()
+        if head.startswith("+"):
+            if not skipping:
+                kept.append(line)
+            continue
+        skipping = head[:1] in ("c", "C")
+        if skipping:
+            dropped += 1
+        else:
+            kept.append(line)
+    Path(target).write_text("".join(kept))
+    return dropped
 
 
 def code_bits(tc, mag):
@@ -210,8 +241,8 @@ class SimulatedDie:
         seed = os.environ.get("SIGNOFF_SEED")
         return cls(top, name=f"{corner}-seed{seed}" if seed else corner)
 
-    def includes(self, dut=True, consumers=True):
-        files = [self.header, self.netlist] + ([self.top] if self.top else [])
+    def includes(self, dut=True, consumers=True, netlist=None):
+        files = [self.header, netlist or self.netlist] + ([self.top] if self.top else [])
         files += [ROOT / "benches" / "fixture.spice"]
         files += [ROOT / "benches" / "dut.spice"] if dut else []
         files += [ROOT / "benches" / "consumers.spice"] if consumers else []
@@ -273,7 +304,10 @@ class SimulatedDie:
         """The die's ngspice session, started at the first reading."""
         if self.session is None:
             deck = self.workdir / f"{self.stem}-session.sp"
-            lines = [f"* scout-iref simulated die {self.name}: session", *self.includes(),
+            dc_cells = self.workdir / f"{self.stem}-session-cells.spice"
+            dc_netlist(self.netlist, dc_cells)
+            lines = [f"* scout-iref simulated die {self.name}: session",
+                     *self.includes(netlist=dc_cells),
                      ".param tc=16 mag=32", ".option noopiter",
                      "vvdd VDD 0 1.8", "venctl ENCTL 0 1", ".end"]
             deck.write_text("\n".join(lines) + "\n")

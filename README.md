@@ -223,11 +223,11 @@ about 40 s to parse, and each operating point 1.5–3 s.
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
 | `make test` | the tests: trim procedure, figure code, the model, generated schematics, and the model's probes on the extracted core (draws and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
-| `make layout` | draws each block of `LAYOUTS` (the core, `layout/core.tcl`; bias, `layout/bias.tcl`; magdac, `layout/magdac.tcl`; tcdac, `layout/tcdac.tcl`) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, and copies its GDS to `build/layout/BLOCK.gds` |
+| `make layout` | draws each block of `LAYOUTS` (the core, `layout/core.tcl`; bias, `layout/bias.tcl`; magdac, `layout/magdac.tcl`; tcdac, `layout/tcdac.tcl`; then the macro's top, `layout/iref.tcl`, over the four) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, copies its GDS to `build/layout/BLOCK.gds`, and the top's abstract to `build/lef/iref.lef` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
 | `make model` | the model at typical: `model_check` (its fit and its check against a trimmed transistor die) and `model_yield` (1000 sampled dies through the trim), each printing its figures |
 | `make plots RUN="name"` | the datasheet's curves from the last `make signoff` run (`docs/plot_datasheet.py`, `docs/plot_tcsweep.py`; matplotlib from `docs/requirements.txt`) |
-| `make signoff` | the whole sign-off of the three configurations, `signoff/iref.toml`, `signoff/core.toml` and `signoff/bias.toml` (minutes) |
+| `make signoff` | the whole sign-off of the six configurations in `signoff/` (bias, core, iref, macro, magdac, tcdac), one after another (about half an hour) |
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
 | `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |

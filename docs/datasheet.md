@@ -178,6 +178,71 @@ triode's Vth 0.604 V, α 0.357 mV/°C, slope factor 1.46.
 
 ![The model's 1000 dies at each corner: worst error after trim](yield_histogram.png)
 
+## Layout (the whole macro)
+
+The macro `iref` is one cell drawn by `layout/iref.tcl`, which places the four
+drawn leaves as they are and wires the nets between them from one net table
+(`signoff run signoff/macro.toml`, commit 53c9e25: DRC zero in Magic's full
+rules and the kit's KLayout deck, LVS of the flat layout against the whole
+hierarchy's schematic: 3460 devices and 19 ports match; its LEF abstract true
+of the layout: size, 19 pins on their own nets, all metal under a PIN or OBS).
+
+| block | outline (µm) | area (µm², signoff's figure) | lower-left corner in the macro (µm) |
+|---|---|---|---|
+| iref (the macro) | 617.58 × 532.20 | 3.2868·10⁵ | 0, 0 |
+| core | 214.00 × 498.65 | 1.0671·10⁵ | 238.10, 8.00 |
+| magdac | 192.10 × 312.20 | 5.997·10⁴ | 8.00, 198.00 |
+| tcdac | 127.48 × 224.75 | 2.865·10⁴ | 482.10, 198.00 |
+| bias | 179.56 × 66.82 | 1.1997·10⁴ | 20.54, 8.00 |
+
+The leaves' own areas add up to 2.07·10⁵ µm², 63% of the outline; the rest
+is the two channels of trunks beside the core, the supply straps and the
+space left below tcdac and between bias and magdac, which no wire needs.
+
+Floor plan: bias bottom left, magdac above it, the core in the middle, tcdac
+at the right beside the core's port rows. Each net between leaves has one
+vertical met5 trunk (1.6 µm wide, 4 µm pitch) in the channel left of the core
+(VBN, VCN, VF, VBP, VCP, EN, VDD, VSS) or right of it (G, EN, MID, VQ, VDD,
+VSS); each pin reaches its trunk on a straight met3 or met4 run at its own
+height; met4 runs never cross a leaf, met5 may (no leaf draws met5). VDD and
+VSS are met4 straps 4 µm wide across the whole top and bottom (the macro
+draws about 0.11 mA). The matching is inside the leaves; the top adds only
+wire. Its wiring between the leaves, in Magic's extraction of the drawn top
+(capacitance only, ground and coupling): VF 12.1 fF, VQ 8.5, MID 8.9, VBP
+17.3, VBN 16.3, VCN 16.4, VCP 19.0, EN 124.5, VBG 55.4 and OTAOUT to G
+4.3 fF; `spice/iref.spice` carries these as lumped capacitors for the
+benches that simulate the leaves extracted one by one.
+
+Pins, from the abstract `build/lef/iref.lef` (`python3 docs/lef_pins.py
+build/lef/iref.lef`, commit 53c9e25); rectangles in µm from the macro's
+lower-left corner. The codes, EN and VBG are on the top edge (met5), the four
+outputs on the left edge (met3, 2 µm pitch), VDD and VSS are the whole straps
+(met4, reachable from the left and the right edge):
+
+| pin | direction | side | layer | x0 | y0 | x1 | y1 |
+|---|---|---|---|---|---|---|---|
+| VDD | inout | left and right | met4 | 0.000 | 524.200 | 617.580 | 528.200 |
+| VSS | inout | left and right | met4 | 0.000 | 2.000 | 617.580 | 6.000 |
+| VBG | input | top | met5 | 103.200 | 530.600 | 104.800 | 532.200 |
+| EN | input | top | met5 | 211.300 | 530.600 | 212.900 | 532.200 |
+| TC4 | input | top | met5 | 510.300 | 530.600 | 511.900 | 532.200 |
+| TC3 | input | top | met5 | 504.300 | 530.600 | 505.900 | 532.200 |
+| TC2 | input | top | met5 | 498.300 | 530.600 | 499.900 | 532.200 |
+| TC1 | input | top | met5 | 492.300 | 530.600 | 493.900 | 532.200 |
+| TC0 | input | top | met5 | 486.300 | 530.600 | 487.900 | 532.200 |
+| MAG5 | input | top | met5 | 11.800 | 530.600 | 13.400 | 532.200 |
+| MAG4 | input | top | met5 | 23.300 | 530.600 | 24.900 | 532.200 |
+| MAG3 | input | top | met5 | 34.800 | 530.600 | 36.400 | 532.200 |
+| MAG2 | input | top | met5 | 46.300 | 530.600 | 47.900 | 532.200 |
+| MAG1 | input | top | met5 | 57.800 | 530.600 | 59.400 | 532.200 |
+| MAG0 | input | top | met5 | 69.300 | 530.600 | 70.900 | 532.200 |
+| IOUT0 | output | left | met3 | 0.000 | 178.650 | 1.000 | 179.450 |
+| IOUT1 | output | left | met3 | 0.000 | 180.650 | 1.000 | 181.450 |
+| IOUT2 | output | left | met3 | 0.000 | 182.650 | 1.000 | 183.450 |
+| IOUT3 | output | left | met3 | 0.000 | 184.650 | 1.000 | 185.450 |
+
+![The whole macro: magdac top left, bias bottom left, the core in the middle, tcdac right; the met5 trunks in the channels beside the core; the VDD and VSS straps at the top and bottom](iref_layout.png)
+
 ## Layout (extracted core)
 
 The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
@@ -196,9 +261,14 @@ level (MAG5 outermost, MAG0 next to the string), each column with its code
 inverter at its foot; a channel of vertical met3 tracks that brings each tap
 from its row to its tree input; the string. Under the tree, VF's two
 cap_mim_m3_1 units side by side; under the string's first unit, the foot
-switch. Ports on metal: MAG5..MAG0 and EN on met1 at the bottom edge, VSS
-(met3 strap) along the bottom edge, VBG (met2) at the top edge, VDD (met3)
-above the tree, VF (met2) at the tree's left edge.
+switch. Ports (from commit 7b6a28b on, the macro's port convention): met3
+pads of 1.6 × 1.6 µm with their outer side on the outline (0..192.1 ×
+0..312.2 µm); on the top edge, centres at x = 4.6 (MAG5), 16.1 (MAG4), 27.6
+(MAG3), 39.1 (MAG2), 50.6 (MAG1), 62.1 (MAG0), 96.0 (VBG) and 102.0 µm (EN);
+on the right edge, centres at y = 20.72 (VSS), 34.24 (VF) and 180.2 µm (VDD)
+(read back from its GDS by label in Magic, commit 53c9e25). No met5, no met4
+within 3 µm of the outline. `signoff run signoff/magdac.toml` on 334a810:
+`SIGNOFF PASS magdac`.
 
 The string is 2513 equal res_high_po units (W/L 1/1 µm, each one device, so
 each carries its own head element in simulation as in the schematic) in one
@@ -363,7 +433,8 @@ yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
 e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
 (commit 6c27ef9), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
-(magdac_layout, commit 734686e) and `build/layout/tcdac.gds` (commit 65ad6d8).
+(magdac_layout, commit 734686e), `build/layout/tcdac.gds` (commit 65ad6d8) and
+`build/layout/iref.gds` (iref_layout, the whole macro, commit 53c9e25).
 
 ## Trim procedure
 

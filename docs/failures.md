@@ -7,7 +7,9 @@ the drawn core: the stale Magic cell, the latch-up taps, the select
 implants, the core_loop configuration and the OTA-input fault's patch; what
 they found came from Magic's DRC, netgen's LVS and sign-off runs on the core
 extracted from its layout (capacitance only). The model's notes come from its
-fit decks, which run on that extracted core.
+fit decks, which run on that extracted core. The notes on the bias, magdac,
+tcdac and top layouts come from Magic's DRC, LVS and sign-off runs of those
+drawn blocks; the simulation notes say which run they timed.
 
 ## magdac: 4–6 units a step cannot span ±20%
 Cause: with whole units a step and steps of 0.55–0.70%, rounding caps the
@@ -411,3 +413,64 @@ node under them floats); the deck's VCP observer, a copy of MPC1/MPC2 on
 VCP, then conducts 5.2 µA, and the deck's check that every branch is off
 with EN low printed nan for the enable case. Fix: the off check reads the
 VBP, VBN and VCN observers only; VCP's still counts in the settling time.
+
+## The top: via4 drawn too small, so no cut at all
+Cause: `layout/iref.tcl` first painted each via4 as a 0.8 µm square (the cut's
+own size). Magic's sky130 via4 is a contact area that must hold the 0.8 µm
+cut and 0.19 µm round it (1.18 µm); a smaller area writes no cut to the GDS,
+and neither Magic's DRC nor the KLayout deck sees a via that is not there.
+DRC passed; LVS of the flat macro found every leaf's VDD apart from the
+macro's VDD strap (229 PMOS bodies off the port), since every met4-to-met5
+step of the supplies and trunks was open. Fix: via4 areas of 1.2 µm in the
+1.6 µm pads; LVS then gave the next fault below.
+
+## The top: leaves placed by their bounding box, pins computed from their origin
+Cause: Magic's `getcell` puts a cell's bounding box, not its origin, at the
+box's lower-left corner. The script placed each leaf at its target less its
+bounding box's offset, so bias landed 2.6 µm left and 1.4 µm low, tcdac
+0.97 µm low, and each riser from a pin stopped short of the pad it was drawn
+for (LVS: tcdac's codes, EN and VDD and bias's outputs open). Fix: the leaf is
+placed at its target, its landing point read back and checked, and its pins
+are moved by what it moved.
+
+## The top: the abstract's pins held their whole nets
+Cause: Magic's `lef write` writes all the metal of a port's net as its PIN,
+down into the leaves (wells and diffusion too); signoff's LEF check found
+VSS's PIN on shapes that its extraction put on other nets. Fix: `lef write
+-pinonly -hide`: each PIN is the labelled metal at the edge, the rest one
+obstruction a layer. EN's trunk also ran 0.8 µm past the top edge, outside
+the abstract's size; it now stops at the edge.
+
+## Simulation: the extracted strings' coupling capacitors slowed every operating point
+Cause: with bias, magdac and tcdac extracted, a trimmed die at tt took
+7 min 16 s (`signoff sim signoff/iref.toml trimmed --corner tt --samples 0`,
+commit 53c9e25). One operating point at the default codes (tt, 25 °C,
+`ngspice -b` alone on that run's netlist) took 672 Newton iterations, as
+with the three as schematics (666), but its factorisations took 3.9 s
+against 0.33 s: the 14472 capacitors of the extracted netlist, open at DC,
+still add their entries to the matrix. Fix: the die's session,
+which only solves operating points, reads a copy of the netlist without its
+capacitors (`trim/die.py`, dc_netlist; the power-up transient and every
+other deck keep them). The same reading gave the same currents to seven
+digits; the trimmed die then took 3 min 26 s with the same figures to the
+digits signoff prints.
+Tried first and not kept: ngspice's KLU solver (`.option klu`). In the
+header it broke the power-up transient (timestep too small at 9.9 µs, in
+bias); in the session alone an operating point failed source stepping.
+Neither larger iteration limits (itl1 300, itl2 400), a 1 TΩ shunt on every
+node nor a coarser gmin factor let a DC sweep reuse its previous point: each
+point still needed gmin stepping, so sweeps save nothing.
+
+## Startup bench: two transients ran past the die's 600 s guard
+Cause: with every leaf extracted, one transient of the startup bench (three
+cases, 531 to 630 µs, its step held to 50 ns) took about ten minutes, and at
+tt and ss_cold with the 100 µs ramp ngspice was stopped by the die's guard
+against a hung process (600 s), so the start-up row was not measured
+(`signoff run signoff/iref.toml --only spec` at commit 53c9e25 with the
+session fix above: 17 of 18 rows, 29.8 minutes). The held step, not the
+circuit, set the number of time points in the long quiet stretches. Fix: the
+largest step is 200 ns (benches/startup.py, TMAX_S), the figures'
+resolution; the truncation-error control still shortens it at every edge.
+At tt the transient then took about 4.2 minutes, and the figures moved by at
+most 0.37 µs (ramp case 15.31 against 15.28 µs, enable case 14.58 against
+14.95 µs); the peaks agreed within 0.01 µA.
