@@ -54,14 +54,16 @@ def trimmed_die(top=None):
     return die, codes
 
 
-def _table(die, name, body, vectors, dut, consumers):
+def _table(die, name, body, vectors, dut, consumers, dc=False):
     """Run a deck of the die (its includes, then body) that ends with
     `wrdata <name>.txt <vectors>`, and read back its table of numbers. dut and
     consumers say whether the fixture's macro instance and consumer loads are
-    included, or the body brings its own."""
+    included, or the body brings its own; dc that the deck holds only DC
+    analyses, run on the netlist without its capacitors (SimulatedDie.run)."""
     path = die.workdir / f"{name}.txt"
     path.unlink(missing_ok=True)
-    die.run(name, body + [f"wrdata {path} {' '.join(vectors)}"], dut=dut, consumers=consumers)
+    die.run(name, body + [f"wrdata {path} {' '.join(vectors)}"], dut=dut, consumers=consumers,
+            dc=dc)
     try:
         text = path.read_text()
         if not text.strip():
@@ -71,9 +73,9 @@ def _table(die, name, body, vectors, dut, consumers):
         raise DieError(f"{name}: no data ({error})") from None
 
 
-def waves(die, name, body, vectors, dut=True, consumers=True):
+def waves(die, name, body, vectors, dut=True, consumers=True, dc=False):
     """x, then one real array a vector (ngspice writes x before every vector)."""
-    data = _table(die, name, body, vectors, dut, consumers)
+    data = _table(die, name, body, vectors, dut, consumers, dc)
     if data.shape[1] != 2 * len(vectors):
         raise DieError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(len(vectors))]

@@ -33,7 +33,7 @@ def run():
     for k in range(4):
         body = [*die.setup(temp, vdd, codes.tc, codes.mag), *held,
                 ".control", f"dc vo{k} {LOW} {top:.9g} {step:.12g}"]
-        volts, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False)
+        volts, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False, dc=True)
         measure.check_sweep(volts, LOW, top)
         figure("change_pct", measure.change_pct(current))
 

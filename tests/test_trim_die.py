@@ -209,3 +209,18 @@ def test_dc_netlist_drops_capacitors_only(tmp_path):
 def test_dc_netlist_of_a_missing_file_is_an_error(tmp_path):
     with pytest.raises(DieError):
         dc_netlist(tmp_path / "none.spice", tmp_path / "dc.spice")
+
+
+def test_a_dc_deck_reads_the_netlist_without_capacitors(die_of):
+    # the session and dc=True decks include the capacitor-free copy; every
+    # other deck (transients, AC) includes the netlist as signoff gave it
+    die = die_of(TOY)
+    die.read(25, 1.8, 16, 32)
+    session = (die.workdir / "die-session.sp").read_text()
+    powerup = (die.workdir / "die-powerup.sp").read_text()
+    assert "die-dc-cells.spice" in session and "die-dc-cells.spice" not in powerup
+    values, _ = die.run("dcdeck", [*die.setup(25, 1.8, 16, 32), ".control", "op",
+                                   "print i(vm0)"], dc=True)
+    assert "die-dc-cells.spice" in (die.workdir / "dcdeck.sp").read_text()
+    # the same operating point as the session's reading, sourced positive
+    assert values["i(vm0)"] == pytest.approx(die.read(25, 1.8, 16, 32).iout[0], rel=1e-4)

@@ -47,7 +47,8 @@ BIAS_MIN_A = 3e-6          # supply current less the four outputs
 OUTPUT_MIN_A = 1e-6        # each output
 POWERUP_AGREE = 0.005      # first operating point against the power-up transient
 RAMP_S, POWERUP_S, TSTEP_S = 10e-6, 80e-6, 1e-6   # start-up took 21 us at most (ss_cold, the startup bench and the whole-core transient)
-TIMEOUT_S = 600            # a guard against a hung process only
+TIMEOUT_S = 1800           # a guard against a hung process only (the longest run, a startup
+                           # transient with every leaf extracted, takes about 4 minutes alone)
 
 _ERROR = re.compile(r"\berror\b|transient op|aborted|timestep too small|singular matrix|"
                     r"source stepping failed", re.I)
@@ -248,13 +249,23 @@ class SimulatedDie:
         files += [ROOT / "benches" / "consumers.spice"] if consumers else []
         return [f'.include "{f}"' for f in files]
 
-    def run(self, name, body, dut=True, consumers=True):
+    def dc_cells(self):
+        """The netlist without its capacitors (dc_netlist), written once into
+        the work folder: for decks that solve only operating points."""
+        path = self.workdir / f"{self.stem}-dc-cells.spice"
+        if not path.is_file():
+            dc_netlist(self.netlist, path)
+        return path
+
+    def run(self, name, body, dut=True, consumers=True, dc=False):
         """Runs deck <name>.sp: a title, the includes, then body (lines; a
-        `.control` line opens the control section, which run closes).
+        `.control` line opens the control section, which run closes). dc=True
+        reads the netlist without its capacitors: only for a deck of
+        operating points and DC sweeps, where they carry no current.
         Returns ({printed name: value}, log path); raises DieError."""
         deck, log = self.workdir / f"{name}.sp", self.workdir / f"{name}.log"
         lines = [f"* scout-iref simulated die {self.name}: {name}"]
-        lines += self.includes(dut, consumers) + list(body)
+        lines += self.includes(dut, consumers, self.dc_cells() if dc else None) + list(body)
         lines += [".endc"] if any(l.strip().lower() == ".control" for l in body) else []
         deck.write_text("\n".join(lines + [".end"]) + "\n")
         try:
@@ -304,10 +315,8 @@ class SimulatedDie:
         """The die's ngspice session, started at the first reading."""
         if self.session is None:
             deck = self.workdir / f"{self.stem}-session.sp"
-            dc_cells = self.workdir / f"{self.stem}-session-cells.spice"
-            dc_netlist(self.netlist, dc_cells)
             lines = [f"* scout-iref simulated die {self.name}: session",
-                     *self.includes(netlist=dc_cells),
+                     *self.includes(netlist=self.dc_cells()),
                      ".param tc=16 mag=32", ".option noopiter",
                      "vvdd VDD 0 1.8", "venctl ENCTL 0 1", ".end"]
             deck.write_text("\n".join(lines) + "\n")
