@@ -16,7 +16,7 @@ class TableDie:
     def __init__(self, workdir, text):
         self.workdir, self.text, self.decks = Path(workdir), text, []
 
-    def run(self, name, body, dut=True, consumers=True):
+    def run(self, name, body, dut=True, consumers=True, dc=False):
         self.decks.append((body, dut, consumers))
         path = body[-1].split()[1]
         Path(path).write_text(self.text)

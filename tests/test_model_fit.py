@@ -249,7 +249,7 @@ class FakeDie:
     def __init__(self, workdir, lines):
         self.workdir, self.lines, self.body = workdir, lines, None
 
-    def run(self, name, body, dut=True, consumers=True):
+    def run(self, name, body, dut=True, consumers=True, dc=False):
         self.body = body
         if self.lines is not None:
             (self.workdir / f"{name}.values").write_text("\n".join(self.lines) + "\n")

@@ -177,8 +177,9 @@ class SweepDie:
     def __init__(self, points):
         self.points, self.decks = points, []
 
-    def run(self, name, body, dut=True, consumers=True):
+    def run(self, name, body, dut=True, consumers=True, dc=False):
         self.decks.append(body)
+        self.dc = dc
         path = body[-1].split()[1]
         with open(path, "w") as out:
             out.writelines(f"{v:.8e} 2e-05\n" for v in self.points)
@@ -205,6 +206,8 @@ def test_compliance_bench_runs_to_vdd_less_half_a_volt(tmp_path, monkeypatch, ca
     assert code == 0 and out.count("change_pct = 0") == 4 and err == ""
     assert all(any(line.startswith("dc vo") and " 0.3 1.12 0.0482352941176" in line for line in deck)
                for deck in die.decks)
+    # a DC sweep: its decks read the netlist without its capacitors
+    assert die.dc is True
 
 
 @pytest.mark.parametrize("points", [np.arange(17) * 0.05 + 0.3, np.array([])], ids=["short", "missing"])
