@@ -80,7 +80,7 @@ locked row of at least 60°): 72.6° at tt, 71.2° at ss_cold, 72.4° at ff_hot.
 | TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −196 to +215 ppm/°C at tt, −229 to +164 at ss_cold, −163 to +247 at ff_hot (tcsweep bench, extracted); the smallest rise a code 11.0, 9.9 and 9.5 ppm/°C |
 | untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (extracted) |
 | trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (extracted) |
-| the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac, `make crossings` on commit 34d5a90, `docs/runs/crossings.md`); at sf with high resistors the trim picks code 1, not clamped, about 1.6 ppm/°C off zero with no room below it (pending) |
+| the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac extracted, `make crossings` at commit 7158593, `docs/runs/crossings.md`; within 0.01 code of the run on commit 34d5a90 with tcdac as a schematic); at sf with high resistors the trim picks code 1, not clamped, about 1.6 ppm/°C off zero with no room below it (pending) |
 
 The trimmed box TC is curvature, not a trim error: after trim the current
 is a parabola in temperature. At tt, IOUT0 at 1.8 V after the procedure

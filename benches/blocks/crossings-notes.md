@@ -15,6 +15,10 @@
   31 are the probe's, not the string's): at sf_highres the TC still rises
   at code 31, by 0.70 ppm/°C a code.
 - The loop benches: `core_loop` (the locked row's bench, the drawn core
-  extracted) 71.2–73.1° at the three sign-off corners; `loop_real` (the
-  macro's core with the drawn core extracted and the strings and bias as
-  schematics): worst of each corner 70.9–73.7° at five corners.
+  extracted, bias and the strings as its schematic fixtures) 71.4–73.1° at
+  the three sign-off corners; `loop_real` (the macro's core with every leaf
+  extracted): worst of each corner 71.4–74.1° at five corners.
+- This run (`make crossings` at commit 7158593; wherever a block config holds
+  bias, magdac or tcdac, it is extracted from its own layout) moved
+  the TC window by at most 0.01 code against the run with the strings as
+  schematics: sf_highres 0.891, fs_lowres 29.98, steps at most 14.92 ppm/°C.

@@ -5,9 +5,11 @@ Each line is what the bench printed; a failed run is kept as it failed.
 What each bench simulates is in its config's cells: loop_real (the macro's
 core loop) and core_loop (signoff/core.toml) run the drawn core extracted
 (capacitance only) from build/layout/core.gds; rcomp_tc, tcwin and
-magdac_sweep run rcomp and the strings as schematics (rcomp is no cell of
-its own in the drawn core); loop, startup and compliance run the OTA and
-mirror schematics with an ideal resistor in rcomp's place.
+magdac_sweep run rcomp as a schematic (it is no cell of its own in the
+drawn core); loop, startup and compliance run the OTA and mirror schematics
+with an ideal resistor in rcomp's place. bias, magdac and tcdac, wherever a
+deck holds them, are simulated extracted from their own layouts
+(build/layout/BLOCK.gds).
 
 ## rcomp_tc (benches/blocks/rcomp.toml)
 
@@ -29,67 +31,67 @@ mirror schematics with an ideal resistor in rcomp's place.
 
 ## tcwin (benches/blocks/rcomp.toml)
 
-- tt: tcwin tt: tc_c0=-191.66 tc_c1=-180.582 tc_c2=-169.237 tc_c3=-157.639 tc_c4=-145.778 tc_c5=-133.68 tc_c6=-121.337 tc_c7=-108.767 tc_c8=-95.9601 tc_c9=-82.9557 tc_c10=-69.7462 tc_c11=-56.3542 tc_c12=-42.7802 tc_c13=-29.0583 tc_c14=-15.1925 tc_c15=-1.21033 tc_c16=12.888 tc_c17=27.0484 tc_c18=41.2663 tc_c19=55.5085 tc_c20=69.7574 tc_c21=83.9701 tc_c22=98.1246 tc_c23=112.18 tc_c24=126.112 tc_c25=139.866 tc_c26=153.411 tc_c27=166.701 tc_c28=179.695 tc_c29=192.339 tc_c30=204.587 tc_c31=216.385 step_min=11.0774 step_max=14.2489 zero_code=15.0858 peak_code=44 peak_tc=303.071 top_to_peak=13 probe_diff=1.21198 trim_code=15 tc_untrimmed=12.888 box_trim_v04=96.5803 box_trim_v05=88.1153 i_top_ua=20.4092 box_trim_v06=76.451 box_untrimmed=79.9764 shift=13.826 shift_hot=-9.50239 i_mid_max_ua=0.141447 r_vq_kohm=1676.36 vq_off=1.1996 
-- ss_cold: tcwin ss_cold: tc_c0=-231.138 tc_c1=-220.935 tc_c2=-210.446 tc_c3=-199.681 tc_c4=-188.627 tc_c5=-177.305 tc_c6=-165.704 tc_c7=-153.837 tc_c8=-141.689 tc_c9=-129.296 tc_c10=-116.644 tc_c11=-103.751 tc_c12=-90.6123 tc_c13=-77.2564 tc_c14=-63.6806 tc_c15=-49.9072 tc_c16=-35.9275 tc_c17=-21.7932 tc_c18=-7.49939 tc_c19=6.92662 tc_c20=21.4769 tc_c21=36.1129 tc_c22=50.8226 tc_c23=65.5721 tc_c24=80.3486 tc_c25=95.1004 tc_c26=109.809 tc_c27=124.435 tc_c28=138.949 tc_c29=153.301 tc_c30=167.459 tc_c31=181.372 step_min=10.2027 step_max=14.7765 zero_code=18.5199 peak_code=49 peak_tc=328.422 top_to_peak=18 probe_diff=1.10015 trim_code=19 tc_untrimmed=-35.9275 box_trim_v04=97.2836 box_trim_v05=89.0323 i_top_ua=18.1406 box_trim_v06=77.3782 box_untrimmed=117.383 shift=13.0739 shift_hot=-10.4468 i_mid_max_ua=0.128447 r_vq_kohm=1881.34 vq_off=1.19944 
-- ff_hot: tcwin ff_hot: tc_c0=-156.843 tc_c1=-145.23 tc_c2=-133.383 tc_c3=-121.321 tc_c4=-109.035 tc_c5=-96.5589 tc_c6=-83.8867 tc_c7=-71.0417 tc_c8=-58.0181 tc_c9=-44.8599 tc_c10=-31.5654 tc_c11=-18.1617 tc_c12=-4.65555 tc_c13=8.91462 tc_c14=22.538 tc_c15=36.182 tc_c16=49.8378 tc_c17=63.4488 tc_c18=77.0015 tc_c19=90.4574 tc_c20=103.79 tc_c21=116.952 tc_c22=129.912 tc_c23=142.624 tc_c24=155.054 tc_c25=167.145 tc_c26=178.857 tc_c27=190.137 tc_c28=200.937 tc_c29=211.202 tc_c30=220.879 tc_c31=229.911 step_min=9.03223 step_max=13.6559 zero_code=12.3431 peak_code=40 peak_tc=273.288 top_to_peak=9 probe_diff=1.27528 trim_code=12 tc_untrimmed=49.8378 box_trim_v04=91.7784 box_trim_v05=83.4136 i_top_ua=23.6302 box_trim_v06=72.43 box_untrimmed=51.3177 shift=13.6663 shift_hot=-9.94157 i_mid_max_ua=0.160257 r_vq_kohm=1456.68 vq_off=1.19974 
-- ss_lowres_cold: tcwin ss_lowres_cold: tc_c0=-286.227 tc_c1=-277.924 tc_c2=-269.361 tc_c3=-260.541 tc_c4=-251.454 tc_c5=-242.11 tc_c6=-232.499 tc_c7=-222.629 tc_c8=-212.485 tc_c9=-202.09 tc_c10=-191.431 tc_c11=-180.519 tc_c12=-169.347 tc_c13=-157.932 tc_c14=-146.27 tc_c15=-134.375 tc_c16=-122.237 tc_c17=-109.891 tc_c18=-97.3304 tc_c19=-84.5726 tc_c20=-71.6216 tc_c21=-58.502 tc_c22=-45.2213 tc_c23=-31.8012 tc_c24=-18.2501 tc_c25=-4.60287 tc_c26=9.12836 tc_c27=22.9154 tc_c28=36.7392 tc_c29=50.5638 tc_c30=64.366 tc_c31=78.1097 step_min=8.30258 step_max=13.8246 zero_code=25.3352 peak_code=53 peak_tc=275.183 top_to_peak=22 probe_diff=0.952108 trim_code=25 tc_untrimmed=-122.237 box_trim_v04=90.4289 box_trim_v05=83.7341 i_top_ua=24.1447 box_trim_v06=74.5887 box_untrimmed=178.687 shift=9.34102 shift_hot=-13.834 i_mid_max_ua=0.171291 r_vq_kohm=1438.39 vq_off=1.19958 
-- ff_highres_hot: tcwin ff_highres_hot: tc_c0=-77.1255 tc_c1=-63.6716 tc_c2=-50.0191 tc_c3=-36.1964 tc_c4=-22.1983 tc_c5=-8.06954 tc_c6=6.19161 tc_c7=20.5516 tc_c8=35.0143 tc_c9=49.5181 tc_c10=64.0628 tc_c11=78.6091 tc_c12=93.1458 tc_c13=107.619 tc_c14=122.012 tc_c15=136.28 tc_c16=150.411 tc_c17=164.325 tc_c18=178.006 tc_c19=191.4 tc_c20=204.476 tc_c21=217.167 tc_c22=229.435 tc_c23=241.221 tc_c24=252.484 tc_c25=263.148 tc_c26=273.168 tc_c27=282.479 tc_c28=291.031 tc_c29=298.754 tc_c30=305.595 tc_c31=311.491 step_min=5.89669 step_max=14.5463 zero_code=5.56584 peak_code=36 peak_tc=325.229 top_to_peak=5 probe_diff=1.04971 trim_code=6 tc_untrimmed=150.411 box_trim_v04=98.9462 box_trim_v05=88.9993 i_top_ua=17.7532 box_trim_v06=75.7411 box_untrimmed=80.5049 shift=17.6011 shift_hot=-6.13566 i_mid_max_ua=0.120178 r_vq_kohm=1913.65 vq_off=1.19938 
-- tt_highres: tcwin tt_highres: tc_c0=-159.235 tc_c1=-147.256 tc_c2=-135.011 tc_c3=-122.521 tc_c4=-109.772 tc_c5=-96.8001 tc_c6=-83.5952 tc_c7=-70.1812 tc_c8=-56.5455 tc_c9=-42.7382 tc_c10=-28.7504 tc_c11=-14.6103 tc_c12=-0.319035 tc_c13=14.082 tc_c14=28.5876 tc_c15=43.1645 tc_c16=57.8124 tc_c17=72.4664 tc_c18=87.1214 tc_c19=101.739 tc_c20=116.297 tc_c21=130.746 tc_c22=145.06 tc_c23=159.194 tc_c24=173.118 tc_c25=186.77 tc_c26=200.116 tc_c27=213.102 tc_c28=225.683 tc_c29=237.797 tc_c30=249.397 tc_c31=260.42 step_min=11.0234 step_max=14.655 zero_code=12.0222 peak_code=42 peak_tc=326.846 top_to_peak=11 probe_diff=1.33819 trim_code=12 tc_untrimmed=57.8124 box_trim_v04=102.003 box_trim_v05=92.8398 i_top_ua=17.9393 box_trim_v06=80.3278 box_untrimmed=60.4724 shift=15.9101 shift_hot=-6.98796 i_mid_max_ua=0.124303 r_vq_kohm=1892.28 vq_off=1.19954 
-- tt_lowres: tcwin tt_lowres: tc_c0=-226.969 tc_c1=-216.967 tc_c2=-206.702 tc_c3=-196.183 tc_c4=-185.4 tc_c5=-174.373 tc_c6=-163.095 tc_c7=-151.578 tc_c8=-139.813 tc_c9=-127.831 tc_c10=-115.623 tc_c11=-103.208 tc_c12=-90.5842 tc_c13=-77.7786 tc_c14=-64.7935 tc_c15=-51.6504 tc_c16=-38.3489 tc_c17=-24.9322 tc_c18=-11.4037 tc_c19=2.21004 tc_c20=15.8944 tc_c21=29.6148 tc_c22=43.3527 tc_c23=57.0753 tc_c24=70.7612 tc_c25=84.3656 tc_c26=97.8623 tc_c27=111.211 tc_c28=124.378 tc_c29=137.317 tc_c30=149.987 tc_c31=162.342 step_min=10.0016 step_max=13.738 zero_code=18.8377 peak_code=47 peak_tc=274.19 top_to_peak=16 probe_diff=1.08614 trim_code=19 tc_untrimmed=-38.3489 box_trim_v04=86.9315 box_trim_v05=79.4376 i_top_ua=23.8988 box_trim_v06=68.6853 box_untrimmed=108.424 shift=10.8757 shift_hot=-13.1495 i_mid_max_ua=0.16578 r_vq_kohm=1443.03 vq_off=1.19966 
-- ss_highres: tcwin ss_highres: tc_c0=-230.982 tc_c1=-220.774 tc_c2=-210.279 tc_c3=-199.509 tc_c4=-188.449 tc_c5=-177.122 tc_c6=-165.515 tc_c7=-153.643 tc_c8=-141.489 tc_c9=-129.091 tc_c10=-116.434 tc_c11=-103.537 tc_c12=-90.3928 tc_c13=-77.0323 tc_c14=-63.4523 tc_c15=-49.6747 tc_c16=-35.6922 tc_c17=-21.5544 tc_c18=-7.25761 tc_c19=7.17128 tc_c20=21.7232 tc_c21=36.3612 tc_c22=51.072 tc_c23=65.8229 tc_c24=80.5978 tc_c25=95.3498 tc_c26=110.057 tc_c27=124.682 tc_c28=139.192 tc_c29=153.542 tc_c30=167.696 tc_c31=181.606 step_min=10.2079 step_max=14.7749 zero_code=18.503 peak_code=49 peak_tc=328.423 top_to_peak=18 probe_diff=1.34909 trim_code=19 tc_untrimmed=-35.6922 box_trim_v04=97.1502 box_trim_v05=88.9006 i_top_ua=18.1409 box_trim_v06=77.2478 box_untrimmed=117.226 shift=13.0565 shift_hot=-10.4883 i_mid_max_ua=0.12844 r_vq_kohm=1872.16 vq_off=1.19957 
-- ss_lowres: tcwin ss_lowres: tc_c0=-286.145 tc_c1=-277.839 tc_c2=-269.272 tc_c3=-260.449 tc_c4=-251.358 tc_c5=-242.011 tc_c6=-232.397 tc_c7=-222.523 tc_c8=-212.376 tc_c9=-201.977 tc_c10=-191.315 tc_c11=-180.399 tc_c12=-169.223 tc_c13=-157.805 tc_c14=-146.14 tc_c15=-134.241 tc_c16=-122.102 tc_c17=-109.752 tc_c18=-97.189 tc_c19=-84.4285 tc_c20=-71.4755 tc_c21=-58.3535 tc_c22=-45.0709 tc_c23=-31.6487 tc_c24=-18.0974 tc_c25=-4.44856 tc_c26=9.28345 tc_c27=23.0714 tc_c28=36.8947 tc_c29=50.7196 tc_c30=64.5209 tc_c31=78.2644 step_min=8.30572 step_max=13.8249 zero_code=25.324 peak_code=53 peak_tc=275.184 top_to_peak=22 probe_diff=1.10783 trim_code=25 tc_untrimmed=-122.102 box_trim_v04=90.3391 box_trim_v05=83.6213 i_top_ua=24.145 box_trim_v06=74.4806 box_untrimmed=178.579 shift=9.32731 shift_hot=-13.8613 i_mid_max_ua=0.171284 r_vq_kohm=1428.55 vq_off=1.19968 
-- ff_highres: tcwin ff_highres: tc_c0=-76.8904 tc_c1=-63.4318 tc_c2=-49.7742 tc_c3=-35.9473 tc_c4=-21.9443 tc_c5=-7.81217 tc_c6=6.45259 tc_c7=20.8157 tc_c8=35.2817 tc_c9=49.7875 tc_c10=64.3338 tc_c11=78.881 tc_c12=93.4183 tc_c13=107.891 tc_c14=122.283 tc_c15=136.549 tc_c16=150.677 tc_c17=164.588 tc_c18=178.264 tc_c19=191.654 tc_c20=204.722 tc_c21=217.407 tc_c22=229.667 tc_c23=241.444 tc_c24=252.696 tc_c25=263.348 tc_c26=273.356 tc_c27=282.654 tc_c28=291.191 tc_c29=298.898 tc_c30=305.722 tc_c31=311.602 step_min=5.87935 step_max=14.5472 zero_code=5.54766 peak_code=36 peak_tc=325.23 top_to_peak=5 probe_diff=1.31668 trim_code=6 tc_untrimmed=150.677 box_trim_v04=98.7985 box_trim_v05=88.851 i_top_ua=17.7534 box_trim_v06=75.5917 box_untrimmed=80.6942 shift=17.5867 shift_hot=-6.18111 i_mid_max_ua=0.12017 r_vq_kohm=1908.02 vq_off=1.19951 
-- ff_lowres: tcwin ff_lowres: tc_c0=-157.011 tc_c1=-145.402 tc_c2=-133.56 tc_c3=-121.502 tc_c4=-109.221 tc_c5=-96.7484 tc_c6=-84.0803 tc_c7=-71.2387 tc_c8=-58.2192 tc_c9=-45.0643 tc_c10=-31.7726 tc_c11=-18.3713 tc_c12=-4.86761 tc_c13=8.70081 tc_c14=22.3228 tc_c15=35.9659 tc_c16=49.621 tc_c17=63.2321 tc_c18=76.7857 tc_c19=90.2421 tc_c20=103.577 tc_c21=116.741 tc_c22=129.704 tc_c23=142.42 tc_c24=154.855 tc_c25=166.951 tc_c26=178.669 tc_c27=189.955 tc_c28=200.764 tc_c29=211.036 tc_c30=220.723 tc_c31=229.765 step_min=9.04207 step_max=13.6551 zero_code=12.3587 peak_code=40 peak_tc=273.287 top_to_peak=9 probe_diff=1.05915 trim_code=12 tc_untrimmed=49.621 box_trim_v04=91.9014 box_trim_v05=83.5687 i_top_ua=23.6298 box_trim_v06=72.5789 box_untrimmed=51.4166 shift=13.6849 shift_hot=-9.9025 i_mid_max_ua=0.160265 r_vq_kohm=1459.84 vq_off=1.19964 
-- sf_highres: tcwin sf_highres: tc_c0=-12.5379 tc_c1=1.57047 tc_c2=15.7912 tc_c3=30.0883 tc_c4=44.4603 tc_c5=58.8533 tc_c6=73.2627 tc_c7=87.6463 tc_c8=102 tc_c9=116.254 tc_c10=130.398 tc_c11=144.385 tc_c12=158.193 tc_c13=171.76 tc_c14=185.061 tc_c15=198.039 tc_c16=210.672 tc_c17=222.874 tc_c18=234.618 tc_c19=245.841 tc_c20=256.502 tc_c21=266.53 tc_c22=275.878 tc_c23=284.483 tc_c24=292.297 tc_c25=299.248 tc_c26=305.289 tc_c27=310.36 tc_c28=314.414 tc_c29=317.392 tc_c30=319.256 tc_c31=319.958 step_min=0.702459 step_max=14.4094 zero_code=0.888685 peak_code=31 peak_tc=320.153 top_to_peak=0 probe_diff=1.27925 trim_code=1 tc_untrimmed=210.672 box_trim_v04=101.293 box_trim_v05=90.8009 i_top_ua=17.9438 box_trim_v06=77.02 box_untrimmed=132.288 shift=19.3239 shift_hot=-4.06457 i_mid_max_ua=0.124304 r_vq_kohm=1812.44 vq_off=1.19953 
-- sf_lowres: tcwin sf_lowres: tc_c0=-100.522 tc_c1=-87.993 tc_c2=-75.2826 tc_c3=-62.4147 tc_c4=-49.389 tc_c5=-36.242 tc_c6=-22.9768 tc_c7=-9.62213 tc_c8=3.81911 tc_c9=17.2973 tc_c10=30.806 tc_c11=44.3108 tc_c12=57.7954 tc_c13=71.2149 tc_c14=84.5489 tc_c15=97.7565 tc_c16=110.819 tc_c17=123.672 tc_c18=136.292 tc_c19=148.631 tc_c20=160.654 tc_c21=172.304 tc_c22=183.541 tc_c23=194.312 tc_c24=204.572 tc_c25=214.258 tc_c26=223.323 tc_c27=231.711 tc_c28=239.371 tc_c29=246.242 tc_c30=252.276 tc_c31=257.418 step_min=5.14134 step_max=13.5087 zero_code=7.71587 peak_code=36 peak_tc=268.274 top_to_peak=5 probe_diff=1.05653 trim_code=8 tc_untrimmed=110.819 box_trim_v04=86.2318 box_trim_v05=77.3986 i_top_ua=23.9052 box_trim_v06=65.4158 box_untrimmed=58.0569 shift=14.1813 shift_hot=-10.4681 i_mid_max_ua=0.165782 r_vq_kohm=1386.87 vq_off=1.19965 
-- fs_highres: tcwin fs_highres: tc_c0=-276.004 tc_c1=-267.102 tc_c2=-257.916 tc_c3=-248.453 tc_c4=-238.699 tc_c5=-228.67 tc_c6=-218.351 tc_c7=-207.752 tc_c8=-196.855 tc_c9=-185.689 tc_c10=-174.237 tc_c11=-162.512 tc_c12=-150.504 tc_c13=-138.236 tc_c14=-125.7 tc_c15=-112.912 tc_c16=-99.8582 tc_c17=-86.5815 tc_c18=-73.0715 tc_c19=-59.348 tc_c20=-45.413 tc_c21=-31.2951 tc_c22=-17.0003 tc_c23=-2.55173 tc_c24=12.0423 tc_c25=26.7442 tc_c26=41.5421 tc_c27=56.4064 tc_c28=71.3172 tc_c29=86.2374 tc_c30=101.142 tc_c31=115.995 step_min=8.90269 step_max=14.9202 zero_code=23.1748 peak_code=53 peak_tc=333.698 top_to_peak=22 probe_diff=1.35432 trim_code=23 tc_untrimmed=-99.8582 box_trim_v04=102.874 box_trim_v05=95.0491 i_top_ua=17.9345 box_trim_v06=84.154 box_untrimmed=167.923 shift=12.4463 shift_hot=-10.0056 i_mid_max_ua=0.124302 r_vq_kohm=1963.74 vq_off=1.19956 
-- fs_lowres: tcwin fs_lowres: tc_c0=-322.555 tc_c1=-315.421 tc_c2=-308.041 tc_c3=-300.416 tc_c4=-292.533 tc_c5=-284.401 tc_c6=-276.009 tc_c7=-267.359 tc_c8=-258.437 tc_c9=-249.259 tc_c10=-239.813 tc_c11=-230.102 tc_c12=-220.12 tc_c13=-209.877 tc_c14=-199.366 tc_c15=-188.595 tc_c16=-177.552 tc_c17=-166.264 tc_c18=-154.721 tc_c19=-142.934 tc_c20=-130.903 tc_c21=-118.643 tc_c22=-106.158 tc_c23=-93.4606 tc_c24=-80.5556 tc_c25=-67.4662 tc_c26=-54.1995 tc_c27=-40.774 tc_c28=-27.2028 tc_c29=-13.5099 tc_c30=0.288012 tc_c31=14.1663 step_min=7.13372 step_max=13.8783 zero_code=29.9791 peak_code=58 peak_tc=280.25 top_to_peak=27 probe_diff=1.0882 trim_code=30 tc_untrimmed=-177.552 box_trim_v04=87.7926 box_trim_v05=81.6427 i_top_ua=23.8919 box_trim_v06=72.4922 box_untrimmed=222.632 shift=7.51951 shift_hot=-15.931 i_mid_max_ua=0.165779 r_vq_kohm=1493.14 vq_off=1.19967 
+- tt: tcwin tt: tc_c0=-191.689 tc_c1=-180.612 tc_c2=-169.267 tc_c3=-157.67 tc_c4=-145.809 tc_c5=-133.712 tc_c6=-121.369 tc_c7=-108.8 tc_c8=-95.9934 tc_c9=-82.9894 tc_c10=-69.7802 tc_c11=-56.3885 tc_c12=-42.8148 tc_c13=-29.0931 tc_c14=-15.2275 tc_c15=-1.24539 tc_c16=12.8529 tc_c17=27.0133 tc_c18=41.2313 tc_c19=55.4736 tc_c20=69.7228 tc_c21=83.9358 tc_c22=98.0903 tc_c23=112.146 tc_c24=126.079 tc_c25=139.834 tc_c26=153.38 tc_c27=166.67 tc_c28=179.665 tc_c29=192.31 tc_c30=204.56 tc_c31=216.359 step_min=11.0768 step_max=14.2492 zero_code=15.0883 peak_code=44 peak_tc=303.071 top_to_peak=13 probe_diff=1.17686 trim_code=15 tc_untrimmed=12.8529 box_trim_v04=96.6018 box_trim_v05=88.1364 i_top_ua=20.4091 box_trim_v06=76.4768 box_untrimmed=79.9982 shift=13.8292 shift_hot=-9.49528 i_mid_max_ua=0.141449 r_vq_kohm=1675.64 vq_off=1.1996 
+- ss_cold: tcwin ss_cold: tc_c0=-231.162 tc_c1=-220.96 tc_c2=-210.472 tc_c3=-199.707 tc_c4=-188.653 tc_c5=-177.332 tc_c6=-165.732 tc_c7=-153.865 tc_c8=-141.718 tc_c9=-129.325 tc_c10=-116.674 tc_c11=-103.782 tc_c12=-90.643 tc_c13=-77.2874 tc_c14=-63.7119 tc_c15=-49.9389 tc_c16=-35.9594 tc_c17=-21.8254 tc_c18=-7.53177 tc_c19=6.89423 tc_c20=21.4444 tc_c21=36.0804 tc_c22=50.7899 tc_c23=65.5397 tc_c24=80.3164 tc_c25=95.0687 tc_c26=109.778 tc_c27=124.404 tc_c28=138.918 tc_c29=153.271 tc_c30=167.429 tc_c31=181.344 step_min=10.2021 step_max=14.7767 zero_code=18.5221 peak_code=49 peak_tc=328.422 top_to_peak=18 probe_diff=1.06741 trim_code=19 tc_untrimmed=-35.9594 box_trim_v04=97.303 box_trim_v05=89.0514 i_top_ua=18.1406 box_trim_v06=77.3969 box_untrimmed=117.405 shift=13.0768 shift_hot=-10.4406 i_mid_max_ua=0.128448 r_vq_kohm=1880.61 vq_off=1.19944 
+- ff_hot: tcwin ff_hot: tc_c0=-156.877 tc_c1=-145.265 tc_c2=-133.419 tc_c3=-121.357 tc_c4=-109.072 tc_c5=-96.5959 tc_c6=-83.9241 tc_c7=-71.0794 tc_c8=-58.0559 tc_c9=-44.8982 tc_c10=-31.6038 tc_c11=-18.2003 tc_c12=-4.69418 tc_c13=8.87601 tc_c14=22.4995 tc_c15=36.1436 tc_c16=49.7998 tc_c17=63.4114 tc_c18=76.9643 tc_c19=90.4204 tc_c20=103.753 tc_c21=116.916 tc_c22=129.877 tc_c23=142.591 tc_c24=155.022 tc_c25=167.114 tc_c26=178.827 tc_c27=190.108 tc_c28=200.911 tc_c29=211.177 tc_c30=220.855 tc_c31=229.89 step_min=9.03427 step_max=13.6561 zero_code=12.3459 peak_code=40 peak_tc=273.288 top_to_peak=9 probe_diff=1.23719 trim_code=12 tc_untrimmed=49.7998 box_trim_v04=91.8031 box_trim_v05=83.4441 i_top_ua=23.6301 box_trim_v06=72.4592 box_untrimmed=51.3374 shift=13.6701 shift_hot=-9.93361 i_mid_max_ua=0.160259 r_vq_kohm=1455.97 vq_off=1.19974 
+- ss_lowres_cold: tcwin ss_lowres_cold: tc_c0=-286.253 tc_c1=-277.951 tc_c2=-269.389 tc_c3=-260.57 tc_c4=-251.483 tc_c5=-242.14 tc_c6=-232.53 tc_c7=-222.66 tc_c8=-212.518 tc_c9=-202.123 tc_c10=-191.465 tc_c11=-180.553 tc_c12=-169.382 tc_c13=-157.967 tc_c14=-146.306 tc_c15=-134.411 tc_c16=-122.275 tc_c17=-109.929 tc_c18=-97.3685 tc_c19=-84.6111 tc_c20=-71.6605 tc_c21=-58.5413 tc_c22=-45.2608 tc_c23=-31.8409 tc_c24=-18.29 tc_c25=-4.64274 tc_c26=9.08843 tc_c27=22.8755 tc_c28=36.6995 tc_c29=50.5244 tc_c30=64.3268 tc_c31=78.071 step_min=8.30183 step_max=13.8249 zero_code=25.3381 peak_code=53 peak_tc=275.183 top_to_peak=22 probe_diff=0.912233 trim_code=25 tc_untrimmed=-122.275 box_trim_v04=90.4544 box_trim_v05=83.7654 i_top_ua=24.1446 box_trim_v06=74.6186 box_untrimmed=178.717 shift=9.34492 shift_hot=-13.8263 i_mid_max_ua=0.171293 r_vq_kohm=1437.66 vq_off=1.19958 
+- ff_highres_hot: tcwin ff_highres_hot: tc_c0=-77.1555 tc_c1=-63.702 tc_c2=-50.0498 tc_c3=-36.2272 tc_c4=-22.2294 tc_c5=-8.10076 tc_c6=6.16014 tc_c7=20.5201 tc_c8=34.983 tc_c9=49.4868 tc_c10=64.0317 tc_c11=78.578 tc_c12=93.1153 tc_c13=107.588 tc_c14=121.982 tc_c15=136.25 tc_c16=150.382 tc_c17=164.296 tc_c18=177.978 tc_c19=191.373 tc_c20=204.45 tc_c21=217.142 tc_c22=229.411 tc_c23=241.198 tc_c24=252.463 tc_c25=263.128 tc_c26=273.149 tc_c27=282.463 tc_c28=291.017 tc_c29=298.741 tc_c30=305.585 tc_c31=311.483 step_min=5.89814 step_max=14.5463 zero_code=5.56804 peak_code=36 peak_tc=325.229 top_to_peak=5 probe_diff=1.01841 trim_code=6 tc_untrimmed=150.382 box_trim_v04=98.965 box_trim_v05=89.0178 i_top_ua=17.7531 box_trim_v06=75.7593 box_untrimmed=80.4835 shift=17.6039 shift_hot=-6.12917 i_mid_max_ua=0.120179 r_vq_kohm=1912.93 vq_off=1.19938 
+- tt_highres: tcwin tt_highres: tc_c0=-159.263 tc_c1=-147.284 tc_c2=-135.04 tc_c3=-122.55 tc_c4=-109.802 tc_c5=-96.83 tc_c6=-83.6256 tc_c7=-70.2118 tc_c8=-56.5765 tc_c9=-42.7695 tc_c10=-28.782 tc_c11=-14.6421 tc_c12=-0.350871 tc_c13=14.05 tc_c14=28.5556 tc_c15=43.1325 tc_c16=57.7805 tc_c17=72.4348 tc_c18=87.0899 tc_c19=101.707 tc_c20=116.266 tc_c21=130.715 tc_c22=145.031 tc_c23=159.165 tc_c24=173.09 tc_c25=186.743 tc_c26=200.089 tc_c27=213.076 tc_c28=225.658 tc_c29=237.774 tc_c30=249.375 tc_c31=260.4 step_min=11.0247 step_max=14.6551 zero_code=12.0244 peak_code=42 peak_tc=326.846 top_to_peak=11 probe_diff=1.30626 trim_code=12 tc_untrimmed=57.7805 box_trim_v04=102.021 box_trim_v05=92.8583 i_top_ua=17.9393 box_trim_v06=80.346 box_untrimmed=60.4874 shift=15.9129 shift_hot=-6.98193 i_mid_max_ua=0.124304 r_vq_kohm=1891.55 vq_off=1.19954 
+- tt_lowres: tcwin tt_lowres: tc_c0=-227 tc_c1=-216.999 tc_c2=-206.734 tc_c3=-196.215 tc_c4=-185.433 tc_c5=-174.407 tc_c6=-163.13 tc_c7=-151.614 tc_c8=-139.849 tc_c9=-127.867 tc_c10=-115.66 tc_c11=-103.245 tc_c12=-90.622 tc_c13=-77.8168 tc_c14=-64.832 tc_c15=-51.6892 tc_c16=-38.3879 tc_c17=-24.9714 tc_c18=-11.443 tc_c19=2.17043 tc_c20=15.8552 tc_c21=29.5757 tc_c22=43.3138 tc_c23=57.0367 tc_c24=70.723 tc_c25=84.3278 tc_c26=97.8251 tc_c27=111.175 tc_c28=124.343 tc_c29=137.282 tc_c30=149.954 tc_c31=162.31 step_min=10.0009 step_max=13.7382 zero_code=18.8406 peak_code=47 peak_tc=274.19 top_to_peak=16 probe_diff=1.04692 trim_code=19 tc_untrimmed=-38.3879 box_trim_v04=86.957 box_trim_v05=79.4623 i_top_ua=23.8987 box_trim_v06=68.7093 box_untrimmed=108.453 shift=10.8797 shift_hot=-13.1417 i_mid_max_ua=0.165782 r_vq_kohm=1442.31 vq_off=1.19966 
+- ss_highres: tcwin ss_highres: tc_c0=-231.006 tc_c1=-220.799 tc_c2=-210.305 tc_c3=-199.535 tc_c4=-188.476 tc_c5=-177.149 tc_c6=-165.543 tc_c7=-153.671 tc_c8=-141.518 tc_c9=-129.12 tc_c10=-116.464 tc_c11=-103.567 tc_c12=-90.4234 tc_c13=-77.0633 tc_c14=-63.4837 tc_c15=-49.7065 tc_c16=-35.7241 tc_c17=-21.5865 tc_c18=-7.28998 tc_c19=7.1388 tc_c20=21.6906 tc_c21=36.3287 tc_c22=51.0394 tc_c23=65.7904 tc_c24=80.5656 tc_c25=95.3177 tc_c26=110.026 tc_c27=124.65 tc_c28=139.162 tc_c29=153.512 tc_c30=167.666 tc_c31=181.577 step_min=10.2072 step_max=14.7753 zero_code=18.5052 peak_code=49 peak_tc=328.423 top_to_peak=18 probe_diff=1.31648 trim_code=19 tc_untrimmed=-35.7241 box_trim_v04=97.1696 box_trim_v05=88.9196 i_top_ua=18.1408 box_trim_v06=77.2665 box_untrimmed=117.248 shift=13.0594 shift_hot=-10.4822 i_mid_max_ua=0.128441 r_vq_kohm=1871.44 vq_off=1.19957 
+- ss_lowres: tcwin ss_lowres: tc_c0=-286.171 tc_c1=-277.866 tc_c2=-269.3 tc_c3=-260.478 tc_c4=-251.387 tc_c5=-242.041 tc_c6=-232.428 tc_c7=-222.554 tc_c8=-212.408 tc_c9=-202.01 tc_c10=-191.348 tc_c11=-180.433 tc_c12=-169.258 tc_c13=-157.841 tc_c14=-146.176 tc_c15=-134.278 tc_c16=-122.139 tc_c17=-109.79 tc_c18=-97.2272 tc_c19=-84.467 tc_c20=-71.5144 tc_c21=-58.3928 tc_c22=-45.1104 tc_c23=-31.6885 tc_c24=-18.1373 tc_c25=-4.48868 tc_c26=9.24345 tc_c27=23.0316 tc_c28=36.8549 tc_c29=50.6802 tc_c30=64.4818 tc_c31=78.2257 step_min=8.30498 step_max=13.8253 zero_code=25.3269 peak_code=53 peak_tc=275.184 top_to_peak=22 probe_diff=1.06795 trim_code=25 tc_untrimmed=-122.139 box_trim_v04=90.3645 box_trim_v05=83.6527 i_top_ua=24.1449 box_trim_v06=74.5105 box_untrimmed=178.609 shift=9.33138 shift_hot=-13.8533 i_mid_max_ua=0.171286 r_vq_kohm=1427.83 vq_off=1.19968 
+- ff_highres: tcwin ff_highres: tc_c0=-76.9204 tc_c1=-63.4622 tc_c2=-49.8048 tc_c3=-35.9781 tc_c4=-21.9753 tc_c5=-7.84311 tc_c6=6.42155 tc_c7=20.7843 tc_c8=35.2504 tc_c9=49.7561 tc_c10=64.3027 tc_c11=78.8501 tc_c12=93.3872 tc_c13=107.86 tc_c14=122.253 tc_c15=136.519 tc_c16=150.648 tc_c17=164.559 tc_c18=178.237 tc_c19=191.627 tc_c20=204.697 tc_c21=217.382 tc_c22=229.643 tc_c23=241.421 tc_c24=252.674 tc_c25=263.329 tc_c26=273.337 tc_c27=282.638 tc_c28=291.176 tc_c29=298.885 tc_c30=305.712 tc_c31=311.593 step_min=5.88149 step_max=14.5474 zero_code=5.54983 peak_code=36 peak_tc=325.23 top_to_peak=5 probe_diff=1.28529 trim_code=6 tc_untrimmed=150.648 box_trim_v04=98.8173 box_trim_v05=88.8695 i_top_ua=17.7534 box_trim_v06=75.61 box_untrimmed=80.6728 shift=17.5894 shift_hot=-6.17473 i_mid_max_ua=0.120171 r_vq_kohm=1907.3 vq_off=1.19951 
+- ff_lowres: tcwin ff_lowres: tc_c0=-157.045 tc_c1=-145.437 tc_c2=-133.596 tc_c3=-121.538 tc_c4=-109.258 tc_c5=-96.7855 tc_c6=-84.1177 tc_c7=-71.2766 tc_c8=-58.2572 tc_c9=-45.1024 tc_c10=-31.8111 tc_c11=-18.4099 tc_c12=-4.90625 tc_c13=8.66224 tc_c14=22.2843 tc_c15=35.9276 tc_c16=49.5832 tc_c17=63.1944 tc_c18=76.7481 tc_c19=90.2053 tc_c20=103.54 tc_c21=116.705 tc_c22=129.669 tc_c23=142.386 tc_c24=154.823 tc_c25=166.92 tc_c26=178.639 tc_c27=189.926 tc_c28=200.737 tc_c29=211.011 tc_c30=220.699 tc_c31=229.744 step_min=9.04406 step_max=13.6556 zero_code=12.3616 peak_code=40 peak_tc=273.287 top_to_peak=9 probe_diff=1.02098 trim_code=12 tc_untrimmed=49.5832 box_trim_v04=91.9261 box_trim_v05=83.5991 i_top_ua=23.6298 box_trim_v06=72.6081 box_untrimmed=51.4363 shift=13.6887 shift_hot=-9.89475 i_mid_max_ua=0.160267 r_vq_kohm=1459.12 vq_off=1.19964 
+- sf_highres: tcwin sf_highres: tc_c0=-12.5703 tc_c1=1.53782 tc_c2=15.7587 tc_c3=30.0555 tc_c4=44.4275 tc_c5=58.8208 tc_c6=73.2304 tc_c7=87.6146 tc_c8=101.968 tc_c9=116.222 tc_c10=130.367 tc_c11=144.355 tc_c12=158.163 tc_c13=171.732 tc_c14=185.033 tc_c15=198.012 tc_c16=210.646 tc_c17=222.849 tc_c18=234.594 tc_c19=245.819 tc_c20=256.481 tc_c21=266.51 tc_c22=275.86 tc_c23=284.467 tc_c24=292.283 tc_c25=299.237 tc_c26=305.28 tc_c27=310.353 tc_c28=314.409 tc_c29=317.39 tc_c30=319.256 tc_c31=319.961 step_min=0.705196 step_max=14.4096 zero_code=0.890998 peak_code=31 peak_tc=320.153 top_to_peak=0 probe_diff=1.24647 trim_code=1 tc_untrimmed=210.646 box_trim_v04=101.317 box_trim_v05=90.8201 i_top_ua=17.9438 box_trim_v06=77.039 box_untrimmed=132.261 shift=19.331 shift_hot=-4.05802 i_mid_max_ua=0.124305 r_vq_kohm=1811.71 vq_off=1.19953 
+- sf_lowres: tcwin sf_lowres: tc_c0=-100.56 tc_c1=-88.0319 tc_c2=-75.3219 tc_c3=-62.4542 tc_c4=-49.4288 tc_c5=-36.282 tc_c6=-23.0171 tc_c7=-9.66234 tc_c8=3.77889 tc_c9=17.2572 tc_c10=30.7661 tc_c11=44.2712 tc_c12=57.7561 tc_c13=71.1764 tc_c14=84.5106 tc_c15=97.7188 tc_c16=110.782 tc_c17=123.636 tc_c18=136.257 tc_c19=148.597 tc_c20=160.621 tc_c21=172.273 tc_c22=183.512 tc_c23=194.283 tc_c24=204.545 tc_c25=214.233 tc_c26=223.301 tc_c27=231.691 tc_c28=239.353 tc_c29=246.227 tc_c30=252.264 tc_c31=257.408 step_min=5.1441 step_max=13.5089 zero_code=7.71886 peak_code=36 peak_tc=268.274 top_to_peak=5 probe_diff=1.01628 trim_code=8 tc_untrimmed=110.782 box_trim_v04=86.2582 box_trim_v05=77.4243 i_top_ua=23.9052 box_trim_v06=65.4408 box_untrimmed=58.0295 shift=14.1854 shift_hot=-10.4598 i_mid_max_ua=0.165784 r_vq_kohm=1386.15 vq_off=1.19965 
+- fs_highres: tcwin fs_highres: tc_c0=-276.025 tc_c1=-267.123 tc_c2=-257.937 tc_c3=-248.476 tc_c4=-238.722 tc_c5=-228.693 tc_c6=-218.375 tc_c7=-207.777 tc_c8=-196.88 tc_c9=-185.714 tc_c10=-174.263 tc_c11=-162.539 tc_c12=-150.532 tc_c13=-138.264 tc_c14=-125.728 tc_c15=-112.94 tc_c16=-99.8872 tc_c17=-86.6108 tc_c18=-73.1013 tc_c19=-59.3782 tc_c20=-45.4435 tc_c21=-31.3258 tc_c22=-17.031 tc_c23=-2.58286 tc_c24=12.0111 tc_c25=26.7129 tc_c26=41.5108 tc_c27=56.3751 tc_c28=71.2859 tc_c29=86.2064 tc_c30=101.111 tc_c31=115.965 step_min=8.90212 step_max=14.9205 zero_code=23.177 peak_code=53 peak_tc=333.698 top_to_peak=22 probe_diff=1.32303 trim_code=23 tc_untrimmed=-99.8872 box_trim_v04=102.892 box_trim_v05=95.0668 i_top_ua=17.9345 box_trim_v06=84.1759 box_untrimmed=167.946 shift=12.4489 shift_hot=-9.99986 i_mid_max_ua=0.124303 r_vq_kohm=1963.01 vq_off=1.19956 
+- fs_lowres: tcwin fs_lowres: tc_c0=-322.577 tc_c1=-315.444 tc_c2=-308.064 tc_c3=-300.44 tc_c4=-292.558 tc_c5=-284.427 tc_c6=-276.035 tc_c7=-267.386 tc_c8=-258.464 tc_c9=-249.287 tc_c10=-239.842 tc_c11=-230.132 tc_c12=-220.15 tc_c13=-209.908 tc_c14=-199.397 tc_c15=-188.627 tc_c16=-177.586 tc_c17=-166.298 tc_c18=-154.755 tc_c19=-142.969 tc_c20=-130.938 tc_c21=-118.679 tc_c22=-106.194 tc_c23=-93.4973 tc_c24=-80.5927 tc_c25=-67.5036 tc_c26=-54.2372 tc_c27=-40.812 tc_c28=-27.241 tc_c29=-13.5482 tc_c30=0.249579 tc_c31=14.1279 step_min=7.13307 step_max=13.8784 zero_code=29.9819 peak_code=58 peak_tc=280.25 top_to_peak=27 probe_diff=1.04974 trim_code=30 tc_untrimmed=-177.586 box_trim_v04=87.8172 box_trim_v05=81.6665 i_top_ua=23.8919 box_trim_v06=72.521 box_untrimmed=222.658 shift=7.52335 shift_hot=-15.924 i_mid_max_ua=0.16578 r_vq_kohm=1492.42 vq_off=1.19967 
 
 ## magdac_sweep (benches/blocks/rcomp.toml)
 
-- tt: magdac_sweep tt: vf_c0=0.399622 vf_c32=0.49105 vf_c63=0.601508 range_lo_pct=-20.0756 range_hi_pct=20.3016 step_min_pct=0.585544 step_max_pct=0.699641 monotonic=1 i_vbg_ua=0.676144 vf_tc_c0=0.800377 vf_tc_c63=0.789557 vf_tc_diff=-0.0108194 vf_cold_pct=-0.00600614 r_vf_kohm=453.257 vf_off=1.19984 
-- ss_cold: magdac_sweep ss_cold: vf_c0=0.399736 vf_c32=0.49119 vf_c63=0.601682 range_lo_pct=-20.0527 range_hi_pct=20.3364 step_min_pct=0.585545 step_max_pct=0.699641 monotonic=1 i_vbg_ua=0.603302 vf_tc_c0=0.657479 vf_tc_c63=0.659516 vf_tc_diff=0.00203725 vf_cold_pct=-0.00539178 r_vf_kohm=519.958 vf_off=1.19977 
-- ff_hot: magdac_sweep ff_hot: vf_c0=0.399463 vf_c32=0.490853 vf_c63=0.601265 range_lo_pct=-20.1074 range_hi_pct=20.253 step_min_pct=0.585536 step_max_pct=0.699641 monotonic=1 i_vbg_ua=0.775959 vf_tc_c0=1.102 vf_tc_c63=1.01245 vf_tc_diff=-0.0895495 vf_cold_pct=-0.00772737 r_vf_kohm=391.371 vf_off=1.1999 
-- ss_lowres_cold: magdac_sweep ss_lowres_cold: vf_c0=0.399419 vf_c32=0.490798 vf_c63=0.601202 range_lo_pct=-20.1163 range_hi_pct=20.2405 step_min_pct=0.58548 step_max_pct=0.699662 monotonic=1 i_vbg_ua=0.792195 vf_tc_c0=1.05628 vf_tc_c63=0.998477 vf_tc_diff=-0.0578009 vf_cold_pct=-0.00686827 r_vf_kohm=405.209 vf_off=1.19983 
-- ff_highres_hot: magdac_sweep ff_highres_hot: vf_c0=0.399749 vf_c32=0.491209 vf_c63=0.601708 range_lo_pct=-20.0501 range_hi_pct=20.3416 step_min_pct=0.585567 step_max_pct=0.699654 monotonic=1 i_vbg_ua=0.590938 vf_tc_c0=0.765088 vf_tc_c63=0.702297 vf_tc_diff=-0.0627917 vf_cold_pct=-0.00576913 r_vf_kohm=521.429 vf_off=1.19977 
+- tt: magdac_sweep tt: vf_c0=0.399616 vf_c32=0.491044 vf_c63=0.601503 range_lo_pct=-20.0768 range_hi_pct=20.3007 step_min_pct=0.585557 step_max_pct=0.699653 monotonic=1 i_vbg_ua=0.676149 vf_tc_c0=0.559057 vf_tc_c63=0.617835 vf_tc_diff=0.0587782 vf_cold_pct=-0.00602204 r_vf_kohm=452.293 vf_off=1.19984 
+- ss_cold: magdac_sweep ss_cold: vf_c0=0.399731 vf_c32=0.491186 vf_c63=0.601678 range_lo_pct=-20.0538 range_hi_pct=20.3356 step_min_pct=0.585558 step_max_pct=0.699652 monotonic=1 i_vbg_ua=0.603306 vf_tc_c0=0.386323 vf_tc_c63=0.463159 vf_tc_diff=0.0768357 vf_cold_pct=-0.00540559 r_vf_kohm=518.993 vf_off=1.19977 
+- ff_hot: magdac_sweep ff_hot: vf_c0=0.399456 vf_c32=0.490847 vf_c63=0.60126 range_lo_pct=-20.1088 range_hi_pct=20.2519 step_min_pct=0.585551 step_max_pct=0.699649 monotonic=1 i_vbg_ua=0.775966 vf_tc_c0=0.890267 vf_tc_c63=0.864196 vf_tc_diff=-0.0260709 vf_cold_pct=-0.00774792 r_vf_kohm=390.397 vf_off=1.1999 
+- ss_lowres_cold: magdac_sweep ss_lowres_cold: vf_c0=0.399412 vf_c32=0.490791 vf_c63=0.601197 range_lo_pct=-20.1177 range_hi_pct=20.2394 step_min_pct=0.585495 step_max_pct=0.699613 monotonic=1 i_vbg_ua=0.792202 vf_tc_c0=0.851321 vf_tc_c63=0.852033 vf_tc_diff=0.000711905 vf_cold_pct=-0.00688725 r_vf_kohm=404.244 vf_off=1.19983 
+- ff_highres_hot: magdac_sweep ff_highres_hot: vf_c0=0.399744 vf_c32=0.491205 vf_c63=0.601704 range_lo_pct=-20.0512 range_hi_pct=20.3408 step_min_pct=0.585579 step_max_pct=0.699665 monotonic=1 i_vbg_ua=0.590942 vf_tc_c0=0.483832 vf_tc_c63=0.506118 vf_tc_diff=0.0222864 vf_cold_pct=-0.00578247 r_vf_kohm=520.466 vf_off=1.19977 
 
 ## loop (benches/blocks/core.toml)
 
-- tt: loop tt: iout0_ua=1.9966013595e+01 iout1_ua=1.9965508056e+01 iout2_ua=1.9964847106e+01 iout3_ua=1.9963709607e+01 ipass_ua=1.9966715202e+01 isup_bias_ua=4.7397079403e+00 isup_ota_ua=9.1971479937e+00 isup_mirror_ovh_ua=1.9966716359e+01 isup_less_out_ua=3.3903572293e+01 vos_mv=-2.295515594e-03 out_spread_pct=1.1540124922e-02 out01_pct=2.5321251936e-03 pm_vf05=7.2614500000e+01 gm_vf05=1.7089810000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=1.0072945361e+02 ota_gain_db_vf05=8.4417064692e+01 pm_vf04=7.4356200000e+01 gm_vf04=1.7758680000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.9349499366e+01 ota_gain_db_vf04=8.4452811075e+01 pm_vf06=7.1152800000e+01 gm_vf06=1.6550190000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=1.0178498911e+02 ota_gain_db_vf06=8.4369703077e+01 isup_enoff_ua=3.5852127517e-04 iout_enoff_ua=4.1870760331e-06 
-- ss_cold: loop ss_cold: iout0_ua=1.8226781231e+01 iout1_ua=1.8225826947e+01 iout2_ua=1.8224683701e+01 iout3_ua=1.8222586936e+01 ipass_ua=1.8229555209e+01 isup_bias_ua=3.4028666140e+00 isup_ota_ua=6.5659474125e+00 isup_mirror_ovh_ua=1.8229556459e+01 isup_less_out_ua=2.8198370486e+01 vos_mv=-3.787313172e-03 out_spread_pct=2.3014001611e-02 out01_pct=5.2361329956e-03 pm_vf05=7.0831600000e+01 gm_vf05=1.6588520000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.8843658356e+01 ota_gain_db_vf05=8.0873666994e+01 pm_vf04=7.2574700000e+01 gm_vf04=1.7211100000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.8016629277e+01 ota_gain_db_vf04=8.1395263196e+01 pm_vf06=6.9455700000e+01 gm_vf06=1.6118450000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=9.9286391706e+01 ota_gain_db_vf06=8.0284557419e+01 isup_enoff_ua=5.9990685596e-05 iout_enoff_ua=3.1730867933e-06 
-- ff_hot: loop ff_hot: iout0_ua=2.2396423091e+01 iout1_ua=2.2396037607e+01 iout2_ua=2.2395515164e+01 iout3_ua=2.2394638705e+01 ipass_ua=2.2396631472e+01 isup_bias_ua=6.5289229915e+00 isup_ota_ua=1.2735979358e+01 isup_mirror_ovh_ua=2.2396633775e+01 isup_less_out_ua=4.1661536125e+01 vos_mv=-1.494219759e-03 out_spread_pct=7.9675542304e-03 out01_pct=1.7212469508e-03 pm_vf05=7.3662200000e+01 gm_vf05=1.7350640000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=1.0021469009e+02 ota_gain_db_vf05=8.5262512122e+01 pm_vf04=7.5386400000e+01 gm_vf04=1.8034680000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.8682271878e+01 ota_gain_db_vf04=8.5164973167e+01 pm_vf06=7.2226500000e+01 gm_vf06=1.6796040000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=1.0137825741e+02 ota_gain_db_vf06=8.5303564035e+01 isup_enoff_ua=5.2781811394e-02 iout_enoff_ua=1.5909852429e-05 
-- ss_lowres_cold: loop ss_lowres_cold: iout0_ua=2.4335568956e+01 iout1_ua=2.4334592280e+01 iout2_ua=2.4333299335e+01 iout3_ua=2.4330868784e+01 ipass_ua=2.4338403841e+01 isup_bias_ua=4.6243185999e+00 isup_ota_ua=9.0485244687e+00 isup_mirror_ovh_ua=2.4338405110e+01 isup_less_out_ua=3.8011248178e+01 vos_mv=-4.221269683e-03 out_spread_pct=1.9315580884e-02 out01_pct=4.0136961581e-03 pm_vf05=7.1610200000e+01 gm_vf05=1.6921930000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.6428381099e+01 ota_gain_db_vf05=7.9243043481e+01 pm_vf04=7.3208800000e+01 gm_vf04=1.7493910000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.6389813033e+01 ota_gain_db_vf04=8.0481510252e+01 pm_vf06=7.0363800000e+01 gm_vf06=1.6486950000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=9.5980938477e+01 ota_gain_db_vf06=7.7813301661e+01 isup_enoff_ua=5.9990687331e-05 iout_enoff_ua=3.1730590377e-06 
-- ff_highres_hot: loop ff_highres_hot: iout0_ua=1.6774493388e+01 iout1_ua=1.6774084455e+01 iout2_ua=1.6773562134e+01 iout3_ua=1.6772693571e+01 ipass_ua=1.6774636267e+01 isup_bias_ua=4.5940472873e+00 isup_ota_ua=9.0702360208e+00 isup_mirror_ovh_ua=1.6774638556e+01 isup_less_out_ua=3.0438921864e+01 vos_mv=-1.988032600e-03 out_spread_pct=1.0729987767e-02 out01_pct=2.4379393191e-03 pm_vf05=7.3038600000e+01 gm_vf05=1.7093800000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.8947332906e+01 ota_gain_db_vf05=8.3365019745e+01 pm_vf04=7.4858100000e+01 gm_vf04=1.7816560000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.7491702616e+01 ota_gain_db_vf04=8.3423958982e+01 pm_vf06=7.1471400000e+01 gm_vf06=1.6504200000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=1.0002498986e+02 ota_gain_db_vf06=8.3255361728e+01 isup_enoff_ua=2.6678619654e-02 iout_enoff_ua=1.4146731312e-05 
+- tt: loop tt: iout0_ua=1.9965965751e+01 iout1_ua=1.9965432048e+01 iout2_ua=1.9964734352e+01 iout3_ua=1.9963533994e+01 ipass_ua=1.9966706474e+01 isup_bias_ua=4.5485144208e+00 isup_ota_ua=8.8047194737e+00 isup_mirror_ovh_ua=1.9966707634e+01 isup_less_out_ua=3.3319941528e+01 vos_mv=-2.514065155e-03 out_spread_pct=1.2180150646e-02 out01_pct=2.6731996678e-03 pm_vf05=7.2985700000e+01 gm_vf05=1.7330320000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=1.0056467440e+02 ota_gain_db_vf05=8.4256195161e+01 pm_vf04=7.4687700000e+01 gm_vf04=1.8001060000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.9185869946e+01 ota_gain_db_vf04=8.4291440543e+01 pm_vf06=7.1559800000e+01 gm_vf06=1.6791480000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=1.0161870921e+02 ota_gain_db_vf06=8.4209691317e+01 isup_enoff_ua=3.5851895064e-04 iout_enoff_ua=4.1870621553e-06 
+- ss_cold: loop ss_cold: iout0_ua=1.8226487776e+01 iout1_ua=1.8225433110e+01 iout2_ua=1.8224169712e+01 iout3_ua=1.8221853012e+01 ipass_ua=1.8229546917e+01 isup_bias_ua=3.2619401721e+00 isup_ota_ua=6.2797941263e+00 isup_mirror_ovh_ua=1.8229548176e+01 isup_less_out_ua=2.7771282474e+01 vos_mv=-4.014729950e-03 out_spread_pct=2.5431522915e-02 out01_pct=5.7870824276e-03 pm_vf05=7.1252300000e+01 gm_vf05=1.6874050000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.8770436048e+01 ota_gain_db_vf05=8.0814894398e+01 pm_vf04=7.2942500000e+01 gm_vf04=1.7478930000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.7922402835e+01 ota_gain_db_vf04=8.1309377945e+01 pm_vf06=6.9963200000e+01 gm_vf06=1.6420560000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=9.9233816800e+01 ota_gain_db_vf06=8.0255955794e+01 isup_enoff_ua=5.9990253216e-05 iout_enoff_ua=3.1730729155e-06 
+- ff_hot: loop ff_hot: iout0_ua=2.2396406672e+01 iout1_ua=2.2396008942e+01 iout2_ua=2.2395470150e+01 iout3_ua=2.2394567074e+01 ipass_ua=2.2396621729e+01 isup_bias_ua=6.2699799414e+00 isup_ota_ua=1.2194103601e+01 isup_mirror_ovh_ua=2.2396624033e+01 isup_less_out_ua=4.0860707576e+01 vos_mv=-1.711741177e-03 out_spread_pct=8.2140957067e-03 out01_pct=1.7759251861e-03 pm_vf05=7.4001500000e+01 gm_vf05=1.7565160000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=1.0007244492e+02 ota_gain_db_vf05=8.5121742019e+01 pm_vf04=7.5651700000e+01 gm_vf04=1.8253410000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.8546224337e+01 ota_gain_db_vf04=8.5029714042e+01 pm_vf06=7.2583100000e+01 gm_vf06=1.7008480000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=1.0123256552e+02 ota_gain_db_vf06=8.5160245253e+01 isup_enoff_ua=5.2781063194e-02 iout_enoff_ua=1.5909851128e-05 
+- ss_lowres_cold: loop ss_lowres_cold: iout0_ua=2.4335269913e+01 iout1_ua=2.4334194226e+01 iout2_ua=2.4332770888e+01 iout3_ua=2.4330096854e+01 ipass_ua=2.4338395491e+01 isup_bias_ua=4.4225267155e+00 isup_ota_ua=8.6354953792e+00 isup_mirror_ovh_ua=2.4338396764e+01 isup_less_out_ua=3.7396418858e+01 vos_mv=-4.392815977e-03 out_spread_pct=2.1259367978e-02 out01_pct=4.4206805177e-03 pm_vf05=7.2039000000e+01 gm_vf05=1.7191580000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.6597590344e+01 ota_gain_db_vf05=7.9423584535e+01 pm_vf04=7.3596300000e+01 gm_vf04=1.7759960000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.6475588249e+01 ota_gain_db_vf04=8.0573907017e+01 pm_vf06=7.0821000000e+01 gm_vf06=1.6770010000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=9.6240647372e+01 ota_gain_db_vf06=7.8091702408e+01 isup_enoff_ua=5.9990279237e-05 iout_enoff_ua=3.1730729155e-06 
+- ff_highres_hot: loop ff_highres_hot: iout0_ua=1.6774480310e+01 iout1_ua=1.6774056920e+01 iout2_ua=1.6773516500e+01 iout3_ua=1.6772619119e+01 ipass_ua=1.6774628291e+01 isup_bias_ua=4.4169658103e+00 isup_ota_ua=8.7030351983e+00 isup_mirror_ovh_ua=1.6774630576e+01 isup_less_out_ua=2.9894631585e+01 vos_mv=-2.225767626e-03 out_spread_pct=1.1095910298e-02 out01_pct=2.5241351728e-03 pm_vf05=7.3331600000e+01 gm_vf05=1.7308130000e+01 tdc_sign_vf05=1.0000000000e+00 tdc_db_vf05=9.8832164193e+01 ota_gain_db_vf05=8.3251815100e+01 pm_vf04=7.5126700000e+01 gm_vf04=1.8029540000e+01 tdc_sign_vf04=1.0000000000e+00 tdc_db_vf04=9.7374015082e+01 ota_gain_db_vf04=8.3307354086e+01 pm_vf06=7.1795600000e+01 gm_vf06=1.6716690000e+01 tdc_sign_vf06=1.0000000000e+00 tdc_db_vf06=9.9914214475e+01 ota_gain_db_vf06=8.3147749742e+01 isup_enoff_ua=2.6677871405e-02 iout_enoff_ua=1.4146725891e-05 
 
 ## loop_real (benches/blocks/core.toml)
 
-- tt: loop_real tt: iout0_ua_tc15_mag32=20.0193 vf_tc15_mag32=0.490772 vq_tc15_mag32=0.475674 vg_tc15_mag32=0.647019 fu_hz_tc15_mag32=165986 tdc_db_tc15_mag32=99.4562 tdc_sign_tc15_mag32=1 pm_tc15_mag32=73.0135 gm_tc15_mag32=19.9339 iout0_ua_tc15_mag0=16.2646 vf_tc15_mag0=0.399393 vq_tc15_mag0=0.464825 vg_tc15_mag0=0.66245 fu_hz_tc15_mag0=148788 tdc_db_tc15_mag0=98.2555 tdc_sign_tc15_mag0=1 pm_tc15_mag0=73.0717 gm_tc15_mag0=20.5461 iout0_ua_tc15_mag63=24.5835 vf_tc15_mag63=0.601174 vq_tc15_mag63=0.488427 vg_tc15_mag63=0.630825 fu_hz_tc15_mag63=183589 tdc_db_tc15_mag63=100.538 tdc_sign_tc15_mag63=1 pm_tc15_mag63=72.5674 gm_tc15_mag63=19.4314 iout0_ua_tc0_mag0=16.1213 vf_tc0_mag0=0.399393 vq_tc0_mag0=0.429839 vg_tc0_mag0=0.663089 fu_hz_tc0_mag0=148725 tdc_db_tc0_mag0=98.2928 tdc_sign_tc0_mag0=1 pm_tc0_mag0=72.836 gm_tc0_mag0=20.5435 iout0_ua_tc0_mag63=24.3342 vf_tc0_mag63=0.601175 vq_tc0_mag63=0.456081 vg_tc0_mag63=0.631653 fu_hz_tc0_mag63=183574 tdc_db_tc0_mag63=100.614 tdc_sign_tc0_mag63=1 pm_tc0_mag63=72.2067 gm_tc0_mag63=19.4356 iout0_ua_tc31_mag0=16.5921 vf_tc31_mag0=0.399391 vq_tc31_mag0=0.500192 vg_tc31_mag0=0.661006 fu_hz_tc31_mag0=148846 tdc_db_tc31_mag0=98.2035 tdc_sign_tc31_mag0=1 pm_tc31_mag0=73.4412 gm_tc31_mag0=20.574 iout0_ua_tc31_mag63=25.0949 vf_tc31_mag63=0.601171 vq_tc31_mag63=0.52026 vg_tc31_mag63=0.629144 fu_hz_tc31_mag63=183590 tdc_db_tc31_mag63=100.446 tdc_sign_tc31_mag63=1 pm_tc31_mag63=73.0911 gm_tc31_mag63=19.4359 pm_worst=7.2206700000e+01 gm_worst=1.9431440000e+01 
-- ss_cold: loop_real ss_cold: iout0_ua_tc15_mag32=17.9756 vf_tc15_mag32=0.490906 vq_tc15_mag32=0.479634 vg_tc15_mag32=0.371008 fu_hz_tc15_mag32=180007 tdc_db_tc15_mag32=98.0986 tdc_sign_tc15_mag32=1 pm_tc15_mag32=72.0283 gm_tc15_mag32=18.7863 iout0_ua_tc15_mag0=14.6178 vf_tc15_mag0=0.3995 vq_tc15_mag0=0.467853 vg_tc15_mag0=0.383592 fu_hz_tc15_mag0=162854 tdc_db_tc15_mag0=97.3093 tdc_sign_tc15_mag0=1 pm_tc15_mag0=72.562 gm_tc15_mag0=19.3522 iout0_ua_tc15_mag63=22.0392 vf_tc15_mag63=0.601343 vq_tc15_mag63=0.493779 vg_tc15_mag63=0.357751 fu_hz_tc15_mag63=195679 tdc_db_tc15_mag63=98.6216 tdc_sign_tc15_mag63=1 pm_tc15_mag63=71.2288 gm_tc15_mag63=18.3522 iout0_ua_tc0_mag0=14.6036 vf_tc0_mag0=0.3995 vq_tc0_mag0=0.431261 vg_tc0_mag0=0.383649 fu_hz_tc0_mag0=162849 tdc_db_tc0_mag0=97.3197 tdc_sign_tc0_mag0=1 pm_tc0_mag0=72.5207 gm_tc0_mag0=19.3531 iout0_ua_tc0_mag63=22.0059 vf_tc0_mag63=0.601343 vq_tc0_mag63=0.458783 vg_tc0_mag63=0.357853 fu_hz_tc0_mag63=195702 tdc_db_tc0_mag63=98.6502 tdc_sign_tc0_mag63=1 pm_tc0_mag63=71.1453 gm_tc0_mag63=18.3532 iout0_ua_tc31_mag0=14.6685 vf_tc31_mag0=0.3995 vq_tc31_mag0=0.506418 vg_tc31_mag0=0.383388 fu_hz_tc31_mag0=162911 tdc_db_tc31_mag0=97.2781 tdc_sign_tc31_mag0=1 pm_tc31_mag0=72.6848 gm_tc31_mag0=19.3492 iout0_ua_tc31_mag63=22.1454 vf_tc31_mag63=0.601342 vq_tc31_mag63=0.530198 vg_tc31_mag63=0.357427 fu_hz_tc31_mag63=195692 tdc_db_tc31_mag63=98.5463 tdc_sign_tc31_mag63=1 pm_tc31_mag63=71.4473 gm_tc31_mag63=18.3472 pm_worst=7.1145300000e+01 gm_worst=1.8347180000e+01 
-- ff_hot: loop_real ff_hot: iout0_ua_tc15_mag32=23.285 vf_tc15_mag32=0.490575 vq_tc15_mag32=0.46605 vg_tc15_mag32=0.911639 fu_hz_tc15_mag32=156420 tdc_db_tc15_mag32=98.9218 tdc_sign_tc15_mag32=1 pm_tc15_mag32=72.6426 gm_tc15_mag32=20.9689 iout0_ua_tc15_mag0=18.9252 vf_tc15_mag0=0.399236 vq_tc15_mag0=0.456893 vg_tc15_mag0=0.929846 fu_hz_tc15_mag0=140706 tdc_db_tc15_mag0=97.6077 tdc_sign_tc15_mag0=1 pm_tc15_mag0=72.3925 gm_tc15_mag0=21.6114 iout0_ua_tc15_mag63=28.5855 vf_tc15_mag63=0.600929 vq_tc15_mag63=0.476734 vg_tc15_mag63=0.892546 fu_hz_tc15_mag63=173120 tdc_db_tc15_mag63=100.098 tdc_sign_tc15_mag63=1 pm_tc15_mag63=72.5094 gm_tc15_mag63=20.436 iout0_ua_tc0_mag0=18.4907 vf_tc0_mag0=0.399237 vq_tc0_mag0=0.424857 vg_tc0_mag0=0.931825 fu_hz_tc0_mag0=141024 tdc_db_tc0_mag0=97.6476 tdc_sign_tc0_mag0=1 pm_tc0_mag0=72.1425 gm_tc0_mag0=21.5211 iout0_ua_tc0_mag63=27.9449 vf_tc0_mag63=0.600933 vq_tc0_mag63=0.448208 vg_tc0_mag63=0.894715 fu_hz_tc0_mag63=173442 tdc_db_tc0_mag63=100.153 tdc_sign_tc0_mag63=1 pm_tc0_mag63=72.1584 gm_tc0_mag63=20.3861 iout0_ua_tc31_mag0=19.6132 vf_tc31_mag0=0.399233 vq_tc31_mag0=0.489151 vg_tc31_mag0=0.92678 fu_hz_tc31_mag0=139423 tdc_db_tc31_mag0=97.5487 tdc_sign_tc31_mag0=1 pm_tc31_mag0=72.4699 gm_tc31_mag0=21.8669 iout0_ua_tc31_mag63=29.5692 vf_tc31_mag63=0.600923 vq_tc31_mag63=0.504685 vg_tc31_mag63=0.88928 fu_hz_tc31_mag63=171823 tdc_db_tc31_mag63=100.058 tdc_sign_tc31_mag63=1 pm_tc31_mag63=72.5791 gm_tc31_mag63=20.6294 pm_worst=7.2142500000e+01 gm_worst=2.0386080000e+01 
-- ss_lowres_cold: loop_real ss_lowres_cold: iout0_ua_tc15_mag32=23.864 vf_tc15_mag32=0.490421 vq_tc15_mag32=0.479252 vg_tc15_mag32=0.352815 fu_hz_tc15_mag32=205532 tdc_db_tc15_mag32=96.151 tdc_sign_tc15_mag32=1 pm_tc15_mag32=71.4254 gm_tc15_mag32=19.8317 iout0_ua_tc15_mag0=19.4082 vf_tc15_mag0=0.399105 vq_tc15_mag0=0.467443 vg_tc15_mag0=0.3665 fu_hz_tc15_mag0=187706 tdc_db_tc15_mag0=96.0367 tdc_sign_tc15_mag0=1 pm_tc15_mag0=71.5749 gm_tc15_mag0=20.3404 iout0_ua_tc15_mag63=29.2543 vf_tc15_mag63=0.600752 vq_tc15_mag63=0.493452 vg_tc15_mag63=0.338302 fu_hz_tc15_mag63=221768 tdc_db_tc15_mag63=95.7339 tdc_sign_tc15_mag63=1 pm_tc15_mag63=70.9732 gm_tc15_mag63=19.4609 iout0_ua_tc0_mag0=19.3943 vf_tc0_mag0=0.399105 vq_tc0_mag0=0.430839 vg_tc0_mag0=0.366546 fu_hz_tc0_mag0=187722 tdc_db_tc0_mag0=96.0465 tdc_sign_tc0_mag0=1 pm_tc0_mag0=71.5408 gm_tc0_mag0=20.3409 iout0_ua_tc0_mag63=29.2213 vf_tc0_mag63=0.600752 vq_tc0_mag63=0.458375 vg_tc0_mag63=0.338386 fu_hz_tc0_mag63=221830 tdc_db_tc0_mag63=95.7618 tdc_sign_tc0_mag63=1 pm_tc0_mag63=70.9014 gm_tc0_mag63=19.4612 iout0_ua_tc31_mag0=19.4586 vf_tc31_mag0=0.399105 vq_tc31_mag0=0.506139 vg_tc31_mag0=0.366334 fu_hz_tc31_mag0=187687 tdc_db_tc31_mag0=96.0057 tdc_sign_tc31_mag0=1 pm_tc31_mag0=71.6789 gm_tc31_mag0=20.3392 iout0_ua_tc31_mag63=29.361 vf_tc31_mag63=0.600751 vq_tc31_mag63=0.530175 vg_tc31_mag63=0.338032 fu_hz_tc31_mag63=221662 tdc_db_tc31_mag63=95.6551 tdc_sign_tc31_mag63=1 pm_tc31_mag63=71.1676 gm_tc31_mag63=19.4584 pm_worst=7.0901400000e+01 gm_worst=1.9458360000e+01 
-- ff_highres_hot: loop_real ff_highres_hot: iout0_ua_tc15_mag32=17.7383 vf_tc15_mag32=0.490997 vq_tc15_mag32=0.463155 vg_tc15_mag32=0.575054 fu_hz_tc15_mag32=138987 tdc_db_tc15_mag32=97.6074 tdc_sign_tc15_mag32=1 pm_tc15_mag32=74.382 gm_tc15_mag32=19.9554 iout0_ua_tc15_mag0=14.4188 vf_tc15_mag0=0.399576 vq_tc15_mag0=0.454574 vg_tc15_mag0=0.592087 fu_hz_tc15_mag0=123064 tdc_db_tc15_mag0=96.3511 tdc_sign_tc15_mag0=1 pm_tc15_mag0=74.3788 gm_tc15_mag0=20.6632 iout0_ua_tc15_mag63=21.7729 vf_tc15_mag63=0.601452 vq_tc15_mag63=0.47316 vg_tc15_mag63=0.557337 fu_hz_tc15_mag63=155595 tdc_db_tc15_mag63=98.7022 tdc_sign_tc15_mag63=1 pm_tc15_mag63=74.0232 gm_tc15_mag63=19.3611 iout0_ua_tc0_mag0=14.0253 vf_tc0_mag0=0.399578 vq_tc0_mag0=0.42345 vg_tc0_mag0=0.594303 fu_hz_tc0_mag0=123392 tdc_db_tc0_mag0=96.3966 tdc_sign_tc0_mag0=1 pm_tc0_mag0=74.1526 gm_tc0_mag0=20.5414 iout0_ua_tc0_mag63=21.2035 vf_tc0_mag63=0.601456 vq_tc0_mag63=0.445821 vg_tc0_mag63=0.559683 fu_hz_tc0_mag63=155777 tdc_db_tc0_mag63=98.7602 tdc_sign_tc0_mag63=1 pm_tc0_mag63=73.7226 gm_tc0_mag63=19.294 iout0_ua_tc31_mag0=14.9981 vf_tc31_mag0=0.399574 vq_tc31_mag0=0.486115 vg_tc31_mag0=0.588909 fu_hz_tc31_mag0=121502 tdc_db_tc31_mag0=96.278 tdc_sign_tc31_mag0=1 pm_tc31_mag0=74.3889 gm_tc31_mag0=20.9868 iout0_ua_tc31_mag63=22.6008 vf_tc31_mag63=0.601447 vq_tc31_mag63=0.50008 vg_tc31_mag63=0.554005 fu_hz_tc31_mag63=153850 tdc_db_tc31_mag63=98.6463 tdc_sign_tc31_mag63=1 pm_tc31_mag63=73.9785 gm_tc31_mag63=19.6323 pm_worst=7.3722600000e+01 gm_worst=1.9294020000e+01 
+- tt: loop_real tt: iout0_ua_tc15_mag32=20.019 vf_tc15_mag32=0.490767 vq_tc15_mag32=0.475668 vg_tc15_mag32=0.646978 fu_hz_tc15_mag32=165409 tdc_db_tc15_mag32=99.2574 tdc_sign_tc15_mag32=1 pm_tc15_mag32=73.9095 gm_tc15_mag32=19.8445 iout0_ua_tc15_mag0=16.2643 vf_tc15_mag0=0.399387 vq_tc15_mag0=0.464818 vg_tc15_mag0=0.662415 fu_hz_tc15_mag0=147685 tdc_db_tc15_mag0=98.0603 tdc_sign_tc15_mag0=1 pm_tc15_mag0=74.1591 gm_tc15_mag0=20.4965 iout0_ua_tc15_mag63=24.5832 vf_tc15_mag63=0.601169 vq_tc15_mag63=0.488421 vg_tc15_mag63=0.630775 fu_hz_tc15_mag63=183262 tdc_db_tc15_mag63=100.334 tdc_sign_tc15_mag63=1 pm_tc15_mag63=73.1999 gm_tc15_mag63=19.3679 iout0_ua_tc0_mag0=16.121 vf_tc0_mag0=0.399387 vq_tc0_mag0=0.429832 vg_tc0_mag0=0.663054 fu_hz_tc0_mag0=147473 tdc_db_tc0_mag0=98.0977 tdc_sign_tc0_mag0=1 pm_tc0_mag0=73.9414 gm_tc0_mag0=20.4991 iout0_ua_tc0_mag63=24.334 vf_tc0_mag63=0.601171 vq_tc0_mag63=0.456074 vg_tc0_mag63=0.631604 fu_hz_tc0_mag63=182974 tdc_db_tc0_mag63=100.41 tdc_sign_tc0_mag63=1 pm_tc0_mag63=72.8809 gm_tc0_mag63=19.3804 iout0_ua_tc31_mag0=16.5917 vf_tc31_mag0=0.399385 vq_tc31_mag0=0.500186 vg_tc31_mag0=0.660971 fu_hz_tc31_mag0=148017 tdc_db_tc31_mag0=98.0081 tdc_sign_tc31_mag0=1 pm_tc31_mag0=74.5129 gm_tc31_mag0=20.5172 iout0_ua_tc31_mag63=25.0946 vf_tc31_mag63=0.601166 vq_tc31_mag63=0.520254 vg_tc31_mag63=0.629092 fu_hz_tc31_mag63=183748 tdc_db_tc31_mag63=100.241 tdc_sign_tc31_mag63=1 pm_tc31_mag63=73.6782 gm_tc31_mag63=19.3637 pm_worst=7.2880900000e+01 gm_worst=1.9363750000e+01 
+- ss_cold: loop_real ss_cold: iout0_ua_tc15_mag32=17.9751 vf_tc15_mag32=0.490901 vq_tc15_mag32=0.479627 vg_tc15_mag32=0.370946 fu_hz_tc15_mag32=176485 tdc_db_tc15_mag32=97.9778 tdc_sign_tc15_mag32=1 pm_tc15_mag32=72.4736 gm_tc15_mag32=18.834 iout0_ua_tc15_mag0=14.6173 vf_tc15_mag0=0.399494 vq_tc15_mag0=0.467846 vg_tc15_mag0=0.383545 fu_hz_tc15_mag0=159596 tdc_db_tc15_mag0=97.1734 tdc_sign_tc15_mag0=1 pm_tc15_mag0=73.1523 gm_tc15_mag0=19.4115 iout0_ua_tc15_mag63=22.0388 vf_tc15_mag63=0.601338 vq_tc15_mag63=0.493772 vg_tc15_mag63=0.35766 fu_hz_tc15_mag63=191427 tdc_db_tc15_mag63=98.5195 tdc_sign_tc15_mag63=1 pm_tc15_mag63=71.4729 gm_tc15_mag63=18.4507 iout0_ua_tc0_mag0=14.6031 vf_tc0_mag0=0.399494 vq_tc0_mag0=0.431254 vg_tc0_mag0=0.383602 fu_hz_tc0_mag0=159567 tdc_db_tc0_mag0=97.1837 tdc_sign_tc0_mag0=1 pm_tc0_mag0=73.117 gm_tc0_mag0=19.413 iout0_ua_tc0_mag63=22.0055 vf_tc0_mag63=0.601339 vq_tc0_mag63=0.458776 vg_tc0_mag63=0.357762 fu_hz_tc0_mag63=191405 tdc_db_tc0_mag63=98.5479 tdc_sign_tc0_mag63=1 pm_tc0_mag63=71.4027 gm_tc0_mag63=18.4527 iout0_ua_tc31_mag0=14.668 vf_tc31_mag0=0.399494 vq_tc31_mag0=0.506412 vg_tc31_mag0=0.383341 fu_hz_tc31_mag0=159728 tdc_db_tc31_mag0=97.1424 tdc_sign_tc31_mag0=1 pm_tc31_mag0=73.2569 gm_tc31_mag0=19.4073 iout0_ua_tc31_mag63=22.145 vf_tc31_mag63=0.601338 vq_tc31_mag63=0.530192 vg_tc31_mag63=0.357334 fu_hz_tc31_mag63=191569 tdc_db_tc31_mag63=98.4447 tdc_sign_tc31_mag63=1 pm_tc31_mag63=71.6546 gm_tc31_mag63=18.4442 pm_worst=7.1402700000e+01 gm_worst=1.8444230000e+01 
+- ff_hot: loop_real ff_hot: iout0_ua_tc15_mag32=23.2843 vf_tc15_mag32=0.490563 vq_tc15_mag32=0.466043 vg_tc15_mag32=0.911603 fu_hz_tc15_mag32=157112 tdc_db_tc15_mag32=98.7492 tdc_sign_tc15_mag32=1 pm_tc15_mag32=74.2934 gm_tc15_mag32=20.7102 iout0_ua_tc15_mag0=18.9244 vf_tc15_mag0=0.399223 vq_tc15_mag0=0.456886 vg_tc15_mag0=0.929813 fu_hz_tc15_mag0=140335 tdc_db_tc15_mag0=97.4423 tdc_sign_tc15_mag0=1 pm_tc15_mag0=74.1691 gm_tc15_mag0=21.415 iout0_ua_tc15_mag63=28.5848 vf_tc15_mag63=0.600919 vq_tc15_mag63=0.476728 vg_tc15_mag63=0.892505 fu_hz_tc15_mag63=174775 tdc_db_tc15_mag63=99.9202 tdc_sign_tc15_mag63=1 pm_tc15_mag63=73.9088 gm_tc15_mag63=20.2128 iout0_ua_tc0_mag0=18.4901 vf_tc0_mag0=0.399225 vq_tc0_mag0=0.424849 vg_tc0_mag0=0.931792 fu_hz_tc0_mag0=140501 tdc_db_tc0_mag0=97.4826 tdc_sign_tc0_mag0=1 pm_tc0_mag0=73.8951 gm_tc0_mag0=21.3423 iout0_ua_tc0_mag63=27.9443 vf_tc0_mag63=0.600923 vq_tc0_mag63=0.448201 vg_tc0_mag63=0.894674 fu_hz_tc0_mag63=174767 tdc_db_tc0_mag63=99.9753 tdc_sign_tc0_mag63=1 pm_tc0_mag63=73.5351 gm_tc0_mag63=20.1855 iout0_ua_tc31_mag0=19.6125 vf_tc31_mag0=0.399221 vq_tc31_mag0=0.489145 vg_tc31_mag0=0.926747 fu_hz_tc31_mag0=139031 tdc_db_tc31_mag0=97.3827 tdc_sign_tc31_mag0=1 pm_tc31_mag0=74.2805 gm_tc31_mag0=21.6657 iout0_ua_tc31_mag63=29.5685 vf_tc31_mag63=0.600913 vq_tc31_mag63=0.504679 vg_tc31_mag63=0.889238 fu_hz_tc31_mag63=173598 tdc_db_tc31_mag63=99.8788 tdc_sign_tc31_mag63=1 pm_tc31_mag63=74.0396 gm_tc31_mag63=20.3979 pm_worst=7.3535100000e+01 gm_worst=2.0185490000e+01 
+- ss_lowres_cold: loop_real ss_lowres_cold: iout0_ua_tc15_mag32=23.8634 vf_tc15_mag32=0.490414 vq_tc15_mag32=0.479243 vg_tc15_mag32=0.352756 fu_hz_tc15_mag32=203076 tdc_db_tc15_mag32=96.2752 tdc_sign_tc15_mag32=1 pm_tc15_mag32=72.4575 gm_tc15_mag32=19.7461 iout0_ua_tc15_mag0=19.4076 vf_tc15_mag0=0.399098 vq_tc15_mag0=0.467434 vg_tc15_mag0=0.366454 fu_hz_tc15_mag0=185052 tdc_db_tc15_mag0=96.0852 tdc_sign_tc15_mag0=1 pm_tc15_mag0=72.786 gm_tc15_mag0=20.2886 iout0_ua_tc15_mag63=29.2538 vf_tc15_mag63=0.600747 vq_tc15_mag63=0.493444 vg_tc15_mag63=0.338219 fu_hz_tc15_mag63=219125 tdc_db_tc15_mag63=95.9603 tdc_sign_tc15_mag63=1 pm_tc15_mag63=71.6966 gm_tc15_mag63=19.4465 iout0_ua_tc0_mag0=19.3936 vf_tc0_mag0=0.399098 vq_tc0_mag0=0.430829 vg_tc0_mag0=0.366501 fu_hz_tc0_mag0=185045 tdc_db_tc0_mag0=96.0948 tdc_sign_tc0_mag0=1 pm_tc0_mag0=72.7554 gm_tc0_mag0=20.2895 iout0_ua_tc0_mag63=29.2208 vf_tc0_mag63=0.600747 vq_tc0_mag63=0.458366 vg_tc0_mag63=0.338303 fu_hz_tc0_mag63=219136 tdc_db_tc0_mag63=95.9874 tdc_sign_tc0_mag63=1 pm_tc0_mag63=71.6341 gm_tc0_mag63=19.4477 iout0_ua_tc31_mag0=19.4579 vf_tc31_mag0=0.399098 vq_tc31_mag0=0.50613 vg_tc31_mag0=0.366289 fu_hz_tc31_mag0=185109 tdc_db_tc31_mag0=96.0551 tdc_sign_tc31_mag0=1 pm_tc31_mag0=72.879 gm_tc31_mag0=20.286 iout0_ua_tc31_mag63=29.3605 vf_tc31_mag63=0.600746 vq_tc31_mag63=0.530168 vg_tc31_mag63=0.337948 fu_hz_tc31_mag63=219161 tdc_db_tc31_mag63=95.8836 tdc_sign_tc31_mag63=1 pm_tc31_mag63=71.8652 gm_tc31_mag63=19.442 pm_worst=7.1634100000e+01 gm_worst=1.9441990000e+01 
+- ff_highres_hot: loop_real ff_highres_hot: iout0_ua_tc15_mag32=17.7378 vf_tc15_mag32=0.490985 vq_tc15_mag32=0.46315 vg_tc15_mag32=0.57502 fu_hz_tc15_mag32=139179 tdc_db_tc15_mag32=97.4575 tdc_sign_tc15_mag32=1 pm_tc15_mag32=75.0586 gm_tc15_mag32=19.8742 iout0_ua_tc15_mag0=14.4183 vf_tc15_mag0=0.399564 vq_tc15_mag0=0.454568 vg_tc15_mag0=0.592056 fu_hz_tc15_mag0=122725 tdc_db_tc15_mag0=96.2011 tdc_sign_tc15_mag0=1 pm_tc15_mag0=75.2782 gm_tc15_mag0=20.5999 iout0_ua_tc15_mag63=21.7725 vf_tc15_mag63=0.601441 vq_tc15_mag63=0.473155 vg_tc15_mag63=0.557297 fu_hz_tc15_mag63=156106 tdc_db_tc15_mag63=98.5545 tdc_sign_tc15_mag63=1 pm_tc15_mag63=74.3951 gm_tc15_mag63=19.3068 iout0_ua_tc0_mag0=14.0248 vf_tc0_mag0=0.399566 vq_tc0_mag0=0.423444 vg_tc0_mag0=0.594272 fu_hz_tc0_mag0=122915 tdc_db_tc0_mag0=96.2464 tdc_sign_tc0_mag0=1 pm_tc0_mag0=75.031 gm_tc0_mag0=20.4951 iout0_ua_tc0_mag63=21.203 vf_tc0_mag63=0.601445 vq_tc0_mag63=0.445815 vg_tc0_mag63=0.559643 fu_hz_tc0_mag63=155988 tdc_db_tc0_mag63=98.612 tdc_sign_tc0_mag63=1 pm_tc0_mag63=74.0815 gm_tc0_mag63=19.2616 iout0_ua_tc31_mag0=14.9976 vf_tc31_mag0=0.399562 vq_tc31_mag0=0.48611 vg_tc31_mag0=0.588878 fu_hz_tc31_mag0=121087 tdc_db_tc31_mag0=96.1284 tdc_sign_tc31_mag0=1 pm_tc31_mag0=75.3294 gm_tc31_mag0=20.9271 iout0_ua_tc31_mag63=22.6003 vf_tc31_mag63=0.601436 vq_tc31_mag63=0.500075 vg_tc31_mag63=0.553963 fu_hz_tc31_mag63=154384 tdc_db_tc31_mag63=98.4995 tdc_sign_tc31_mag63=1 pm_tc31_mag63=74.4111 gm_tc31_mag63=19.5824 pm_worst=7.4081500000e+01 gm_worst=1.9261650000e+01 
 
 ## startup (benches/blocks/core.toml)
 
-- tt: startup tt: tstart_r1u_us=5.4245096000e+00 tstart_en_r1u_us=5.2219000000e+00 ioff_r1u_ua=3.9960300000e-03 iend_dev_ramp_r1u_pct=1.8007247349e-05 iend_dev_en_r1u_pct=1.8007247349e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=5.3247000000e+00 ioff_r100u_ua=1.3067440000e-04 iend_dev_ramp_r100u_pct=1.8007247349e-05 iend_dev_en_r100u_pct=1.8007247349e-05 
-- ss_cold: startup ss_cold: tstart_r1u_us=4.9602847000e+00 tstart_en_r1u_us=4.7519000000e+00 ioff_r1u_ua=2.3247590000e-03 iend_dev_ramp_r1u_pct=2.0310074644e-05 iend_dev_en_r1u_pct=2.0310074644e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=4.7034000000e+00 ioff_r100u_ua=9.0571140000e-04 iend_dev_ramp_r100u_pct=2.0310074644e-05 iend_dev_en_r100u_pct=2.0310074644e-05 
-- ff_hot: startup ff_hot: tstart_r1u_us=5.2893837000e+00 tstart_en_r1u_us=5.2827000000e+00 ioff_r1u_ua=3.8847730000e-02 iend_dev_ramp_r1u_pct=2.1596135547e-05 iend_dev_en_r1u_pct=2.1596135547e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=5.3089000000e+00 ioff_r100u_ua=4.6119660000e-02 iend_dev_ramp_r100u_pct=2.1596135547e-05 iend_dev_en_r100u_pct=2.1596135547e-05 
-- ss_lowres_cold: startup ss_lowres_cold: tstart_r1u_us=4.4359987000e+00 tstart_en_r1u_us=4.0995000000e+00 ioff_r1u_ua=4.4007580000e-03 iend_dev_ramp_r1u_pct=9.3699066173e-06 iend_dev_en_r1u_pct=9.3699066173e-06 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=4.1622000000e+00 ioff_r100u_ua=6.8794710000e-03 iend_dev_ramp_r100u_pct=9.3699066173e-06 iend_dev_en_r100u_pct=9.3699066173e-06 
-- ff_highres_hot: startup ff_highres_hot: tstart_r1u_us=5.9495917000e+00 tstart_en_r1u_us=6.1505000000e+00 ioff_r1u_ua=5.6868050000e-03 iend_dev_ramp_r1u_pct=2.6560455779e-05 iend_dev_en_r1u_pct=2.6560455779e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=6.1231000000e+00 ioff_r100u_ua=2.3798960000e-02 iend_dev_ramp_r100u_pct=2.6560455779e-05 iend_dev_en_r100u_pct=2.6560455779e-05 
+- tt: startup tt: tstart_r1u_us=5.6559186000e+00 tstart_en_r1u_us=5.6176000000e+00 ioff_r1u_ua=2.6530580000e-03 iend_dev_ramp_r1u_pct=2.1797290528e-05 iend_dev_en_r1u_pct=2.1797290528e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=5.6310000000e+00 ioff_r100u_ua=7.1345470000e-03 iend_dev_ramp_r100u_pct=2.1797290528e-05 iend_dev_en_r100u_pct=2.1797290528e-05 
+- ss_cold: startup ss_cold: tstart_r1u_us=5.2959727000e+00 tstart_en_r1u_us=5.1923000000e+00 ioff_r1u_ua=6.9334830000e-03 iend_dev_ramp_r1u_pct=1.7065757496e-05 iend_dev_en_r1u_pct=1.7065757496e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=5.1958000000e+00 ioff_r100u_ua=8.5308440000e-03 iend_dev_ramp_r100u_pct=1.7065757496e-05 iend_dev_en_r100u_pct=1.7065757496e-05 
+- ff_hot: startup ff_hot: tstart_r1u_us=5.4121427000e+00 tstart_en_r1u_us=5.4269000000e+00 ioff_r1u_ua=2.0869790000e-02 iend_dev_ramp_r1u_pct=1.4859979935e-05 iend_dev_en_r1u_pct=1.4859979935e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=5.3766000000e+00 ioff_r100u_ua=3.2863060000e-03 iend_dev_ramp_r100u_pct=1.4859979935e-05 iend_dev_en_r100u_pct=1.4859979935e-05 
+- ss_lowres_cold: startup ss_lowres_cold: tstart_r1u_us=4.6693077000e+00 tstart_en_r1u_us=4.5609000000e+00 ioff_r1u_ua=1.2167180000e-02 iend_dev_ramp_r1u_pct=1.7364045291e-05 iend_dev_en_r1u_pct=1.7364045291e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=4.5761000000e+00 ioff_r100u_ua=4.2029290000e-02 iend_dev_ramp_r100u_pct=1.7364045291e-05 iend_dev_en_r100u_pct=1.7364045291e-05 
+- ff_highres_hot: startup ff_highres_hot: tstart_r1u_us=6.1196477000e+00 tstart_en_r1u_us=6.3208000000e+00 ioff_r1u_ua=4.3057490000e-02 iend_dev_ramp_r1u_pct=2.0870796846e-05 iend_dev_en_r1u_pct=2.0870796846e-05 tstart_r100u_us=0.0000000000e+00 tstart_en_r100u_us=6.4202000000e+00 ioff_r100u_ua=1.4922860000e-02 iend_dev_ramp_r100u_pct=2.0870796846e-05 iend_dev_en_r100u_pct=2.0870796846e-05 
 
 ## compliance (benches/blocks/core.toml)
 
-- tt: compliance tt: vout_hi=1.3000000000e+00 compl_pct_0=4.7166176520e-02 compl_pct_1=4.7166176937e-02 compl_pct_2=4.7166177041e-02 compl_pct_3=4.7166176763e-02 compl_pct_max=4.7166177041e-02 
-- ss_cold: compliance ss_cold: vout_hi=1.1200000000e+00 compl_pct_0=1.0259789948e-01 compl_pct_1=1.0259789903e-01 compl_pct_2=1.0259789948e-01 compl_pct_3=1.0259789956e-01 compl_pct_max=1.0259789956e-01 
-- ff_hot: compliance ff_hot: vout_hi=1.4800000000e+00 compl_pct_0=4.2527718593e-02 compl_pct_1=4.2527718438e-02 compl_pct_2=4.2527718438e-02 compl_pct_3=4.2527718933e-02 compl_pct_max=4.2527718933e-02 
-- ss_lowres_cold: compliance ss_lowres_cold: vout_hi=1.1200000000e+00 compl_pct_0=7.4783982240e-02 compl_pct_1=7.4783982553e-02 compl_pct_2=7.4783982240e-02 compl_pct_3=7.4783982012e-02 compl_pct_max=7.4783982553e-02 
-- ff_highres_hot: compliance ff_highres_hot: vout_hi=1.1200000000e+00 compl_pct_0=3.5430394189e-02 compl_pct_1=3.5430394106e-02 compl_pct_2=3.5430394106e-02 compl_pct_3=3.5430393692e-02 compl_pct_max=3.5430394189e-02 
+- tt: compliance tt: vout_hi=1.3000000000e+00 compl_pct_0=4.9596837065e-02 compl_pct_1=4.9596837135e-02 compl_pct_2=4.9596837169e-02 compl_pct_3=4.9596836995e-02 compl_pct_max=4.9596837169e-02 
+- ss_cold: compliance ss_cold: vout_hi=1.1200000000e+00 compl_pct_0=1.1232334625e-01 compl_pct_1=1.1232334636e-01 compl_pct_2=1.1232334625e-01 compl_pct_3=1.1232334625e-01 compl_pct_max=1.1232334636e-01 
+- ff_hot: compliance ff_hot: vout_hi=1.4800000000e+00 compl_pct_0=4.2482304629e-02 compl_pct_1=4.2482304815e-02 compl_pct_2=4.2482304412e-02 compl_pct_3=4.2482304660e-02 compl_pct_max=4.2482304815e-02 
+- ss_lowres_cold: compliance ss_lowres_cold: vout_hi=1.1200000000e+00 compl_pct_0=8.1934228942e-02 compl_pct_1=8.1934228657e-02 compl_pct_2=8.1934228942e-02 compl_pct_3=8.1934228856e-02 compl_pct_max=8.1934228942e-02 
+- ff_highres_hot: compliance ff_highres_hot: vout_hi=1.1200000000e+00 compl_pct_0=3.6326838843e-02 compl_pct_1=3.6326839215e-02 compl_pct_2=3.6326839091e-02 compl_pct_3=3.6326838926e-02 compl_pct_max=3.6326839215e-02 
 
 ## core_loop (signoff/core.toml)
 
-- tt: core_loop tt: pm_deg=73.013 pm_deg=73.0612 pm_deg=72.5769 
-- ss_cold: core_loop ss_cold: pm_deg=72.0146 pm_deg=72.5438 pm_deg=71.2126 
-- ff_hot: core_loop ff_hot: pm_deg=72.6116 pm_deg=72.3561 pm_deg=72.4845 
+- tt: core_loop tt: pm_deg=73.0946 pm_deg=73.1397 pm_deg=72.671 
+- ss_cold: core_loop ss_cold: pm_deg=72.1287 pm_deg=72.6572 pm_deg=71.3602 
+- ff_hot: core_loop ff_hot: pm_deg=72.6504 pm_deg=72.418 pm_deg=72.5198 
 
 ## Misses and notes (hand-written: benches/blocks/crossings-notes.md)
 
@@ -108,6 +110,10 @@ mirror schematics with an ideal resistor in rcomp's place.
   31 are the probe's, not the string's): at sf_highres the TC still rises
   at code 31, by 0.70 ppm/°C a code.
 - The loop benches: `core_loop` (the locked row's bench, the drawn core
-  extracted) 71.2–73.1° at the three sign-off corners; `loop_real` (the
-  macro's core with the drawn core extracted and the strings and bias as
-  schematics): worst of each corner 70.9–73.7° at five corners.
+  extracted, bias and the strings as its schematic fixtures) 71.4–73.1° at
+  the three sign-off corners; `loop_real` (the macro's core with every leaf
+  extracted): worst of each corner 71.4–74.1° at five corners.
+- This run (`make crossings` at commit 7158593; wherever a block config holds
+  bias, magdac or tcdac, it is extracted from its own layout) moved
+  the TC window by at most 0.01 code against the run with the strings as
+  schematics: sf_highres 0.891, fs_lowres 29.98, steps at most 14.92 ppm/°C.
