@@ -65,7 +65,7 @@ def trimmed_curve(folder, run, out):
     for y in (19.4, 20.6):
         ax.axhline(y, color="0.7", lw=0.8, ls="--")
     finish(fig, ax, ("temperature (°C)", "IOUT0 after trim at 1.8 V (µA)",
-                     "Trimmed output current; core extracted"), run, Path(out, "trimmed_curve.png"))
+                     "Trimmed output current; all four leaves extracted"), run, Path(out, "trimmed_curve.png"))
 
 
 def magsteps(folder, run, out):
@@ -76,7 +76,7 @@ def magsteps(folder, run, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
     a1.plot(range(64), currents, marker=".", ms=3)
     a1.set_ylabel("IOUT0 at 25 °C (µA)")
-    a1.set_title("Magnitude trim at tt; core extracted", fontsize=10)
+    a1.set_title("Magnitude trim at tt; all four leaves extracted", fontsize=10)
     a2.bar(range(1, 64), steps, width=0.7)
     a2.axhline(0.8, color="0.6", lw=0.8, ls="--")
     a2.set_ylabel("step (%)")
@@ -95,7 +95,7 @@ def mc_histogram(folder, run, out):
     ax.hist(errors, bins=12)
     ax.axvline(3.0, color="0.6", lw=0.8, ls="--")
     finish(fig, ax, ("worst |I/20 µA − 1| after trim (%)", "samples",
-                     f"{len(errors)} mismatch samples at tt, each trimmed; core extracted"),
+                     f"{len(errors)} mismatch samples at tt, each trimmed; all four leaves extracted"),
            run, Path(out, "mc_histogram.png"), legend=False)
 
 

@@ -35,7 +35,7 @@ def main(folder, run):
     ax.axhline(0, color="0.6", lw=0.8)
     ax.set_xlabel("TC code")
     ax.set_ylabel("25..85 °C TC of IOUT0 (ppm/°C)")
-    ax.set_title("TC trim; core extracted, bias and strings schematic", fontsize=10)
+    ax.set_title("TC trim; all four leaves extracted", fontsize=10)
     ax.text(0.01, 0.01, run, transform=ax.transAxes, fontsize=6, color="0.4")
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)

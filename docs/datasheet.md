@@ -3,15 +3,15 @@
 A trimmed 20 µA current reference macro for SKY130 (1.8 V devices) with four
 cascoded PMOS outputs, for the LNA, mixer and VCO biases of a radio
 transceiver. Every figure names the run that made it and says where it is
-from: **extracted** (the drawn core — OTA, mirror and rcomp — extracted from
-its layout, capacitance only, with bias and the two strings as xschem
-schematics: every sign-off row), **schematic** (block benches on the leaf
-schematics alone) or **model** (`model/`, fitted from the extracted
-netlist). Unless a line says otherwise the run is `signoff run signoff/iref.toml` in
-the clean-clone CI run of commit e218830 (2026-12-25); each bench's
-printed values are in its run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
-bias has been drawn since that run, and the macro's benches now simulate it
-extracted too; its section below names the runs made with it extracted.
+from: **extracted** (all four drawn leaves — bias, the core with OTA, mirror
+and rcomp, magdac and tcdac — extracted from their layouts, capacitance
+only, with the drawn top's wiring between them as lumped capacitors: every
+row of the macro's sign-off; the drawn macro's own row on the whole macro
+extracted flat), **schematic** (block benches on leaf schematics) or
+**model** (`model/`, fitted from the extracted netlist). Unless a line says
+otherwise the run is `signoff run signoff/iref.toml` in the clean-clone CI
+run of commit 8dbb902 (2026-12-25); each bench's printed values are in its
+run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 
 ## Conditions
 
@@ -44,29 +44,30 @@ extracted too; its section below names the runs made with it extracted.
 | output current after trim, at the corner's supply and temperature | 20.02 µA | 20.23 µA | 19.95 µA | 19.4–20.6 µA |
 | worst error after trim, −40..85 °C, 1.62..1.98 V, four outputs | 1.14% | 1.15% | 0.80% | ≤ 3% |
 | box TC after trim, worst output and supply | 91.8 ppm/°C | 86.7 ppm/°C | 91.7 ppm/°C | ≤ 150 (stretch ≤ 100 at tt) |
-| box TC at the default codes (TC 16, MAG 32) | 83.5 ppm/°C | 122.1 ppm/°C | 53.7 ppm/°C | reported |
-| line regulation, worst output and temperature | 0.044 %/V | 0.104 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
-| output change, 0.3 V to VDD − 0.5 V (18 points, the last at VDD − 0.5 V) | | 0.115% | | ≤ 1% at ss_cold |
-| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 72.6° / 19.4 dB | 71.3° / 18.4 dB | 72.4° / 20.4 dB | ≥ 60° / ≥ 10 dB |
-| start-up from VDD reaching 1.62 V on a supply ramp (1 µs, 100 µs), from EN, and from VBG arriving 20 µs after EN, worst | 13.5 µs | 17.4 µs | 18.4 µs | ≤ 50 µs |
-| each output's peak current over those start-up cases | 20.2–49.5 µA | 22.0–39.8 µA | 20.2–58.8 µA | reported |
-| supply current less the four outputs | 34.0 µA | | | ≤ 80 µA at tt |
+| box TC at the default codes (TC 16, MAG 32) | 83.4 ppm/°C | 122.0 ppm/°C | 53.7 ppm/°C | reported |
+| line regulation, worst output and temperature | 0.046 %/V | 0.108 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
+| output change, 0.3 V to VDD − 0.5 V (18 points, the last at VDD − 0.5 V) | | 0.127% | | ≤ 1% at ss_cold |
+| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 73.2° / 19.4 dB | 71.5° / 18.4 dB | 73.8° / 20.2 dB | ≥ 60° / ≥ 10 dB |
+| start-up from VDD reaching 1.62 V on a supply ramp (1 µs, 100 µs), from EN, and from VBG arriving 20 µs after EN, worst | 15.3 µs | 19.4 µs | 19.1 µs | ≤ 50 µs |
+| each output's peak current over those start-up cases | 20.2–50.6 µA | 22.3–39.7 µA | 20.2–58.9 µA | reported |
+| supply current less the four outputs | 33.4 µA | | | ≤ 80 µA at tt |
 
 Start-up with the chip's bandgap late (EN high, VBG arriving 20 µs later):
 with nothing to regulate to, the outputs pulse until VBG arrives (first
 peaks 43, 28 and 56 µA at tt, ss_cold and ff_hot, in the run of commit
-2854f57 that `docs/failures.md` records), then settle in 11.9–13.9 µs from
-VBG's ready edge (this run). A consumer that must not see those pulses
-holds EN low until the bandgap is ready.
+2854f57 that `docs/failures.md` records), then settle in 14.6 µs at tt,
+16.1–16.2 at ss_cold and 12.8–12.9 at ff_hot from VBG's ready edge (this
+run; the transient's largest step 200 ns). A consumer that must not see
+those pulses holds EN low until the bandgap is ready.
 
 Mismatch, 30 fixed-seed samples at tt, each trimmed by the procedure
-(extracted): worst error 1.46% (sample 10; the best 0.68%), worst trimmed
-box TC 95.6 ppm/°C; trimmed TC codes 14–16 and MAG codes 31–33.
+(extracted): worst error 1.63% (sample 22; the best 0.72%), worst trimmed
+box TC 97.5 ppm/°C; trimmed TC codes 14–16 and MAG codes 31–33.
 
 ![Error after trim of the 30 mismatch samples](mc_histogram.png)
 
 The drawn core's own loop (`signoff run signoff/core.toml`, extracted, its
-locked row of at least 60°): 72.6° at tt, 71.2° at ss_cold, 72.4° at ff_hot.
+locked row of at least 60°, bias and the strings its schematic fixtures): 72.7° at tt, 71.4° at ss_cold, 72.4° at ff_hot.
 
 ![IOUT0 after trim against temperature at the three corners](trimmed_curve.png)
 
@@ -77,21 +78,19 @@ locked row of at least 60°): 72.6° at tt, 71.2° at ss_cold, 72.4° at ff_hot.
 | magnitude code MAG5..0 | 0–63, default 32; VF = 0.3996–0.6015 V at tt (−20.1% to +20.3% about 0.5 V) on a geometric law (`magdac_sweep` block bench, schematic, five corners alike within 0.1%) |
 | magnitude step | 0.59–0.71% of the current at tt (magsweep bench, extracted) |
 | TC code TC4..0 | 0–31, default 16; a higher code makes the current's TC larger |
-| TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −196 to +215 ppm/°C at tt, −229 to +164 at ss_cold, −163 to +247 at ff_hot (tcsweep bench, extracted); the smallest rise a code 11.0, 9.9 and 9.5 ppm/°C |
-| untrimmed box TC (TC 16, MAG 32) | 83.5 / 122.1 / 53.7 ppm/°C at tt / ss_cold / ff_hot (extracted) |
+| TC range (25..85 °C TC of IOUT0, codes 0..31, MAG at its trimmed code) | −196 to +215 ppm/°C at tt, −229 to +163 at ss_cold, −163 to +247 at ff_hot (tcsweep bench, extracted); the smallest rise a code 11.0, 9.9 and 9.5 ppm/°C |
+| untrimmed box TC (TC 16, MAG 32) | 83.4 / 122.0 / 53.7 ppm/°C at tt / ss_cold / ff_hot (extracted) |
 | trimmed box TC | 91.8 / 86.7 / 91.7 ppm/°C (extracted) |
 | the TC window across the kit | the zero-slope TC code lies between 0.89 and 29.98 over every process corner of the kit with the resistors at both extremes, in 1..30 at nine of the ten, every step at most 14.92 ppm/°C a code (`tcwin` block bench, schematic rcomp and tcdac extracted, `make crossings` at commit 7158593, `docs/runs/crossings.md`; within 0.01 code of the run on commit 34d5a90 with tcdac as a schematic); at sf with high resistors the trim picks code 1, not clamped, about 1.6 ppm/°C off zero with no room below it (pending) |
 
 The trimmed box TC is curvature, not a trim error: after trim the current
 is a parabola in temperature. At tt, IOUT0 at 1.8 V after the procedure
-(TC 15, MAG 32) is 20.227 µA at −40 °C, 20.145 at −20, 20.077 at 0, 20.019
+(TC 15, MAG 32) is 20.226 µA at −40 °C, 20.145 at −20, 20.077 at 0, 20.019
 at 25, 19.998 at 45, 19.997 at 65 and 20.012 µA at 85 °C: +1.04% at −40 °C
 against 25 °C, the vertex of a fitted parabola at 58 °C. The box TC over
-−40..85 °C is 91.8 ppm/°C trimmed against 83.5 untrimmed at the default
+−40..85 °C is 91.8 ppm/°C trimmed against 83.4 untrimmed at the default
 codes, since the trim zeroes the 25..85 °C slope and leaves the cold side's
-curvature (the trimmed bench's `iout0_t*_ua` figures, extracted; the same
-figures in `signoff sim signoff/iref.toml trimmed --corner tt --samples 0`
-on the tree of commit 34d5a90).
+curvature (the trimmed bench's `iout0_t*_ua` figures, extracted).
 
 ![MAG trim: IOUT0 and its step against the MAG code at tt](magsteps.png)
 
@@ -135,10 +134,10 @@ default solver):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| density at 10 Hz | 40.9 pA/√Hz | 35.6 pA/√Hz | 48.6 pA/√Hz |
+| density at 10 Hz | 40.8 pA/√Hz | 35.5 pA/√Hz | 48.6 pA/√Hz |
 | density at 1 kHz | 7.7 pA/√Hz | 6.9 pA/√Hz | 8.9 pA/√Hz |
-| density at 100 kHz | 5.3 pA/√Hz | 4.7 pA/√Hz | 6.3 pA/√Hz |
-| integral 10 Hz – 1 MHz | 3.52 nA rms | 3.21 nA rms | 3.97 nA rms |
+| density at 100 kHz | 5.1 pA/√Hz | 4.5 pA/√Hz | 5.9 pA/√Hz |
+| integral 10 Hz – 1 MHz | 3.47 nA rms | 3.18 nA rms | 3.89 nA rms |
 | tester's reading noise, 10 Hz – 1 kHz, relative to 20 µA | 18 ppm | 18 ppm | 18 ppm |
 
 ## Model
@@ -155,11 +154,11 @@ never from the die it is compared with.
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| model against transistors, die trimmed by the procedure (TC 15, MAG 32), worst point of the grid (model_check) | 0.0154% (0 °C, 1.98 V) | | | ≤ 0.5% |
-| the same at the code ends TC 0, 31 × MAG 0, 63 (`error_ends_pct`) | 0.0274% (TC 31, MAG 0, 85 °C) | | | reported |
+| model against transistors, die trimmed by the procedure (TC 15, MAG 32), worst point of the grid (model_check) | 0.0160% (0 °C, 1.98 V) | | | ≤ 0.5% |
+| the same at the code ends TC 0, 31 × MAG 0, 63 (`error_ends_pct`) | 0.0276% (TC 31, MAG 63, 85 °C) | | | reported |
 | yield of 1000 dies after the procedure, tester with noise and ±1 °C (model_yield) | 100% | 100% | 99.5% | ≥ 99% |
 | the same with an ideal tester | 100% | 100% | 99.5% | |
-| worst error of the 1000 dies / 99th percentile | 1.78% / 1.61% | 1.75% / 1.60% | 4.46% / 2.35% | ≤ 3% |
+| worst error of the 1000 dies / 99th percentile | 1.81% / 1.63% | 1.78% / 1.63% | 4.37% / 2.42% | ≤ 3% |
 | dies lost with a clamped TC code | 0 | 0 | 0 | |
 
 A die draws process (the kit's statistics, shared by the die: the nfet's
@@ -167,8 +166,8 @@ Vth 6 mV and Kn, the res_high_po sheet 3.5% and heads) about the corner's
 fit, and mismatch: the strings' units with the kit's head and body terms
 (one unit's sigma 2.93% in magdac, 0.92% in tcdac at tt), R1's body 0.29%
 and head 2.23% apart, the triode's Vth 0.44 mV and Kn 0.08%, the OTA's
-offset 545 / 554 / 550 µV at −40 / 25 / 85 °C and an output's ratio to
-IOUT0 0.15% (the last three from 30 fixed-seed mismatch runs of the
+offset 726 / 731 / 725 µV at −40 / 25 / 85 °C and an output's ratio to
+IOUT0 0.16% (the last three from 30 fixed-seed mismatch runs of the
 netlist). At ff_hot, with the resistors at the kit's low extreme, the five
 lost dies are all trimmed to MAG 0, the bottom of the magnitude range; the
 skew corners with low resistors lose 13 dies of 1000 the same way (`make
@@ -182,10 +181,15 @@ triode's Vth 0.604 V, α 0.357 mV/°C, slope factor 1.46.
 
 The macro `iref` is one cell drawn by `layout/iref.tcl`, which places the four
 drawn leaves as they are and wires the nets between them from one net table
-(`signoff run signoff/macro.toml`, commit 53c9e25: DRC zero in Magic's full
+(`signoff run signoff/macro.toml` in the clean-clone CI run of commit
+8dbb902, `SIGNOFF PASS macro`, as at 53c9e25: DRC zero in Magic's full
 rules and the kit's KLayout deck, LVS of the flat layout against the whole
 hierarchy's schematic: 3460 devices and 19 ports match; its LEF abstract true
 of the layout: size, 19 pins on their own nets, all metal under a PIN or OBS).
+Its locked row `macro_iout` on the macro extracted flat, one die a corner
+trimmed by the production procedure: 20.017–20.019 µA at tt (TC 15,
+MAG 32), 20.224–20.230 µA at ss_cold (19, 50), 19.947–19.949 µA at ff_hot
+(12, 9), against 19.4–20.6 µA.
 
 | block | outline (µm) | area (µm², signoff's figure) | lower-left corner in the macro (µm) |
 |---|---|---|---|
@@ -431,9 +435,9 @@ The drawn core's own loop with the eight-segment bias as its fixture
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
-e218830 (2026-12-25), and by `docs/plot_layout.py` from `build/layout/core.gds`
-(commit 6c27ef9), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
-(magdac_layout, commit 734686e), `build/layout/tcdac.gds` (commit 65ad6d8) and
+8dbb902 (2026-12-25, all four leaves extracted), and by `docs/plot_layout.py` from `build/layout/core.gds`
+(commit 851d3c2), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
+(magdac_layout, commit 334a810), `build/layout/tcdac.gds` (commit 65ad6d8) and
 `build/layout/iref.gds` (iref_layout, the whole macro, commit 53c9e25).
 
 ## Trim procedure
