@@ -182,7 +182,7 @@ of commit 8dbb902 (2026-12-25), with all four leaves extracted in every
 bench, **over the specification's aim of 30 minutes**: tests 52 s, the
 macro's spec 1534 s and its four faults 596 s, the drawn macro's spec 149 s,
 and the layouts with the other five configurations' checks about 208 s.
-The item stands in `signoff/pending` as `ci-time`. The cause: the extracted
+The item stands in `signoff/pending` as `ci-time`, its attempts in `docs/attempts/ci-time.md`. The cause: the extracted
 strings carry about 11 000 coupling capacitors (magdac 9618), which fill the
 circuit matrix, so each factorisation took ten times as long as with the
 strings as schematics, and each operating point still needs about 670
