@@ -286,41 +286,38 @@ foreach name {IOUT0 IOUT1 IOUT2 IOUT3} {
     lab $name metal3 0 [expr {$y - 0.4}] 1.0 [expr {$y + 0.4}]
 }
 
+# A top-edge pad of a leaf up on met5: a met3 riser and a via stack just above
+# its leaf, then a met5 run from there to y_end. Returns the pad's x.
+proc up_to_met5 {leaf name y_end} {
+    if {[side $leaf $name] ne "top"} { error "iref.tcl: $leaf $name is not on its top edge" }
+    lassign [mid $leaf $name] x y
+    lassign $::p($leaf,$name) x0 y0 x1 y1
+    r metal3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y1 + 2.5}]
+    stack $x [expr {$y1 + 2.5}] 3 5
+    vrun $x [expr {$y1 + 1.7}] $y_end
+    return $x
+}
+
 # The top edge: codes straight up on met5 to their ports; VBG from both
 # strings up to its run, and on from magdac's to its port.
 foreach {leaf names} {magdac {MAG5 MAG4 MAG3 MAG2 MAG1 MAG0} tcdac {TC4 TC3 TC2 TC1 TC0}} {
     foreach name $names {
-        if {[side $leaf $name] ne "top"} { error "iref.tcl: $leaf $name is not on its top edge" }
-        lassign [mid $leaf $name] x y
-        lassign $p($leaf,$name) x0 y0 x1 y1
-        r metal3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y1 + 2.5}]
-        stack $x [expr {$y1 + 2.5}] 3 5
-        vrun $x [expr {$y1 + 1.7}] $H
+        set x [up_to_met5 $leaf $name $H]
         lab $name metal5 [expr {$x - 0.8}] [expr {$H - 1.6}] [expr {$x + 0.8}] $H
     }
 }
 foreach leaf {magdac tcdac} {
-    if {[side $leaf VBG] ne "top"} { error "iref.tcl: $leaf VBG is not on its top edge" }
-    lassign [mid $leaf VBG] x y
-    lassign $p($leaf,VBG) x0 y0 x1 y1
-    r metal3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y1 + 2.5}]
-    stack $x [expr {$y1 + 2.5}] 3 5
-    vrun $x [expr {$y1 + 1.7}] [expr {$y_vbg + 0.8}]
-    stack $x $y_vbg 4 5
-    set xvbg($leaf) $x
+    set xvbg($leaf) [up_to_met5 $leaf VBG [expr {$y_vbg + 0.8}]]
+    stack $xvbg($leaf) $y_vbg 4 5
 }
 hrun metal4 $y_vbg $xvbg(magdac) $xvbg(tcdac)
 vrun $xvbg(magdac) $y_vbg $H
 lab VBG metal5 [expr {$xvbg(magdac) - 0.8}] [expr {$H - 1.6}] [expr {$xvbg(magdac) + 0.8}] $H
 
-# magdac's EN (top edge) up to EN's run.
-lassign [mid magdac EN] x y
-lassign $p(magdac,EN) x0 y0 x1 y1
-r metal3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y1 + 2.5}]
-stack $x [expr {$y1 + 2.5}] 3 5
-vrun $x [expr {$y1 + 1.7}] [expr {$y_en + 0.8}]
+# magdac's EN (top edge) up to EN's run, and along it to the left EN trunk.
+set x [up_to_met5 magdac EN [expr {$y_en + 0.8}]]
 stack $x $y_en 4 5
-if {$x < $tx(EN,L)} { hrun metal4 $y_en $x $tx(EN,L) }
+hrun metal4 $y_en $x $tx(EN,L)
 
 # ---- write --------------------------------------------------------------------
 select top cell

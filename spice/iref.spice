@@ -30,7 +30,7 @@ xcore VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
 * capacitors to VSS for the benches that simulate the leaves extracted one by
 * one (signoff/iref.toml): for each net, the ground and coupling capacitance
 * of the top's own metal in Magic's hierarchical extraction of the drawn macro
-* (capacitance only, commit 5acd7a7 with the top's script of the next commit),
+* (capacitance only, the drawn top of commit 53c9e25),
 * rounded up. The leaves' own wiring is in their extractions; the flat
 * extraction of the whole macro (signoff/macro.toml) needs none of these.
 cw_vf   VF     VSS 13f

@@ -59,8 +59,8 @@ _READ = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "i(vvdd)", "v(vbg)"]
 def dc_netlist(source, target):
     """Writes a copy of netlist `source` to `target` without its capacitor
     elements (element lines whose name begins with C, and their continuation
-    lines), for the session's operating points only; returns how many it
-    left out. A capacitor carries no current at DC, so every operating point
+    lines), for decks of operating points and DC sweeps only; returns how
+    many it left out. A capacitor carries no current at DC, so every operating point
     is the same without them; an extracted netlist's thousands of coupling
     capacitors only add entries to the matrix, and its factorisation took
     about ten times as long with them (docs/failures.md). Subcircuit
@@ -233,6 +233,7 @@ class SimulatedDie:
         self.readings = 0
         self.powered = False
         self.session = None
+        self._dc_cells = None
 
     @classmethod
     def from_env(cls, top=None):
@@ -250,12 +251,14 @@ class SimulatedDie:
         return [f'.include "{f}"' for f in files]
 
     def dc_cells(self):
-        """The netlist without its capacitors (dc_netlist), written once into
-        the work folder: for decks that solve only operating points."""
-        path = self.workdir / f"{self.stem}-dc-cells.spice"
-        if not path.is_file():
+        """The netlist without its capacitors (dc_netlist), written into the
+        work folder once a die (never a file left there by another run): for
+        decks that solve only operating points."""
+        if self._dc_cells is None:
+            path = self.workdir / f"{self.stem}-dc-cells.spice"
             dc_netlist(self.netlist, path)
-        return path
+            self._dc_cells = path
+        return self._dc_cells
 
     def run(self, name, body, dut=True, consumers=True, dc=False):
         """Runs deck <name>.sp: a title, the includes, then body (lines; a
