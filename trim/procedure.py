@@ -7,7 +7,9 @@ TC first, magnitude second (the architecture, section Trim procedure):
                 slope is interpolated against code, piecewise linear through
                 the three points (the end segments extended); the TC code is
                 the nearest code to the zero of slope, clamped to 0..31 and
-                flagged when clamped.
+                flagged when clamped. With a target slope (target_ppm, ppm/C;
+                default 0, the specification's procedure) the code is the
+                nearest to where the interpolated slope equals the target.
   MAG search    at 25 C and the chosen TC: read MAG = 32, then step 16, 8, 4,
                 2, 1 towards 20 uA (up when the last reading is below 20 uA,
                 down otherwise); then read the neighbour on the side of 20 uA
@@ -22,7 +24,8 @@ The procedure is a generator that yields each Request and receives the
 current read. next_step() replays a record through it: a record holding
 exactly the readings asked for so far, in the order asked, is a valid partial
 record and gives the next Request; a complete one gives the Codes. Any other
-record raises RecordError naming its line.
+record raises RecordError naming its line. A record replays to the same
+codes only with the same target.
 """
 
 import math
@@ -78,7 +81,8 @@ class Request:
 class Codes:
     """The procedure's result.
 
-    tc_zero is the interpolated zero-slope code (nan when slope has no zero);
+    tc_zero is the interpolated code where the slope equals the target (its
+    zero with the default target; nan when it has no such code);
     slopes holds (code, slope per K) at the three TC codes; current_a is the
     25 C reading at the kept codes."""
     tc: int
@@ -101,16 +105,31 @@ def slope_at(slopes, x):
     return sa + (sb - sa) * (x - xa) / (xb - xa)
 
 
-def choose_tc(slopes):
+def check_target(target_ppm):
+    """The target slope as a float in ppm/C; a non-number or non-finite
+    value is a ValueError."""
+    try:
+        value = float(target_ppm)
+    except (TypeError, ValueError):
+        raise ValueError(f"target slope {target_ppm!r} is not a number (ppm/C)") from None
+    if not math.isfinite(value):
+        raise ValueError(f"target slope {target_ppm!r} is not finite (ppm/C)")
+    return value
+
+
+def choose_tc(slopes, target_ppm=0.0):
     """(code, clamped, zero) from the slopes at the three TC codes.
 
-    Each segment's line gives a zero if it falls on that segment's side of the
-    middle code: z = xa - sa (xb - xa) / (sb - sa) (or the middle code itself
-    when its slope is zero). Of two, the one nearer the
+    The slopes less the target (target_ppm * 1e-6 per K) are searched for a
+    zero. Each segment's line gives a zero if it falls on that segment's side
+    of the middle code: z = xa - sa (xb - xa) / (sb - sa) (or the middle code
+    itself when its slope is on the target). Of two, the one nearer the
     middle code is taken. code = round(z) clamped to 0..31; clamped is set when
-    round(z) lies outside. With no zero at all the code of least |slope| is
-    taken and flagged as clamped."""
-    (x0, s0), (x1, s1), (x2, s2) = slopes
+    round(z) lies outside. With no zero at all the code of least |slope -
+    target| is taken and flagged as clamped."""
+    target = check_target(target_ppm) * 1e-6
+    (x0, s0), (x1, s1), (x2, s2) = ((x, s - target) for x, s in slopes)
+    shifted = ((x0, s0), (x1, s1), (x2, s2))
     zeros = [x1] if s1 == 0 else []
     if s0 != s1:
         z = x0 - s0 * (x1 - x0) / (s1 - s0)
@@ -122,7 +141,7 @@ def choose_tc(slopes):
             zeros.append(z)
     lo, hi = TC_RANGE
     if not zeros:
-        code = min(range(lo, hi + 1), key=lambda c: (abs(slope_at(slopes, c)), abs(c - x1)))
+        code = min(range(lo, hi + 1), key=lambda c: (abs(slope_at(shifted, c)), abs(c - x1)))
         return code, True, math.nan
     zero = min(zeros, key=lambda z: abs(z - x1))
     nearest = math.floor(zero + 0.5)
@@ -159,18 +178,20 @@ def _search_mag(book, insertion, tc):
     return code, current
 
 
-def procedure(order):
+def procedure(order, target_ppm=0.0):
     """The procedure as a generator: yields Requests, is sent currents (A),
-    returns Codes."""
+    returns Codes. target_ppm: the 25..85 C slope that the TC choice aims at
+    (ppm/C; 0 is the specification's procedure)."""
     if order not in ORDERS:
         raise ValueError(f"order must be A or B, not {order!r}")
+    target_ppm = check_target(target_ppm)
     book = {}
     (first, t_first), (second, t_second) = ORDERS[order][:2]
     kept = yield from _tc_readings(book, first, t_first)
     other = yield from _tc_readings(book, second, t_second)
     cold, hot = (kept, other) if t_first == T_COLD else (other, kept)
     slopes = tuple((c, (hot[c] - cold[c]) / ((T_HOT - T_COLD) * cold[c])) for c in TC_PROBES)
-    tc, clamped, zero = choose_tc(slopes)
+    tc, clamped, zero = choose_tc(slopes, target_ppm)
     mag, current = yield from _search_mag(book, ORDERS[order][-1][0], tc)
     return Codes(tc, mag, clamped, zero, slopes, current)
 
@@ -213,10 +234,11 @@ def _check_row(row, request, first, seen, order):
                           f"{request.insertion} reads at {request.temp_c:g} C")
 
 
-def next_step(rows, order):
+def next_step(rows, order, target_ppm=0.0):
     """The next Request for a valid partial record, or the Codes for a
-    complete one. rows: Row sequence in record order. Raises RecordError."""
-    plan = procedure(order)
+    complete one. rows: Row sequence in record order; target_ppm as
+    procedure's. Raises RecordError."""
+    plan = procedure(order, target_ppm)
     step = next(plan)
     seen = {}
     for row in rows:
@@ -229,14 +251,15 @@ def next_step(rows, order):
     return step
 
 
-def run_trim(read, order, die="die"):
-    """Trims one die through a tester: read(Request) -> IOUT0 in A.
+def run_trim(read, order, die="die", *, target_ppm=0.0):
+    """Trims one die through a tester: read(Request) -> IOUT0 in A; target_ppm
+    as procedure's (default 0, the specification's procedure).
 
     Returns (Codes, rows); each reading is checked as a record line is, so an
     implausible reading raises RecordError."""
     rows = []
     while True:
-        step = next_step(rows, order)
+        step = next_step(rows, order, target_ppm)
         if isinstance(step, Codes):
             return step, rows
         current = float(read(step))
@@ -244,7 +267,8 @@ def run_trim(read, order, die="die"):
                         current, line=len(rows) + 2))
 
 
-def trim_die(die, order):
+def trim_die(die, order, *, target_ppm=0.0):
     """(Codes, rows) of the procedure on a die that reads IOUT0 at a Request
-    through die.current(request) (trim.die.SimulatedDie)."""
-    return run_trim(die.current, order, die.name)
+    through die.current(request) (trim.die.SimulatedDie); target_ppm as
+    procedure's (default 0, the specification's procedure)."""
+    return run_trim(die.current, order, die.name, target_ppm=target_ppm)
