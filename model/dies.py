@@ -19,7 +19,9 @@ A die is the corner's fitted nominal Params with process and mismatch drawn
 The tester reads IOUT0 as trim/ asks, with a reading noise (relative sigma,
 from the output's .noise over the tester's bandwidth) and a temperature error
 of up to +-1 C a insertion (uniform); trim/'s own procedure picks the codes.
-A die passes when every output lies within 20 uA +-3% over the grid.
+A die passes when every output lies within 20 uA +-3% over the grid. The
+procedure's target slope (trim.procedure, target_ppm) is 0 unless given: the
+specification's procedure.
 """
 
 import math
@@ -183,36 +185,54 @@ def worst_error(params, tc, mag, temps, vdds):
                for t in temps for v in vdds for i in solve(params, t, v, tc, mag).iout)
 
 
+def box_tc_ppm(params, tc, mag, temps, vdds, t_ref=25.0):
+    """The worst box TC over the supplies and the four outputs, ppm/C:
+    (max - min) / (I(t_ref) * span) over temps, which must hold t_ref."""
+    if t_ref not in temps or max(temps) <= min(temps):
+        raise ValueError(f"temperatures {temps} must span a range and hold {t_ref:g} C")
+    worst = 0.0
+    for v in vdds:
+        curves = list(zip(*(solve(params, t, v, tc, mag).iout for t in temps)))
+        for c in curves:
+            worst = max(worst, (max(c) - min(c)) / (c[list(temps).index(t_ref)] * (max(temps) - min(temps))))
+    return 1e6 * worst
+
+
 @dataclass(frozen=True)
 class Outcome:
     error: float          # worst |I/20 uA - 1| after trim (inf: no trim)
     clamped: bool         # the TC code was clamped at an end
     tc: int
     mag: int
+    box_ppm: float = math.nan   # worst box TC after trim, ppm/C (when asked)
 
     @property
     def passed(self):
         return self.error <= LIMIT
 
 
-def trim_and_judge(params, tester, order, temps, vdds):
-    """Trims one die through tester with trim/'s procedure, then judges it."""
+def trim_and_judge(params, tester, order, temps, vdds, *, target_ppm=0.0, box=False):
+    """Trims one die through tester with trim/'s procedure (target_ppm its
+    target slope), then judges it; box: its box TC too."""
     if order not in ORDERS:
         raise ValueError(f"unknown order {order!r}")
     try:
-        codes, _ = run_trim(tester.current, order)
+        codes, _ = run_trim(tester.current, order, target_ppm=target_ppm)
     except (RecordError, ModelError):
         return Outcome(math.inf, False, -1, -1)
     try:
         err = worst_error(params, codes.tc, codes.mag, temps, vdds)
+        tc_box = box_tc_ppm(params, codes.tc, codes.mag, temps, vdds) if box else math.nan
     except ModelError:
-        err = math.inf
-    return Outcome(err, codes.tc_clamped, codes.tc, codes.mag)
+        err, tc_box = math.inf, math.nan
+    return Outcome(err, codes.tc_clamped, codes.tc, codes.mag, tc_box)
 
 
-def population(nominal, sigmas, strings, n, seed, order, temps, vdds, tester_errors=True):
+def population(nominal, sigmas, strings, n, seed, order, temps, vdds, tester_errors=True,
+               *, target_ppm=0.0, box=False):
     """Outcomes of n dies drawn with seed; the same seed gives the same dies
-    (and, with tester_errors, the same tester errors)."""
+    (and, with tester_errors, the same tester errors); target_ppm and box as
+    trim_and_judge's."""
     rng = np.random.default_rng(seed)
     out = []
     for _ in range(n):
@@ -220,7 +240,8 @@ def population(nominal, sigmas, strings, n, seed, order, temps, vdds, tester_err
         trng = np.random.default_rng(rng.integers(1 << 62))
         tester = ModelTester(die, trng, sigmas.reading if tester_errors else 0.0,
                              TEMP_ERROR_C if tester_errors else 0.0)
-        out.append(trim_and_judge(die, tester, order, temps, vdds))
+        out.append(trim_and_judge(die, tester, order, temps, vdds,
+                                  target_ppm=target_ppm, box=box))
     return out
 
 
