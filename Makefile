@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice build/spice/iref.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout extract test trim model model-skew plots signoff crossings m1region clean
+.PHONY: all setup netlists layout extract test trim model model-skew trim-target plots signoff crossings m1region clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -92,6 +92,14 @@ model: setup netlists layout
 # docs/runs/model-skew.md.
 model-skew: setup netlists layout
 	benches/blocks/model_skew.sh docs/runs/model-skew.md
+
+# The trim's target-slope option (trim --target-slope) against the
+# specification's procedure (outside CI, about half an hour): the design's
+# target from the model's fit at tt, then one transistor die and the model's
+# 1000 dies at each sign-off corner trimmed both ways; writes
+# docs/runs/trim-target.md.
+trim-target: setup netlists layout
+	benches/blocks/trim_target.sh docs/runs/trim-target.md
 
 # The datasheet's curves from the last whole sign-off run (build/signoff/iref);
 # matplotlib is pinned for the docs alone.

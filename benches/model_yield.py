@@ -57,16 +57,22 @@ def strings(notes):
                    tc_taps, tc_total, notes["foot_units_tc"])
 
 
-def run():
-    die = SimulatedDie.from_env()
+def fitted(die):
+    """The corner's fit and its spreads from this run's netlist: (nominal
+    Params, Sigmas with the tester's reading noise, Strings, IOUT0's noise
+    figures, the reading's relative sigma)."""
     nominal = fit.fit_blocks(die)
     fit.cover(nominal, GRID_T)
     samples, vq_a, vq_b = fit.mismatch(die, nominal)
     sigmas = fit.sigmas_from(samples, nominal, vq_a, vq_b)
     nz = noise.macro_noise(die, 25.0, 1.8, TC_DEFAULT, MAG_START)
     read_sigma = nz["nz_tester"] / die.read(25.0, 1.8, TC_DEFAULT, MAG_START).iout[0]
-    sigmas = replace(sigmas, reading=read_sigma)
-    s = strings(nominal.notes)
+    return nominal, replace(sigmas, reading=read_sigma), strings(nominal.notes), nz, read_sigma
+
+
+def run():
+    die = SimulatedDie.from_env()
+    nominal, sigmas, s, nz, read_sigma = fitted(die)
     real = population(nominal, sigmas, s, DIES, DIES_SEED, ORDER, GRID_T, GRID_V, True)
     ideal = population(nominal, sigmas, s, DIES, DIES_SEED, ORDER, GRID_T, GRID_V, False)
     y, worst, clamped = summary(real)
