@@ -8,13 +8,19 @@ The target is TRIM_TARGET_PPM (ppm/C) from the environment. `design` and
 
 python3 -m benches.trim_target design
     The corner's fit (model.fit.fit_blocks) and the design's target from it
-    (model.target.design_target, the nominal die trimmed by the
-    specification's procedure, IOUT0 at 1.8 V over the grid's temperatures):
+    (model.target.design_target: the nominal die trimmed, IOUT0 at 1.8 V
+    over the grid's temperatures fitted by a parabola, b taken at the code
+    that the target picks):
       target_design_ppm   65 K * b, ppm/C
       curvature_ppm_k2    b, ppm/K^2;  slope_a_ppm  a, ppm/C;  vertex_c
+                          (at the nominal die's code trimmed to the target)
       box_zero_ppm, box_target_ppm   the parabola's box TC at the
                           procedure's zero slope and at the target
-      nominal_tc, nominal_mag        the nominal die's codes
+      nominal_tc, nominal_mag        the nominal die's codes at the target
+      first_target_ppm, first_curvature_ppm_k2, first_tc   the same from
+                          the specification's code alone (the first step)
+      design_steps        how many codes the search visited
+    and writes the fit to model-params.json in its run folder.
 python3 -m benches.trim_target model
     As design, then model_yield's 1000 dies (the same fit, spreads, seed and
     tester errors) trimmed by the specification's procedure (spec_) and with
@@ -69,11 +75,18 @@ def print_design(nominal):
     figure("box_target_ppm", d["box_target"] * 1e6)
     figure("nominal_tc", d["tc"])
     figure("nominal_mag", d["mag"])
+    figure("first_target_ppm", d["first_target"] * 1e6)
+    figure("first_curvature_ppm_k2", d["first_b"] * 1e6)
+    figure("first_tc", d["steps"][0])
+    figure("design_steps", len(d["steps"]))
     return d["target"] * 1e6
 
 
 def run_design():
-    print_design(fit.fit_blocks(SimulatedDie.from_env()))
+    die = SimulatedDie.from_env()
+    nominal = fit.fit_blocks(die)
+    fit.save(nominal, die.workdir / "model-params.json")
+    print_design(nominal)
 
 
 def run_model():

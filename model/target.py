@@ -17,8 +17,10 @@ The specification's zero slope (a = -60 K b) puts the vertex at 55 C instead
 and leaves box TC = |b| (55 + 40 K)^2 / L, 2.3 times the least.
 
 b is the model's (model.equations.solve) for the nominal die of a corner's
-fit, trimmed by the specification's procedure through an ideal tester, IOUT0
-at 1.8 V over the grid's temperatures, fitted by least squares.
+fit, trimmed through an ideal tester, IOUT0 at 1.8 V over the grid's
+temperatures, fitted by least squares. b grows with the TC code, so it is
+taken at the code that the target itself picks (design_target: from the
+specification's code, trimmed again to 65 K * b until the code repeats).
 """
 
 import math
@@ -86,18 +88,38 @@ def fit_parabola(temps, currents, t_ref=T_COLD):
     return float(c0), float(c1 / c0), float(c2 / c0)
 
 
-def design_target(nominal, temps, order="A"):
-    """The design's target from a corner's fitted nominal Params: the nominal
-    die trimmed by the specification's procedure (ideal tester), IOUT0 at the
-    trim's supply over temps fitted by a parabola. Returns a dict: target
-    (per K), a, b, vertex_c, box_zero and box_target (the parabola's box TC
-    at the procedure's slope and at the target, per K), tc, mag."""
-    codes, _ = run_trim(ModelTester(nominal, np.random.default_rng(0)).current, order)
+def curvature_at(nominal, temps, order, target_ppm):
+    """(Codes, i0, a, b) of the nominal die trimmed to target_ppm (ideal
+    tester), IOUT0 at the trim's supply over temps fitted by a parabola."""
+    codes, _ = run_trim(ModelTester(nominal, np.random.default_rng(0)).current, order,
+                        target_ppm=target_ppm)
     currents = [solve(nominal, t, VDD_TRIM, codes.tc, codes.mag).iout[0] for t in temps]
-    _, a, b = fit_parabola(temps, currents)
-    target = target_slope(b)
+    return (codes, *fit_parabola(temps, currents))
+
+
+def design_target(nominal, temps, order="A"):
+    """The design's target from a corner's fitted nominal Params.
+
+    The curvature grows with the TC code (the triode's share of the TC
+    rises), so b is taken where the target puts the code: starting from the
+    specification's procedure (target 0), s = 65 K * b(code), the nominal die
+    trimmed again to s, until its code repeats. Returns a dict: target (per
+    K) and its a, b, vertex_c, tc, mag at the last code; box_zero and
+    box_target, the parabola's box TC (per K) at the procedure's zero slope
+    and at the target with that b; first_target and first_b, the figure from
+    the specification's code alone (the first step); steps, the codes
+    visited."""
+    target, seen, first = 0.0, [], None
+    while True:
+        codes, _, a, b = curvature_at(nominal, temps, order, target * 1e6)
+        if codes.tc in seen:
+            break
+        seen.append(codes.tc)
+        target = target_slope(b)
+        first = first or (target, b)
     a_target = target - b * (T_HOT - T_COLD)
     return {"target": target, "a": a, "b": b,
             "vertex_c": T_COLD - a / (2.0 * b) if b else math.nan,
             "box_zero": box_tc(-b * (T_HOT - T_COLD), b), "box_target": box_tc(a_target, b),
-            "tc": codes.tc, "mag": codes.mag}
+            "tc": codes.tc, "mag": codes.mag, "first_target": first[0], "first_b": first[1],
+            "steps": tuple(seen)}

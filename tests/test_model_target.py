@@ -139,8 +139,23 @@ def test_box_tc_ppm_of_a_model_die_is_its_worst_output_and_supply():
 def test_design_target_of_a_model_die():
     p = nominal()
     d = design_target(p, GRID_T7)
-    assert d["target"] == pytest.approx(65 * d["b"], rel=1e-12)
-    assert d["box_target"] == pytest.approx(abs(d["b"]) * 125 / 4, rel=1e-9)
-    assert d["box_zero"] == pytest.approx(abs(d["b"]) * 95 ** 2 / 125, rel=1e-9)
+    # the first step: 65 K * b at the specification's code
+    spec = trim_and_judge(p, ModelTester(p, np.random.default_rng(0)), "A", GRID_T7, GRID_V)
+    currents = [solve(p, t, 1.8, spec.tc, spec.mag).iout[0] for t in GRID_T7]
+    b0 = fit_parabola(GRID_T7, currents)[2]
+    assert d["steps"][0] == spec.tc
+    assert d["first_target"] == pytest.approx(65 * b0, rel=1e-12) and d["first_b"] == b0
+    # this die's curvature grows with the code: the target moves up from the
+    # first step, and trimmed to it the die lands on the last code, where
+    # 65 K * b gives the target again within one code's change of b
+    assert d["b"] > b0 and d["target"] > d["first_target"]
+    assert d["steps"] == (15, 21, 22)
+    aimed = trim_and_judge(p, ModelTester(p, np.random.default_rng(0)), "A", GRID_T7, GRID_V,
+                           target_ppm=d["target"] * 1e6)
+    assert (aimed.tc, aimed.mag) == (d["tc"], d["mag"])
+    assert d["target"] == pytest.approx(65 * d["b"], rel=0.02)
     currents = [solve(p, t, 1.8, d["tc"], d["mag"]).iout[0] for t in GRID_T7]
     assert fit_parabola(GRID_T7, currents)[2] == pytest.approx(d["b"], rel=1e-12)
+    assert d["box_target"] == pytest.approx(abs(d["b"]) * 125 / 4, rel=1e-9)
+    assert d["box_zero"] == pytest.approx(abs(d["b"]) * 95 ** 2 / 125, rel=1e-9)
+

@@ -225,6 +225,7 @@ transient in the die's session, since reverted); 39f93bb 23.6.
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
 | `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |
+| `make trim-target` | the trim's target-slope option (`python3 -m trim … --target-slope PPM`) against the specification's procedure: the design's target from the model's fit at tt, then one transistor die and the model's 1000 dies at each sign-off corner trimmed both ways (outside CI); writes `docs/runs/trim-target.md` |
 | `make clean` | removes `build/` |
 
 ## Ports
