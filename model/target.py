@@ -100,8 +100,8 @@ def curvature_at(nominal, temps, order, target_ppm):
 def design_target(nominal, temps, order="A"):
     """The design's target from a corner's fitted nominal Params.
 
-    The curvature grows with the TC code (the triode's share of the TC
-    rises), so b is taken where the target puts the code: starting from the
+    The curvature grows with the TC code (1.22 ppm/K^2 at tt's code 15, 1.34
+    at 22), so b is taken where the target puts the code: starting from the
     specification's procedure (target 0), s = 65 K * b(code), the nominal die
     trimmed again to s, until its code repeats. Returns a dict: target (per
     K) and its a, b, vertex_c, tc, mag at the last code; box_zero and

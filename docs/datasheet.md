@@ -467,3 +467,66 @@ search ends. An empty, garbled or incomplete record, an unrequested,
 duplicate or missing reading, a non-finite value, or a current outside
 10–30 µA stops the procedure with a one-line error naming the record's line,
 and writes no codes.
+
+## Trim target (option)
+
+`python3 -m trim next|die … --target-slope PPM` aims the TC choice at a
+25..85 °C slope of PPM ppm/°C instead of zero: the code nearest where the
+interpolated slope equals the target, clamped to 0..31 and flagged as
+before. The default, 0, is the specification's procedure, and every row of
+the sign-off runs on it. The record's format and its errors are unchanged;
+a record replays to the same codes only with the same target (with another
+one the procedure asks for its MAG readings at another TC code, and the
+record stops as unrequested).
+
+The design's target is **87.3 ppm/°C**, one figure for every die. After the
+procedure the current is a parabola, I(T) = I0 (1 + a x + b x²), x = T − 25 °C.
+Its box over −40..85 °C is least with the vertex at the range's centre,
+22.5 °C (both ends then stand equally high): box TC = b·125 K/4. The
+procedure reads s = a + b·60 K, so the vertex sits there at s = b (85 + 25 +
+40 − 85) K = 65 K · b; a zero slope puts it at 55 °C, with 2.3 times the
+box (`model/target.py`). b is the **model**'s (`model/`, fitted at tt on the
+netlist with all four leaves extracted): its nominal die, IOUT0 at 1.8 V over
+the seven grid temperatures, fitted by least squares. b grows with the TC
+code, 1.22 ppm/K² at the specification's code 15 (which gives 79.2 ppm/°C)
+and 1.34 at code 22, so it is taken at the code that the target itself
+picks (`docs/failures.md`). The parabola alone would give 42.0 ppm/°C there.
+
+`make trim-target` at commit f1beca2 (`docs/runs/trim-target.md`): one
+**transistor** die a corner (all four leaves extracted from their layouts,
+capacitance only; no mismatch) and the **model**'s 1000 dies a corner
+(model_yield's draws of process and mismatch, the tester's noise and ±1 °C,
+the model fitted at the corner), each trimmed by the specification's
+procedure and to the target, order A. Box TC is the worst output and
+supply; error is the worst |Iout/20 µA − 1| over −40..85 °C, 1.62..1.98 V and
+the four outputs.
+
+| corner | figure | specification's procedure | target 87.3 ppm/°C |
+|---|---|---|---|
+| tt | transistors: TC / MAG code, 25..85 °C slope | 15 / 32, −6.0 ppm/°C | 22 / 31, +94.5 ppm/°C |
+| tt | transistors: box TC, error | 91.8 ppm/°C, 1.14% | 45.6 ppm/°C, 0.70% |
+| tt | model, 1000 dies: box TC median / worst | 90.7 / 101.7 ppm/°C | 45.5 / 55.3 ppm/°C |
+| tt | model, 1000 dies: error median / worst, yield | 1.16% / 1.81%, 100% | 0.69% / 1.26%, 100% |
+| ss_cold | transistors: TC / MAG code, slope | 19 / 50, −1.8 ppm/°C | 25 / 49, +82.0 ppm/°C |
+| ss_cold | transistors: box TC, error | 86.7 ppm/°C, 1.15% | 42.3 ppm/°C, 0.60% |
+| ss_cold | model, 1000 dies: box TC median / worst | 89.1 / 102.2 ppm/°C | 44.8 / 54.4 ppm/°C |
+| ss_cold | model, 1000 dies: error median / worst, yield | 1.16% / 1.78%, 100% | 0.69% / 1.30%, 100% |
+| ff_hot | transistors: TC / MAG code, slope | 12 / 9, −3.7 ppm/°C | 19 / 8, +98.5 ppm/°C |
+| ff_hot | transistors: box TC, error | 91.7 ppm/°C, 0.80% | 47.4 ppm/°C, 0.40% |
+| ff_hot | model, 1000 dies: box TC median / worst | 91.1 / 102.8 ppm/°C | 47.4 / 55.9 ppm/°C |
+| ff_hot | model, 1000 dies: error median / worst, yield | 1.16% / 4.37%, 99.5% | 0.68% / 4.68%, 99.4% |
+
+The target halves the box TC and cuts the error by 40–50% at each corner.
+A die lands within about a code of the target (tt +7.2, ss_cold −5.3,
+ff_hot +11.2 ppm/°C): a code moves the slope by 11–15 ppm/°C, and the
+slope is interpolated through the three probe codes 4, 16 and 28, whose
+straight segments miss its curve by a few ppm/°C (at ff_hot code 18 read
++84.0 ppm/°C, nearer the target than code 19, in the run at commit 7217e1f
+with a target of 79.2). At ff_hot one more model die of 1000 falls outside ±3% (6 against
+5; the specification's procedure loses its five at MAG 0, the bottom of the
+magnitude range); its cause was not examined. The target needs about seven
+codes of headroom above the zero-slope code: at fs with low resistors the
+zero lies at code 29.98 and code 31 reaches only +14 ppm/°C (`tcwin` block
+bench, `make crossings` at commit 7158593, schematic rcomp), so there the
+target would clamp at 31 and flag it; that corner was not run with the
+target.

@@ -474,3 +474,24 @@ resolution; the truncation-error control still shortens it at every edge.
 At tt the transient then took about 4.2 minutes, and the figures moved by at
 most 0.37 µs (ramp case 15.31 against 15.28 µs, enable case 14.58 against
 14.95 µs); the peaks agreed within 0.01 µA.
+
+## Trim target: the curvature at the specification's code under-aims the tilt
+Cause: the first design target was 65 K times the trimmed parabola's
+curvature at the code that the specification's procedure picks (model, tt:
+1.22 ppm/K² at TC 15, 79.2 ppm/°C). The curvature grows with the TC code
+(on the transistor die and in the model alike; its cause in the circuit was
+not separated): trimmed to 79.2 ppm/°C the tt
+transistor die landed on TC 21 at 80.2 ppm/°C, where its seven IOUT0 points
+fit 1.34 ppm/K² with the vertex at 24.6 °C, not 22.5, and its box TC was
+45.9 ppm/°C (worst output and supply), not the 38 that tilting the
+specification's curve foretold; the same curve tilted to its own best slope,
+87.5 ppm/°C, gives 42.1 (`make trim-target` at commit 7217e1f: one
+transistor die a corner, all four leaves extracted, capacitance only; the
+model's nominal die at TC 21 gave 45.5). Fix: `model/target.py` takes the
+curvature where the target puts the code: from the specification's code,
+the nominal model die is trimmed again to 65 K · b until its code repeats
+(tt: codes 15, 21, 22; 1.34 ppm/K², 87.3 ppm/°C). At commit f1beca2 the
+transistor dies then read 45.6 ppm/°C at tt (code 22, +94.5 ppm/°C: a code
+is 14 ppm/°C there, so the gain is small), 42.3 at ss_cold (against 49.0
+at 79.2 ppm/°C) and 47.4 at ff_hot (against 45.5); the model's 1000 dies
+at tt 45.5 ppm/°C median (against 47.1).
