@@ -153,3 +153,21 @@ def test_cli_refuses_a_missing_target_value(tmp_path):
     write_rows(record, [])
     result = trim_next("--order", "A", record, "--target-slope")
     assert result.returncode == 2 and "--target-slope" in result.stderr
+
+
+# --- the trim_target bench's reading of TRIM_TARGET_PPM -----------------------
+
+def test_bench_reads_the_target_from_the_environment(monkeypatch, capsys):
+    from benches.trim_target import VARIABLE, given_target
+    monkeypatch.delenv(VARIABLE, raising=False)
+    assert given_target() is None
+    monkeypatch.setenv(VARIABLE, "87.3")
+    assert given_target() == 87.3
+    monkeypatch.setenv(VARIABLE, "-12.5")
+    assert given_target() == -12.5
+    for bad in ("abc", "nan", "", "87.3ppm"):
+        monkeypatch.setenv(VARIABLE, bad)
+        with pytest.raises(SystemExit) as stop:
+            given_target()
+        assert stop.value.code == 1
+        assert "TRIM_TARGET_PPM" in capsys.readouterr().err
