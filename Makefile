@@ -10,7 +10,7 @@ SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH)) build/spice/core.spice build/spice/iref.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout extract test trim model model-skew plots signoff crossings m1region clean
+.PHONY: all setup netlists layout extract test trim model model-skew plots signoff crossings m1region integrator clean
 all: netlists layout
 
 # Python packages the project imports, pinned.
@@ -108,6 +108,15 @@ signoff: setup netlists layout
 # Each block's shortest bench at the corners and crossings (outside CI, minutes).
 crossings: netlists layout
 	benches/blocks/crossings.sh docs/runs/crossings.md
+
+# What an integrator reads (no row reads these benches, so CI does not run
+# them): PSRR, noise, EN-low currents, supply current at every corner, output
+# resistance, code-step settling and pin capacitance, every leaf extracted
+# (tens of minutes): writes docs/runs/integrator.md, docs/psrr.png and
+# docs/noise.png.
+integrator: setup netlists layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r docs/requirements.txt
+	benches/blocks/integrator.sh docs/runs/integrator.md
 
 # rcomp's nfet M1: Vds against vdsat at the corners (outside CI, a minute).
 m1region: netlists
