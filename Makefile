@@ -71,8 +71,9 @@ build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
 	signoff extract signoff/core.toml core
 
 # The tests: the trim procedure, the figure code, the model, the generated
-# schematics, and the model's probes on the extracted core.
-test: setup netlists extract
+# schematics, the model's probes on the extracted core, and the macro's
+# SystemVerilog view against its schematic and its LEF (Icarus reads it).
+test: setup netlists extract build/lef/iref.lef
 	$(PYTHON) -m pytest -q tests
 
 # The production trim of a simulated typical die: prints its codes and record.
