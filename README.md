@@ -215,7 +215,7 @@ transient in the die's session, since reverted); 39f93bb 23.6.
 | target | what it does |
 |---|---|
 | `make netlists` | netlists each xschem leaf cell to `build/spice/` |
-| `make test` | the tests: trim procedure, figure code, the die, the model, generated schematics, the pin table's reader, and the model's probes on the extracted core (draws and extracts the core first) |
+| `make test` | the tests: trim procedure, figure code, the die, the model, generated schematics, the pin table's reader, the model's probes on the extracted core, and the SystemVerilog view `views/iref.sv` read by Icarus against `.subckt iref` and the LEF (draws every block and extracts the core first) |
 | `make extract` | the core's extracted netlist, `build/extracted/core.spice` (`signoff extract`) |
 | `make layout` | draws each block of `LAYOUTS` (the core, `layout/core.tcl`; bias, `layout/bias.tcl`; magdac, `layout/magdac.tcl`; tcdac, `layout/tcdac.tcl`; then the macro's top, `layout/iref.tcl`, over the four) in Magic, batch, each in an emptied `build/layout/BLOCK.d/` with its .mag files, copies its GDS to `build/layout/BLOCK.gds`, and the top's abstract to `build/lef/iref.lef` |
 | `make trim` | production trim of a simulated typical die (`signoff sim … trim --corner tt`) |
@@ -225,6 +225,7 @@ transient in the die's session, since reverted); 39f93bb 23.6.
 | `make crossings` | each block's shortest bench at the corners and at the crossings of transistors against passives; writes `docs/runs/crossings.md` |
 | `make m1region` | rcomp's M1: Vds, vdsat, Vgs, Vth and current at −40, 25 and 85 °C, at the trim code and codes 0 and 31, at five process corners (block bench, schematic); writes `docs/runs/m1-region.md` |
 | `make model-skew` | the model's `model_yield` bench at sf and fs with the resistors at both extremes (outside CI); writes `docs/runs/model-skew.md` |
+| `make integrator` | what an integrator reads (benches no row reads, so outside CI): PSRR, noise, EN-low currents, supply current at the three corners, output resistance, code-step settling, pin capacitance; writes `docs/runs/integrator.md`, `docs/psrr.png`, `docs/noise.png` |
 | `make clean` | removes `build/` |
 
 ## Ports
@@ -251,7 +252,7 @@ scripts of the drawn blocks (`core.tcl`, with its parts `ota.tcl`,
 `rcomp.tcl`, `mirror.tcl`; `bias.tcl`; `magdac.tcl`; `tcdac.tcl`, its
 string's sizes read from `xschem/gen_dac.py`; `iref.tcl`, the macro's top) ·
 `benches/` fixture, consumer models, the command benches, the core's loop
-deck and the leaves' decks (bias's start-up, the strings' steps); `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`) · `trim/`
+deck and the leaves' decks (bias's start-up, the strings' steps); `benches/blocks/` block benches outside CI (`make crossings`, `make m1region`, `make model-skew`, `make integrator`) · `views/` the macro's SystemVerilog blackbox for chip-level netlists and its check · `trim/`
 the production trim procedure · `model/` the error and noise model (node
 equations, their fit from the signed-off netlist, sampled dies, noise) ·
 `signoff/` the locked limits, the

@@ -430,6 +430,62 @@ The drawn core's own loop with the eight-segment bias as its fixture
 
 ![The drawn bias](bias_layout.png)
 
+## For the integrator
+
+Simulated with all four leaves extracted from their layouts (capacitance
+only) and the top's wiring as the lumped capacitors of `spice/iref.spice`,
+each die trimmed by the production procedure first (TC / MAG 15 / 32 at
+tt, 19 / 50 at ss_cold, 12 / 9 at ff_hot), at the corner's own supply and
+temperature: `make integrator` at commit b824c51 (2026-12-25), which runs
+each bench by `signoff sim signoff/iref.toml BENCH --corner C` and writes
+`docs/runs/integrator.md` with every printed value. No row reads these
+benches, so `signoff run` and CI do not run them. Area, outline and the
+pin table are in "Layout (the whole macro)"; the chip-level netlist view is
+`views/iref.sv` (a `(* blackbox *)` module, RANGE already after EN, checked
+against `.subckt iref` and the LEF by `tests/test_views.py`).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PSRR of IOUT0 at 10 Hz / 1 kHz / 100 kHz / 1 MHz / 10 MHz / 100 MHz (dB re 1/V) | −70.7 / −49.6 / −15.0 / −24.0 / −3.1 / +8.8 | | |
+| IOUT0 noise density at 10 Hz / 1 kHz / 100 kHz / 10 MHz | 40.7 / 7.69 / 5.09 / 2.30 pA/√Hz | | |
+| IOUT0 noise, 10 Hz – 1 MHz / 10 Hz – 100 MHz | 3.47 / 21.6 nA rms | | |
+| supply current less the four outputs (isupply) | 33.4 µA | 29.8 µA | 38.6 µA |
+| VBG pin load, running | 0.81 µA | 0.74 µA | 0.91 µA |
+| EN low: VDD current, outputs held at 0.9, 0.3 or VDD − 0.5 V | 2.04–2.08 nA | 0.27–0.30 nA | 262.4 nA |
+| EN low: each output's leakage, worst of the four and of the three voltages | 19.7 pA | 15.2 pA | 34.6 pA |
+| EN low: VBG pin load | 0.23 nA | 0.30 nA | 0.29 nA |
+| output resistance at 0.9 V, each of IOUT0..3 | 103.1 MΩ | | |
+| IOUT0 settling after MAG 32 → 33 / 33 → 32 (step ±137.2 nA) | 6.44 / 6.50 µs | | |
+| input capacitance at 1 MHz: EN | 246 fF | | |
+| TC4 / TC3 / TC2 / TC1 / TC0 | 55 / 77 / 88 / 113 / 151 fF | | |
+| MAG5 / MAG4 / MAG3 / MAG2 / MAG1 / MAG0 | 49 / 50 / 57 / 71 / 100 / 153 fF | | |
+
+Definitions (each bench's docstring in `benches/`): PSRR = 20 log10(|ΔI0/I0| / ΔVDD)
+from an AC run with 1 V on VDD, IOUT0 into its consumer (−70.7 dB is
+0.029 %/V); the code and enable drivers follow VDD as gates on that supply
+do, and the bench's bandgap is flat on VDD, so the chip bandgap's own
+rejection is not in it. Near 100 kHz 1 mV of ripple moves IOUT0 by about
+3.5 nA; at 100 MHz by about 55 nA. The noise is `.noise` of the whole
+macro with IOUT0 into its consumer (its noise included), integrated from
+the spectrum (ngspice's own total over 10 Hz – 100 MHz: 21.56 nA rms).
+The EN-low currents are operating points with the outputs held by sources;
+an output's leakage is what it sources into its source. Output resistance
+is −1/Re(i) of an AC run at 1 Hz with 1 V on one output's held source at a
+time, the others at 0.9 V. Settling is from the code edge (every differing
+bit at once, 1 ns edges) until IOUT0 last lies outside 10% of the step's
+size about its final value, both directions; the transient's largest
+step, 50 ns, is its resolution, and IOUT0's largest departure from its
+final value is the step itself (no overshoot beyond it). Input capacitance
+is C = −Im(i)/(2π f) at 1 MHz with the pin's driver removed and an AC
+source of its own on it, at its static level; RANGE is not in this run
+(the netlist has no RANGE port yet: the bench skips it with a note). The
+EN-low VDD current at ff_hot is two orders above tt's; where it flows was
+not traced in this run.
+
+![IOUT0 PSRR against frequency, tt, trimmed, all four leaves extracted (make integrator, b824c51)](psrr.png)
+
+![IOUT0 current noise density against frequency, tt, trimmed, all four leaves extracted (make integrator, b824c51)](noise.png)
+
 ## Pictures
 
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
