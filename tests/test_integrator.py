@@ -198,3 +198,135 @@ def test_enoff_worst_keeps_the_sign_in_either_order():
     assert worst_abs([3e-12, -5e-12, 1e-12]) == -5e-12
     with pytest.raises(MeasureError):
         worst_abs([])
+
+
+# the benches' reading of what ngspice printed, on a stand-in die
+
+class PrintingDie:
+    """Answers every deck with the given printed values; keeps the decks."""
+
+    vbg, rbg = 1.2, 5e3
+
+    def __init__(self, tmp_path, values):
+        self.workdir, self.values, self.decks = tmp_path, values, []
+
+    @staticmethod
+    def setup(temp_c, vdd, tc, mag, supply="{vdd}", enable="1"):
+        return [f".param tc={tc} mag={mag}", f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}"]
+
+    def run(self, name, body, dut=True, consumers=True, dc=False):
+        self.decks.append((name, body, dut, consumers, dc))
+        return dict(self.values), self.workdir / f"{name}.log"
+
+
+def stand_in(monkeypatch, module, die, tc=15, mag=32):
+    from types import SimpleNamespace
+    monkeypatch.setattr(module, "trimmed_die", lambda: (die, SimpleNamespace(tc=tc, mag=mag)))
+    monkeypatch.setattr(module, "corner", lambda: (1.8, 25.0))
+
+
+def figures(capsys):
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        out.setdefault(name, []).append(float(value))
+    return out
+
+
+def test_rout_bench_reads_each_output(monkeypatch, capsys, tmp_path):
+    from benches import rout
+    values = {f"gre{k}": -1e-8 * (k + 1) for k in range(4)} | {f"gim{k}": -4e-13 for k in range(4)}
+    die = PrintingDie(tmp_path, values)
+    stand_in(monkeypatch, rout, die)
+    rout.run()
+    got = figures(capsys)
+    assert got["rout_mohm"] == pytest.approx([100, 50, 100 / 3, 25], rel=1e-5)
+    assert got["rout_least_mohm"] == pytest.approx([25])
+    assert die.decks[0][3] is False          # the outputs on held sources, no consumers
+    del values["gim2"]
+    from trim.die import DieError
+    with pytest.raises(DieError):
+        rout.run()
+
+
+def test_pincap_bench_reads_each_pin_and_moves_it_off_its_driver(monkeypatch, capsys, tmp_path):
+    from benches import pincap
+    w = 2 * math.pi * pincap.FREQ_HZ
+    pins = [p for p in ig.DIGITAL if p in ig.instance()[1]]
+    values = {f"cim_{p.lower()}": -w * 10e-15 * (n + 1) for n, p in enumerate(pins)}
+    values |= {f"cre_{p.lower()}": 0.0 for p in pins}
+    die = PrintingDie(tmp_path, values)
+    stand_in(monkeypatch, pincap, die, tc=0b10000, mag=0b000001)
+    pincap.run()
+    got = figures(capsys)
+    assert got["cin_en_ff"] == pytest.approx([10.0])
+    assert got[f"cin_{pins[-1].lower()}_ff"] == pytest.approx([10.0 * len(pins)])
+    assert got["cin_most_ff"] == pytest.approx([10.0 * len(pins)])
+    name, body, dut, _, _ = die.decks[0]
+    assert dut is False
+    inst = next(line for line in body if line.lower().startswith("xdut"))
+    assert " P_EN " in inst and " EN " not in inst and inst.split()[-1] == "iref"
+    # EN high, TC4 high, TC0 low, MAG0 high, at 1.8 V
+    assert "vp_EN P_EN 0 dc 1.8 ac 0" in body and "vp_TC4 P_TC4 0 dc 1.8 ac 0" in body
+    assert "vp_TC0 P_TC0 0 dc 0 ac 0" in body and "vp_MAG0 P_MAG0 0 dc 1.8 ac 0" in body
+    del values["cim_tc3"]
+    from trim.die import DieError
+    with pytest.raises(DieError):
+        pincap.run()
+
+
+def test_enoff_bench_figures_and_a_missing_value(monkeypatch, capsys, tmp_path):
+    from benches import enoff
+    from trim.die import DieError
+    values = {}
+    for n in range(3):
+        values[f"ivdd{n}"] = 2e-9 * (n + 1)
+        values[f"vbg{n}"] = 1.2 - 5e3 * 1e-10
+        values |= {f"il{n}_{k}": (k - 2) * 1e-11 for k in range(4)}
+    die = PrintingDie(tmp_path, values)
+    stand_in(monkeypatch, enoff, die)
+    enoff.run()
+    got = figures(capsys)
+    assert got["ivdd_off_na"] == pytest.approx([2, 4, 6])
+    assert got["ivbg_off_na"] == pytest.approx([0.1] * 3)
+    assert got["ileak_worst_na"] == pytest.approx([-0.02] * 3)
+    name, body, dut, consumers, dc = die.decks[0]
+    assert (consumers, dc) == (False, True) and "venctl ENCTL 0 0" in body
+    assert "alter vo3 dc=1.3" in body and "alter vo0 dc=0.3" in body
+    del values["il1_2"]
+    with pytest.raises(DieError):
+        enoff.run()
+
+
+class TableDie(PrintingDie):
+    """Writes a waveform table where the deck's wrdata line asks (t, i a column pair)."""
+
+    def __init__(self, tmp_path, t, i):
+        super().__init__(tmp_path, {})
+        self.t, self.i = t, i
+
+    def run(self, name, body, dut=True, consumers=True, dc=False):
+        self.decks.append((name, body, dut, consumers, dc))
+        path = body[-1].split()[1]
+        np.savetxt(path, np.column_stack([self.t, self.i]))
+        return {}, self.workdir / f"{name}.log"
+
+
+def test_codestep_bench_settles_up_then_down(monkeypatch, capsys, tmp_path):
+    from benches import codestep
+    t = np.linspace(0, 55e-6, 55001)
+    i = steps(t, 5e-6, 30e-6, 20e-6, 20.14e-6, 1e-6)
+    die = TableDie(tmp_path, t, i)
+    stand_in(monkeypatch, codestep, die, mag=31)
+    codestep.run()
+    got = figures(capsys)
+    assert got["mag_from"] == [31] and got["mag_to"] == [32]
+    assert got["step_na"] == pytest.approx([140, -140], rel=1e-3)
+    assert got["settle_us"] == pytest.approx([math.log(10)] * 2, abs=2e-3)
+    body = die.decks[0][1]
+    assert sum(line.startswith("alter @vmgb") for line in body) == 6
+    # at MAG 63 the step goes to 62
+    stand_in(monkeypatch, codestep, die, mag=63)
+    codestep.run()
+    got = figures(capsys)
+    assert got["mag_to"] == [62]
