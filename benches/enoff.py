@@ -7,7 +7,9 @@ its capacitors.
 
 An output's leakage is the current it sources into its held source
 (positive out of the pin). The VDD current is all that VDD gives, what the
-outputs leak included.
+outputs leak included. At tt the leakage is of the size of ngspice's gmin
+(1e-12 S across each junction): an upper bound set by the simulator
+(docs/failures.md, enoff bench).
 
 Figures, one a held voltage (0.9, 0.3, VDD - 0.5 V, in that order):
   ivdd_off_na     VDD current

@@ -469,7 +469,12 @@ rejection is not in it. Near 100 kHz 1 mV of ripple moves IOUT0 by about
 macro with IOUT0 into its consumer (its noise included), integrated from
 the spectrum (ngspice's own total over 10 Hz – 100 MHz: 21.56 nA rms).
 The EN-low currents are operating points with the outputs held by sources;
-an output's leakage is what it sources into its source. Output resistance
+an output's leakage is what it sources into its source. At tt that leakage
+is of the size of ngspice's gmin (1e-12 S across each junction), so it is
+an upper bound set by the simulator: a rerun of the tt deck by hand with
+gmin 1e-15 gave 0.03 pA an output at 0.9 V (`docs/failures.md`, enoff
+bench, which also records the other operating point that gmin found at
+0.3 V). Output resistance
 is −1/Re(i) of an AC run at 1 Hz with 1 V on one output's held source at a
 time, the others at 0.9 V. Settling is from the code edge (every differing
 bit at once, 1 ns edges) until IOUT0 last lies outside 10% of the step's

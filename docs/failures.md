@@ -474,3 +474,21 @@ resolution; the truncation-error control still shortens it at every edge.
 At tt the transient then took about 4.2 minutes, and the figures moved by at
 most 0.37 µs (ramp case 15.31 against 15.28 µs, enable case 14.58 against
 14.95 µs); the peaks agreed within 0.01 µA.
+
+## enoff bench: the outputs' EN-low leakage is ngspice's gmin at tt
+Cause: the enoff bench (operating points, EN low, outputs held by sources)
+gave 8–20 pA of leakage on each output at tt (`make integrator` at commit
+b824c51). ngspice puts gmin (1e-12 S) across every junction, and an output
+node touches a few tens of them, so at 0.3–1.3 V gmin alone carries that
+much. Rerunning that run's tt deck by hand with `.option gmin=1e-15` gave
+0.03 pA on each output at 0.9 V (VDD current 1.69 nA against 2.06); at
+ff_hot it gave 10.3 pA against 27.5 (VDD 261.9 nA against 262.4). At tt
+with the outputs held at 0.3 V the same gmin let the operating point settle
+on another solution: 15.6 µA from VDD, 376 nA from each output. A transient
+of the same deck (every capacitor, EN low, VDD ramped from 0 in 10 µs,
+outputs at 0.3 V) did not go there: 2.9 nA from VDD and 0.18 nA from IOUT0
+at 60 µs, still falling. Fix: none in the circuit. The datasheet gives the
+leakage at the default gmin as an upper bound set by the simulator, and the
+bench is unchanged (a smaller gmin found a solution that the transient from
+power-up does not reach). Which of the two gmin solutions is physical at
+0.3 V was not settled.
