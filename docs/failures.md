@@ -485,9 +485,9 @@ much. Rerunning that run's tt deck by hand with `.option gmin=1e-15` gave
 ff_hot it gave 10.3 pA against 27.5 (VDD 261.9 nA against 262.4). At tt
 with the outputs held at 0.3 V the same gmin let the operating point settle
 on another solution: 15.6 µA from VDD, 376 nA from each output. A transient
-of the same deck (every capacitor, EN low, VDD ramped from 0 in 10 µs,
-outputs at 0.3 V) did not go there: 2.9 nA from VDD and 0.18 nA from IOUT0
-at 60 µs, still falling. Fix: none in the circuit. The datasheet gives the
+of the same deck with that gmin (every capacitor, EN low, VDD ramped from 0
+in 10 µs, outputs at 0.3 V) did not go there: 2.9 nA from VDD and 0.18 nA
+from IOUT0 at its end, 60 µs (3.2 nA and 0.19 nA at the default gmin). Fix: none in the circuit. The datasheet gives the
 leakage at the default gmin as an upper bound set by the simulator, and the
 bench is unchanged (a smaller gmin found a solution that the transient from
 power-up does not reach). Which of the two gmin solutions is physical at
