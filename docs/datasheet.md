@@ -479,8 +479,10 @@ is −1/Re(i) of an AC run at 1 Hz with 1 V on one output's held source at a
 time, the others at 0.9 V. Settling is from the code edge (every differing
 bit at once, 1 ns edges) until IOUT0 last lies outside 10% of the step's
 size about its final value, both directions; the transient's largest
-step, 50 ns, is its resolution, and IOUT0's largest departure from its
-final value is the step itself (no overshoot beyond it). Input capacitance
+step, 50 ns, is its resolution. IOUT0's largest departure from its final
+value is 138.1 / 138.0 nA, the step and under 1 nA more: a kick of 0.9 /
+0.8 nA against the step's direction within 3 ns of the code edge, and no
+overshoot past the final value. Input capacitance
 is C = −Im(i)/(2π f) at 1 MHz with the pin's driver removed and an AC
 source of its own on it, at its static level; RANGE is not in this run
 (the netlist has no RANGE port yet: the bench skips it with a note). The
