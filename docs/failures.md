@@ -495,3 +495,21 @@ transistor dies then read 45.6 ppm/°C at tt (code 22, +94.5 ppm/°C: a code
 is 14 ppm/°C there, so the gain is small), 42.3 at ss_cold (against 49.0
 at 79.2 ppm/°C) and 47.4 at ff_hot (against 45.5); the model's 1000 dies
 at tt 45.5 ppm/°C median (against 47.1).
+
+## enoff bench: the outputs' EN-low leakage is ngspice's gmin at tt
+Cause: the enoff bench (operating points, EN low, outputs held by sources)
+gave 8–20 pA of leakage on each output at tt (`make integrator` at commit
+b824c51). ngspice puts gmin (1e-12 S) across every junction, and an output
+node touches a few tens of them, so at 0.3–1.3 V gmin alone carries that
+much. Rerunning that run's tt deck by hand with `.option gmin=1e-15` gave
+0.03 pA on each output at 0.9 V (VDD current 1.69 nA against 2.06); at
+ff_hot it gave 10.3 pA against 27.5 (VDD 261.9 nA against 262.4). At tt
+with the outputs held at 0.3 V the same gmin let the operating point settle
+on another solution: 15.6 µA from VDD, 376 nA from each output. A transient
+of the same deck with that gmin (every capacitor, EN low, VDD ramped from 0
+in 10 µs, outputs at 0.3 V) did not go there: 2.9 nA from VDD and 0.18 nA
+from IOUT0 at its end, 60 µs (3.2 nA and 0.19 nA at the default gmin). Fix: none in the circuit. The datasheet gives the
+leakage at the default gmin as an upper bound set by the simulator, and the
+bench is unchanged (a smaller gmin found a solution that the transient from
+power-up does not reach). Which of the two gmin solutions is physical at
+0.3 V was not settled.
