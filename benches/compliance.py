@@ -6,8 +6,9 @@ its last point is VDD - 0.5 V itself (the design review's T8); a sweep
 whose first or last point is not the range's end is a broken bench (exit 1),
 never a figure.
 
-Figure:
-  change_pct   (max - min) / min of the swept output's current, one a output
+Figures:
+  change_pct       (max - min) / min of the swept output's current, one a output
+  low_change_pct   the same with RANGE high (the low-power range, 5 uA)
 """
 
 import math
@@ -30,13 +31,15 @@ def run():
     top = vdd - 0.5
     step, _ = sweep(LOW, top, STEP)
     held = [f"vo{k} IOUT{k} 0 {HELD}" for k in range(4)]
-    for k in range(4):
-        body = [*die.setup(temp, vdd, codes.tc, codes.mag), *held,
-                ".control", f"dc vo{k} {LOW} {top:.9g} {step:.12g}"]
-        volts, current = waves(die, f"compliance{k}", body, [f"i(vo{k})"], consumers=False, dc=True)
-        measure.check_sweep(volts, LOW, top)
-        figure("change_pct", measure.change_pct(current))
+    for rng, name in ((0, "change_pct"), (1, "low_change_pct")):
+        for k in range(4):
+            body = [*die.setup(temp, vdd, codes.tc, codes.mag, rng=str(rng)), *held,
+                    ".control", f"dc vo{k} {LOW} {top:.9g} {step:.12g}"]
+            volts, current = waves(die, f"compliance{'_low' * rng}{k}", body, [f"i(vo{k})"],
+                                   consumers=False, dc=True)
+            measure.check_sweep(volts, LOW, top)
+            figure(name, measure.change_pct(current))
 
 
 if __name__ == "__main__":
-    main(run, ["change_pct"])
+    main(run, ["change_pct", "low_change_pct"])

@@ -11,6 +11,10 @@ Figures (each output, worst of the grid where a worst is asked):
   linereg_pct_per_v  worst line regulation over the outputs and temperatures
   iout0_t<T>_ua      IOUT0 after trim at 1.8 V and each grid temperature T
                      (m40 for -40 C): the trimmed curve, for the datasheet
+  low_error_pct      RANGE high (the low-power range), the same codes: worst
+                     |I/5 uA - 1| over the grid and the outputs
+  iout_low_ua        each output with RANGE high at the corner's own supply
+                     and temperature (printed, no row)
 """
 
 import os
@@ -20,6 +24,7 @@ from benches.bench import GRID_T, GRID_V, corner, figure, main, trimmed_die
 
 DEFAULT_TC, DEFAULT_MAG = 16, 32
 CURVE_VDD = 1.8
+LOW_TARGET_A = 5e-6        # RANGE high: a quarter of the 20 uA range, no second trim
 
 
 def curve_name(temp):
@@ -27,9 +32,9 @@ def curve_name(temp):
     return f"iout0_t{'m' if temp < 0 else ''}{abs(temp)}_ua"
 
 
-def grid(die, tc, mag):
-    """{(temp, vdd): Reading} over the grid."""
-    return {(t, v): die.read(t, v, tc, mag) for t in GRID_T for v in GRID_V}
+def grid(die, tc, mag, rng=0):
+    """{(temp, vdd): Reading} over the grid, RANGE at rng (0 low, 1 high)."""
+    return {(t, v): die.read(t, v, tc, mag, rng=rng) for t in GRID_T for v in GRID_V}
 
 
 def worst_box_tc(readings):
@@ -51,10 +56,17 @@ def run():
     figure("linereg_pct_per_v", max(
         measure.linereg_pct_per_v(GRID_V, [after[t, v].iout[k] for v in GRID_V])
         for t in GRID_T for k in range(4)))
+    low = grid(die, codes.tc, codes.mag, rng=1)
+    own_low = low.get((temp, vdd)) or die.read(temp, vdd, codes.tc, codes.mag, rng=1)
+    for current in own_low.iout:
+        figure("iout_low_ua", current * 1e6)
+    figure("low_error_pct", measure.error_pct([i for r in low.values() for i in r.iout],
+                                              target_a=LOW_TARGET_A))
     if not os.environ.get("SIGNOFF_SEED"):
         figure("tc_untrimmed_ppm", worst_box_tc(grid(die, DEFAULT_TC, DEFAULT_MAG)))
 
 
 if __name__ == "__main__":
-    main(run, ["iout_ua", "error_pct", "tc_box_ppm", "linereg_pct_per_v", "tc_untrimmed_ppm"]
+    main(run, ["iout_ua", "error_pct", "tc_box_ppm", "linereg_pct_per_v", "tc_untrimmed_ppm",
+                "low_error_pct"]
          + [curve_name(t) for t in GRID_T])

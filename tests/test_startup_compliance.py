@@ -203,7 +203,12 @@ def compliance_bench(tmp_path, monkeypatch, capsys, points):
 
 def test_compliance_bench_runs_to_vdd_less_half_a_volt(tmp_path, monkeypatch, capsys):
     code, out, err, die = compliance_bench(tmp_path, monkeypatch, capsys, np.linspace(0.3, 1.12, 18))
-    assert code == 0 and out.count("change_pct = 0") == 4 and err == ""
+    lines = out.splitlines()
+    assert code == 0 and err == ""
+    assert sum(l.startswith("change_pct = 0") for l in lines) == 4
+    assert sum(l.startswith("low_change_pct = 0") for l in lines) == 4
+    # the second four sweeps run with RANGE high, the first four low
+    assert [any(l.strip() == "vrngctl RNGCTL 0 1" for l in deck) for deck in die.decks] == [False] * 4 + [True] * 4
     assert all(any(line.startswith("dc vo") and " 0.3 1.12 0.0482352941176" in line for line in deck)
                for deck in die.decks)
     # a DC sweep: its decks read the netlist without its capacitors
