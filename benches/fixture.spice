@@ -5,6 +5,7 @@
 * The deck that includes it provides:
 *   - the supply source on node VDD (DC, ramp or swept),
 *   - node ENCTL at 0 or 1 (the enable request, with 1 ns edges in transients),
+*   - node RNGCTL at 0 or 1 (the range request: 0 = 20 uA, 1 = 5 uA an output),
 *   - .param tc and mag (the static codes, 0..31 and 0..63), the values of
 *     the bit sources vtcb4..0 and vmgb5..0 (a session alters those).
 * Parameters vbg and rbg come from the corner (the chip bandgap's voltage and
@@ -36,7 +37,7 @@ cbglag BGL 0 1n
 ebg    BGS 0 BGL 0 1
 rbgout BGS VBG {rbg}
 
-* Static code and enable drivers: CMOS logic on the macro's own supply, each
+* Static code, enable and range drivers: CMOS logic on the macro's own supply, each
 * through 1 kOhm. A driver follows VDD, as a static gate on that supply does.
 .param tcb4 = {floor(tc/16) - 2*floor(tc/32)}
 .param tcb3 = {floor(tc/8) - 2*floor(tc/16)}
@@ -63,6 +64,7 @@ vmgb2 MB2 0 {mgb2}
 vmgb1 MB1 0 {mgb1}
 vmgb0 MB0 0 {mgb0}
 ben   ENS  0 V = 'V(VDD)*V(ENCTL)'
+brng  RNGS 0 V = 'V(VDD)*V(RNGCTL)'
 btc4  TC4S 0 V = 'V(VDD)*V(TB4)'
 btc3  TC3S 0 V = 'V(VDD)*V(TB3)'
 btc2  TC2S 0 V = 'V(VDD)*V(TB2)'
@@ -75,6 +77,7 @@ bmg2  MG2S 0 V = 'V(VDD)*V(MB2)'
 bmg1  MG1S 0 V = 'V(VDD)*V(MB1)'
 bmg0  MG0S 0 V = 'V(VDD)*V(MB0)'
 rden  ENS  EN   1k
+rdrng RNGS RANGE 1k
 rdt4  TC4S TC4  1k
 rdt3  TC3S TC3  1k
 rdt2  TC2S TC2  1k

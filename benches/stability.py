@@ -19,7 +19,7 @@ import numpy as np
 from benches import measure
 from benches.bench import corner, figure, main, trimmed_die, complex_waves
 
-PROBED = ["xdut VDD 0 VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0",
+PROBED = ["xdut VDD 0 VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0",
           "+ IOUT0 IOUT1 IOUT2 IOUT3 OTAOUT G iref_core",
           "vprobe OTAOUT G dc 0 ac 1",
           "iprobe 0 G dc 0 ac 0"]

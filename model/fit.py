@@ -173,7 +173,7 @@ def kit_deck(sizes):
     """(head lines, steps) of the kit deck: each size at l and 2l, 1 V across,
     at the three temperatures."""
     head = ["* single res_high_po devices of the design's sizes, 1 V across each",
-            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1"]
+            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0"]
     for i, (w, l) in enumerate(sizes):
         for j, ll in enumerate((l, 2 * l)):
             head += [f"vk{i}_{j} K{i}_{j} 0 1",
@@ -239,7 +239,7 @@ def rcomp_points(vqs, forces):
 def forced_core(force):
     """The core alone, disabled (EN low), force (a SPICE value, A) into its
     TOP and its gate VQ on source vqx at 0 V; MID is MIDX."""
-    return [".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
+    return [".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0",
             "vfx VFX 0 0", "vqx VQX 0 0", "venx ENX 0 0",
             "xcf VDD 0 ENX VDD 0 0 VDD VFX VQX MIDX GX GX IOX0 IOX1 IOX2 IOX3 core",
             "vio0 IOX0 0 0", "vio1 IOX1 0 0", "vio2 IOX2 0 0", "vio3 IOX3 0 0",
@@ -349,7 +349,7 @@ def string_codes():
 def strings_deck():
     """(head lines, steps) of the strings' deck."""
     head = ["* magdac and tcdac alone: VBG (and tcdac's MID) driven",
-            ".param tc=0 mag=0", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
+            ".param tc=0 mag=0", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0",
             f"vbgm VBGM 0 {STRING_VBG}", f"vbgt VBGT 0 {STRING_VBG}", f"vmidt MIDT 0 {STRING_MID}",
             "xmf VDD 0 VBGM EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VFM magdac",
             "xtf VDD 0 VBGT MIDT EN TC4 TC3 TC2 TC1 TC0 VQT tcdac"]
@@ -415,7 +415,7 @@ def loop_deck(vf, k, vbg):
     """(head lines, steps): the loop at the three temperatures and supplies;
     the consumers (with their meters vm0..3) on the outputs, as in the macro."""
     head = ["* bias and the core in its loop, VF and VQ fed as the macro feeds them",
-            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", *loop_core(vf, k, vbg)]
+            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0", *loop_core(vf, k, vbg)]
     steps = []
     for t in FIT_TEMPS:
         for vdd in FIT_VDDS:
@@ -457,7 +457,7 @@ def mirror_deck(r1):
     triode carry nothing at 0 V): I1 is set by VF = NOMINAL_A R1(T) and read,
     not computed; the consumers on the outputs, at 1.8 V and each temperature."""
     head = ["* bias and the core in its loop, MID held at 0 V: I1 read at MID",
-            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1",
+            ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0",
             "xb VDD 0 EN ENB VBP VBN VCN VCP bias", "vfm VFM 0 0.4", "vqm VQM 0 0", "vmidm MIDM 0 0",
             "xcm VDD 0 EN VBP VBN VCN VCP VFM VQM MIDM GM GM IOUT0 IOUT1 IOUT2 IOUT3 core"]
     steps = [([f"alter vfm dc={NOMINAL_A * r1.at(t):.6g}", f"option temp={t:.6g}"],

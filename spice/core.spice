@@ -8,9 +8,11 @@
 * between them; the macro iref joins them. TOP is a net inside the core,
 * labelled in the layout, so that benches and the model can probe it.
 * VBP, VBN, VCN and VCP come from bias; VF from magdac; VQ from tcdac, whose
-* string is footed on MID.
-.subckt core VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3
+* string is footed on MID. RANGE (CMOS, static) selects the output range: low
+* 20 uA an output, high 5 uA (three quarter units of each output off at their
+* cascodes, inside the mirror; G and the loop as they are).
+.subckt core VDD VSS EN RANGE VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3
 xota VDD VSS VF TOP OTAOUT VBP VBN VCN VCP EN ota
-xmir VDD VSS G VCP TOP IOUT0 IOUT1 IOUT2 IOUT3 EN mirror
+xmir VDD VSS G VCP TOP IOUT0 IOUT1 IOUT2 IOUT3 EN RANGE mirror
 xrc TOP MID VQ VSS rcomp
 .ends core

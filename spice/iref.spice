@@ -7,6 +7,13 @@
 * drain: a = 1 - k). The PMOS pass device inverts, so VF goes to the OTA's
 * minus input and TOP to its plus input (the design review's R1).
 *
+* RANGE (CMOS, static, VDD domain) selects the output range with the same
+* trim codes: low (the default) 20 uA an output, high 5 uA. Each output is
+* four quarter units of the mirror array; at RANGE high three of them are cut
+* at their cascodes (their gate net switched from VCP to VDD inside the
+* mirror), so the mirror gate G, its capacitance (the loop's dominant pole)
+* and the pass unit stay as they are.
+*
 * iref_core brings the OTA's output (OTAOUT) and the mirror gate (G) out as two
 * ports, so that a stability bench can break the loop there with a probe; the
 * macro iref joins them as one net. bias, magdac and tcdac come from the xschem
@@ -15,7 +22,7 @@
 * top, layout/iref.tcl, places and wires them. The Makefile builds the
 * netlists.
 
-.subckt iref_core VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
+.subckt iref_core VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3 OTAOUT G
 * bias: beta multiplier with start-up and the EN inverter; OTA tail (VBP),
 * sink (VBN) and cascode (VCN, VCP) biases; VCP also biases the mirror's cascodes
@@ -24,8 +31,9 @@ xbias VDD VSS EN ENB VBP VBN VCN VCP bias
 xmag VDD VSS VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF magdac
 * TC string from VBG to MID and tree: rcomp's triode gate VQ
 xtcd VDD VSS VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ tcdac
-* the drawn core: OTA, pass and output mirror, rcomp (spice/core.spice)
-xcore VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
+* the drawn core: OTA, pass and output mirror with its range switch, rcomp
+* (spice/core.spice)
+xcore VDD VSS EN RANGE VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
 * The drawn top's wiring between the leaves (layout/iref.tcl), as lumped
 * capacitors to VSS for the benches that simulate the leaves extracted one by
 * one (signoff/iref.toml): for each net, the ground and coupling capacitance
@@ -41,15 +49,18 @@ cw_vbn  VBN    VSS 17f
 cw_vcn  VCN    VSS 17f
 cw_vcp  VCP    VSS 19f
 cw_en   EN     VSS 125f
+* RANGE's run (the core's row, its trunk and the top-edge pad): an estimate
+* from its length (about 0.3 mm of met5 and met3), not yet from an extraction
+cw_rng  RANGE  VSS 30f
 cw_vbg  VBG    VSS 56f
 * the top's wire from the core's OTAOUT row round to its G row (the mirror's
 * gate side, where the stability bench keeps it)
 cw_g    G      VSS 5f
 .ends iref_core
 
-.subckt iref VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
+.subckt iref VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3
 * the OTA's output drives the mirror gate: one net
-xcore VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
+xcore VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3 G G iref_core
 .ends iref

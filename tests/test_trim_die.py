@@ -81,6 +81,40 @@ def test_a_reading_of_the_stand_in(die_of):
     assert hot.iout[0] < cold.iout[0]
 
 
+def test_range_high_reads_a_quarter_and_low_reads_as_before(die_of):
+    # the stand-in cuts three quarters of each output's base leg at RANGE
+    # high: IOUT1..3 fall to a quarter (the PMOS switch's drop at RANGE low
+    # is a few mV); IOUT0 keeps its MAG legs on top of its quarter
+    die = die_of(TOY)
+    high = die.read(25, 1.8, 16, 32, rng=1)
+    assert die.powered                     # the power-up guard ran at RANGE low
+    low = die.read(25, 1.8, 16, 32)
+    assert 20.0e-6 < low.iout[0] < 22.5e-6
+    for k in (1, 2, 3):
+        assert high.iout[k] / low.iout[k] == pytest.approx(0.25, abs=0.02)
+    assert high.iout[0] < 0.5 * low.iout[0]
+    # both orders: back to RANGE high, then low again, on the same session
+    again = die.read_many([(25, 1.8, 16, 32, 1), (25, 1.8, 16, 32, 0)])
+    assert again[0].iout[1] == pytest.approx(high.iout[1], rel=1e-4)
+    assert again[1].iout[1] == pytest.approx(low.iout[1], rel=1e-4)
+    deck = (die.workdir / "die-session.sp").read_text()
+    assert "vrngctl RNGCTL 0 0" in deck
+
+
+def test_a_range_that_is_neither_0_nor_1_is_refused(die_of):
+    die = die_of(TOY)
+    for rng in (2, -1, 0.5, "1"):
+        with pytest.raises(ValueError, match="range"):
+            die.read(25, 1.8, 16, 32, rng=rng)
+    assert die.readings == 0
+
+
+def test_setup_drives_the_range_request():
+    lines = SimulatedDie.setup(25, 1.8, 16, 32)
+    assert "vrngctl RNGCTL 0 0" in lines and "venctl ENCTL 0 1" in lines
+    assert "vrngctl RNGCTL 0 1" in SimulatedDie.setup(25, 1.8, 16, 32, rng="1")
+
+
 def test_a_die_whose_netlist_is_the_whole_macro(kit, tmp_path, monkeypatch):
     # the flat extracted macro (signoff/macro.toml) comes as the netlist
     # itself: no top is included, and the die reads as with the top

@@ -297,15 +297,16 @@ class SimulatedDie:
         return [values[n] for n in names]
 
     @staticmethod
-    def setup(temp_c, vdd, tc, mag, supply="{vdd}", enable="1"):
+    def setup(temp_c, vdd, tc, mag, supply="{vdd}", enable="1", rng="0"):
         """A deck's first lines after the includes: the codes, the supply
-        source (DC at vdd, or a waveform) and the enable request (1, or a
+        source (DC at vdd, or a waveform), the enable request (1, or a
+        waveform) and the range request (0 = 20 uA, 1 = 5 uA an output, or a
         waveform), at temp_c."""
         return [f".param tc={tc} mag={mag}", f".param vdd={vdd:.6g}", f".temp {temp_c:.6g}",
-                f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}"]
+                f"vvdd VDD 0 {supply}", f"venctl ENCTL 0 {enable}", f"vrngctl RNGCTL 0 {rng}"]
 
     def _power_up(self, temp_c, vdd, tc, mag):
-        """Final IOUT0 (A) of the power-up transient, and its log. The
+        """Final IOUT0 (A) of the power-up transient (RANGE low), and its log. The
         fixture's bandgap rises with VDD (benches/fixture.spice): the
         transient's operating point at t = 0, VDD at 0 V, has VBG at 0 V."""
         body = self.setup(temp_c, vdd, tc, mag, f"PWL(0 0 {RAMP_S:g} {{vdd}})") + [
@@ -321,7 +322,7 @@ class SimulatedDie:
             lines = [f"* scout-iref simulated die {self.name}: session",
                      *self.includes(netlist=self.dc_cells()),
                      ".param tc=16 mag=32", ".option noopiter",
-                     "vvdd VDD 0 1.8", "venctl ENCTL 0 1", ".end"]
+                     "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0", ".end"]
             deck.write_text("\n".join(lines) + "\n")
             self.session = Session(deck, self.workdir / f"{self.stem}-session.log",
                                    self.timeout, self.ngspice)
@@ -333,8 +334,15 @@ class SimulatedDie:
             raise ValueError(f"codes tc={tc} mag={mag} outside 0..31, 0..63")
         return int(tc), int(mag)
 
-    def _set(self, vdd, tc, mag):
-        return [f"alter vvdd dc={vdd:.6g}", *(f"alter {name} dc={bit}" for name, bit in code_bits(tc, mag).items())]
+    def _set(self, vdd, tc, mag, rng=0):
+        return [f"alter vvdd dc={vdd:.6g}", *(f"alter {name} dc={bit}" for name, bit in code_bits(tc, mag).items()),
+                f"alter vrngctl dc={rng}"]
+
+    @staticmethod
+    def _check_range(rng):
+        if rng not in (0, 1):
+            raise ValueError(f"range {rng!r} is neither 0 (20 uA) nor 1 (5 uA)")
+        return int(rng)
 
     def _reading(self, values, where):
         """A Reading from the printed values, with the bias check."""
@@ -356,21 +364,26 @@ class SimulatedDie:
                           f"{POWERUP_AGREE:.1%}: another state")
         self.powered = True
 
-    def read(self, temp_c, vdd, tc, mag):
-        """One operating point at temp_c (C), vdd (V) and the codes."""
-        return self.probe(temp_c, vdd, tc, mag, ())[0]
+    def read(self, temp_c, vdd, tc, mag, rng=0):
+        """One operating point at temp_c (C), vdd (V), the codes and the range
+        (0: RANGE low, 20 uA an output; 1: RANGE high, 5 uA)."""
+        return self.probe(temp_c, vdd, tc, mag, (), rng)[0]
 
-    def probe(self, temp_c, vdd, tc, mag, vectors):
+    def probe(self, temp_c, vdd, tc, mag, vectors, rng=0):
         """As read, and the values of more vectors of the same operating point
         (names as ngspice prints them, e.g. v(xdut.xcore.mid)): (Reading,
-        [value a vector])."""
+        [value a vector]). The power-up guard runs at RANGE low, whatever rng."""
         tc, mag = self._check_codes(tc, mag)
+        rng = self._check_range(rng)
+        if not self.powered and rng != 0:
+            # the die's first reading sits on its power-up state at RANGE low
+            self.probe(temp_c, vdd, tc, mag, (), 0)
         powerup = None if self.powered else self._power_up(temp_c, vdd, tc, mag)
         session = self._session()
         self.readings += 1
         where = f"{session.log_path} (reading {self.readings})"
         names = [v.lower() for v in vectors]
-        text = session.command([*self._set(vdd, tc, mag), f"option temp={temp_c:.6g}", "op",
+        text = session.command([*self._set(vdd, tc, mag, rng), f"option temp={temp_c:.6g}", "op",
                                 "print " + " ".join(_READ + names), "destroy all"])
         values = _values(text)
         reading = self._reading(values, where)
@@ -379,7 +392,8 @@ class SimulatedDie:
         return reading, self._take(values, names, where)
 
     def read_many(self, points):
-        """Readings at (temp_c, vdd, tc, mag) points, one after another."""
+        """Readings at (temp_c, vdd, tc, mag) or (temp_c, vdd, tc, mag, rng)
+        points, one after another."""
         return [self.read(*point) for point in points]
 
     def current(self, request):
