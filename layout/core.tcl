@@ -3,22 +3,25 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/core.tcl
 # It writes core.gds and the .mag files there (never committed).
 #
-# Floorplan (um): the OTA at the bottom left and rcomp beside it, the mirror
-# array above both, and between them a routing channel of straight met3
+# Floorplan (um): the OTA at the bottom left, rcomp beside it and the range
+# switch (cell rangesw, layout/mirror.tcl) at the bottom right, the mirror
+# array above them, and between them a routing channel of straight met3
 # tracks, one a net. Each part's pin pads (met2, on the edge that faces the
 # channel) rise or drop to their net's track on a straight met4 stub with a
-# via stack at each end. The parts use li, met1 and met2 only, so met3 and
-# met4 belong to this level. Tracks, bottom to top: the nets of the OTA and
-# rcomp alone, then the shared nets (TOP, VCP, EN), then the mirror's alone;
-# so a stub from below never meets a stub from above in the same column.
+# via stack at each end. The parts use li, met1 and met2 (the mirror also
+# met3, for its risers over its array, x 29..95 um), so met4 and the
+# channel's met3 belong to this level. Tracks, bottom to top: the nets of the
+# parts below alone, then the shared nets (TOP, VCP, EN, VCS), then the
+# mirror's alone; so a stub from below never meets a stub from above in the
+# same column.
 # The matching is inside the parts: the mirror's five units common-centroid
 # with dummies (layout/mirror.tcl), the OTA's lvt pair ABBA/BAAB with dummies
 # (layout/ota.tcl), R1 and the shunt as one row of equal segments with the
 # shunt in the middle and a dummy at each end (layout/rcomp.tcl).
 #
-# Ports, labelled on metal in this cell: VDD VSS EN VBP VBN VCN VCP VF VQ MID
-# OTAOUT G IOUT0..IOUT3 (spice/core.spice); TOP is labelled too, so that
-# benches and the model can probe it.
+# Ports, labelled on metal in this cell: VDD VSS EN RANGE VBP VBN VCN VCP VF
+# VQ MID OTAOUT G IOUT0..IOUT3 (spice/core.spice); TOP and VCS are labelled
+# too, so that benches and the model can probe them.
 
 set here [file dirname [file normalize [info script]]]
 foreach part {ota rcomp mirror} { source [file join $here $part.tcl] }
@@ -58,32 +61,38 @@ proc core_label {name layer x0 y0 x1 y1} {
 ota_draw
 rcomp_draw 8 2 6.5 6.5 10 9
 mirror_draw
+mirror_rsw_draw
 
 load core
 snap internal
 set ota_at   {0 0}
 set rcomp_at {134 0}
+set rsw_at   {180 0}       ;# its VSS pad on the VSS run along the bottom
 set chan_y0  151.0         ;# first track's centre, 2.4 um above the OTA's top edge
 set pitch    2.0           ;# track pitch; tracks and stubs are 0.8 um wide
-set mirror_at [list 0 [expr {$chan_y0 + 15 * $pitch + 2.0}]]
+set ntracks  18            ;# the net table's rows below
+set mirror_at [list 0 [expr {$chan_y0 + $ntracks * $pitch + 2.0}]]
+set parts [list ota $ota_at rcomp $rcomp_at mirror $mirror_at rsw $rsw_at]
+array set cellof {ota ota rcomp rcomp mirror mirror rsw rangesw}
 
-foreach {part at} [list ota $ota_at rcomp $rcomp_at mirror $mirror_at] {
+foreach {part at} $parts {
     lassign $at x y
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $part
+    getcell $cellof($part)
 }
 
 # Pads in core coordinates: pad(part,name) = {xmin ymin xmax ymax}.
-foreach {part at} [list ota $ota_at rcomp $rcomp_at mirror $mirror_at] {
+foreach {part at} $parts {
     lassign $at dx dy
-    foreach pin [${part}_pins] {
+    foreach pin [expr {$part eq "rsw" ? [mirror_rsw_pins] : [${part}_pins]}] {
         lassign $pin name layer x0 y0 x1 y1
         set pad($part,$name) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
     }
 }
 
 # ---- the channel: one met3 track a net --------------------------------------
-# net  {part pin ...}  port label side (left, right, or - for TOP, inside)
+# net  {part pin ...}  port label side (left, right, - for TOP and VCS,
+# inside, or none: VDD's track, whose port is the VDD strap)
 set nets {
     VBN    {ota VBN}                        left
     VCN    {ota VCN}                        left
@@ -92,9 +101,12 @@ set nets {
     OTAOUT {ota OUT}                        right
     MID    {rcomp MID}                      right
     VQ     {rcomp VQ}                       right
+    RANGE  {rsw RANGE}                      left
+    VDD    {ota VDD rsw VDD}                none
     TOP    {ota INP rcomp TOP mirror TOP}   -
-    VCP    {ota VCP mirror VCP}             left
+    VCP    {ota VCP mirror VCP rsw VCP}     left
     EN     {ota EN mirror EN}               right
+    VCS    {rsw VCS mirror VCS}             -
     IOUT0  {mirror IOUT0}                   left
     IOUT1  {mirror IOUT1}                   left
     IOUT2  {mirror IOUT2}                   left
@@ -102,6 +114,7 @@ set nets {
     G      {mirror G}                       right
 }
 set core_right 214.0
+if {[llength $nets] != 3 * $ntracks} { error "core.tcl: ntracks is not the net table's length" }
 set i 0
 foreach {net pins side} $nets {
     set ty [expr {$chan_y0 + $i * $pitch}]
@@ -125,6 +138,7 @@ foreach {net pins side} $nets {
         [expr {$xb + ($side eq "right" ? 0 : 0.8)}] [expr {$ty + 0.4}]
     # the port's label at its edge (TOP: on its track, inside)
     switch $side {
+        none    {}
         left    { core_label $net metal3 0 [expr {$ty - 0.4}] 1.0 [expr {$ty + 0.4}] }
         right   { core_label $net metal3 [expr {$core_right - 1.0}] [expr {$ty - 0.4}] $core_right [expr {$ty + 0.4}] }
         default { core_label $net metal3 $xa [expr {$ty - 0.4}] [expr {$xa + 1.0}] [expr {$ty + 0.4}] }
@@ -158,6 +172,11 @@ core_rect metal3 [expr {$rx1 - 1.8}] $ry0 [expr {$xs + 0.8}] [expr {$ry0 + 1.6}]
 core_via3 $xs [expr {$ry0 + 0.8}]
 core_rect metal4 [expr {$xs - 0.8}] [expr {$ry0 + 0.8}] [expr {$xs + 0.8}] $ys
 core_label VSS metal3 [expr {$rx1 - 1.8}] $ry0 [expr {$rx1 - 0.8}] [expr {$ry0 + 1.6}]
+
+# rangesw's VSS pad onto the VSS run (met3) along the bottom.
+lassign $pad(rsw,VSS) x0 y0 x1 y1
+set xr [expr {($x0 + $x1) / 2.0}]
+core_rect via2 [expr {$xr - 0.4}] 0.4 [expr {$xr + 0.4}] 1.2
 
 # ---- write -------------------------------------------------------------------
 select top cell

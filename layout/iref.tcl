@@ -7,7 +7,7 @@
 #
 # Floor plan (um), the leaves unrotated:
 #
-#   top edge:  VBG, EN, MAG5..0, TC4..0 ports (met5)
+#   top edge:  VBG, EN, RANGE, MAG5..0, TC4..0 ports (met5)
 #   VDD strap (met4) ------------------------------------------------
 #   VBG and EN runs (met4) above the leaves
 #   +--------+ L |        | R
@@ -31,7 +31,8 @@
 # leaves; the top adds only wire.
 #
 # The macro's ports, labelled at its edges: IOUT0..3 on the left edge (met3);
-# VBG, EN, MAG5..0, TC4..0 on the top edge (met5); VDD and VSS are their whole
+# VBG, EN, RANGE, MAG5..0, TC4..0 on the top edge (met5; EN and RANGE are
+# the tops of their trunks in the left channel, side by side); VDD and VSS are their whole
 # straps (met4), from the left edge to the right. OTAOUT and G, two ports of
 # the core, are joined here (spice/iref.spice). The abstract (LEF) has each
 # port's labelled metal as its PIN and one obstruction a layer over the rest.
@@ -48,7 +49,7 @@ proc r {layer x0 y0 x1 y1} {
 }
 # A port's label, made a port of the cell for the abstract (LEF), numbered in
 # the schematic's port order (spice/iref.spice, subcircuit iref).
-set order {VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
+set order {VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
     IOUT0 IOUT1 IOUT2 IOUT3}
 proc lab {name layer x0 y0 x1 y1 {use signal}} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -78,7 +79,7 @@ proc vrun {x ya yb} { r metal5 [expr {$x - 0.8}] $ya [expr {$x + 0.8}] $yb }
 # ---- the leaves, and their ports --------------------------------------------
 set um [expr {1.0 / [cif scale out]}]   ;# internal units a micron
 set leaves {core bias magdac tcdac}
-set ports(core)   {VDD VSS EN VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3}
+set ports(core)   {VDD VSS EN RANGE VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3}
 set ports(bias)   {VDD VSS EN ENB VBP VBN VCN VCP}
 set ports(magdac) {VDD VSS VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF}
 set ports(tcdac)  {VDD VSS VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ}
@@ -105,7 +106,7 @@ proc height {leaf} { lassign $::bbox($leaf) x0 y0 x1 y1; expr {$y1 - $y0} }
 
 # ---- placement --------------------------------------------------------------
 set pitch 4.0                     ;# met5 trunks: 1.6 um wide, 2.4 um apart
-set nleft 8                       ;# trunks of the left channel
+set nleft 9                       ;# trunks of the left channel
 set nright 6                      ;# trunks of the right channel
 set edge 8.0                      ;# from the macro's bottom and sides to the leaves
 set lw [expr {max([width bias], [width magdac])}]
@@ -115,7 +116,7 @@ set ycore $edge
 set xcr [expr {$xcore + [width core]}]            ;# the core's right edge
 set chr [expr {$xcr + 4.0}]                       ;# right channel's first slot
 set xtc [expr {$chr + $nright * $pitch + 2.0}]
-# the core's rows (its port tracks) lie 151..179 um above its bottom; magdac
+# the core's rows (its port tracks) lie 151..185 um above its bottom; magdac
 # and tcdac sit above them, bias below
 set rows_top [expr {$ycore + 190.0}]
 set ytop [expr {max($ycore + [height core], $rows_top + [height magdac], $rows_top + [height tcdac])}]
@@ -179,8 +180,9 @@ set nets {
     VBP    {L 3} {core VBP bias VBP}
     VCP    {L 4} {core VCP bias VCP}
     EN     {L 5} {bias EN}
-    VDD    {L 6} {bias VDD magdac VDD}
-    VSS    {L 7} {bias VSS magdac VSS}
+    RANGE  {L 6} {core RANGE}
+    VDD    {L 7} {bias VDD magdac VDD}
+    VSS    {L 8} {bias VSS magdac VSS}
     G      {R 0} {core OTAOUT core G}
     EN     {R 1} {core EN tcdac EN}
     MID    {R 2} {core MID tcdac MID}
@@ -262,6 +264,10 @@ foreach ch {L R} {
 hrun metal4 $y_en $tx(EN,L) $tx(EN,R)
 set thi(EN,L) [expr {$H - 0.8}]
 lab EN metal5 [expr {$tx(EN,L) - 0.8}] [expr {$H - 1.6}] [expr {$tx(EN,L) + 0.8}] $H
+# RANGE: its trunk, beside EN's, from the core's row up to the top edge
+# (met5 all the way, as the code pins' runs), its port there.
+set thi(RANGE,L) [expr {$H - 0.8}]
+lab RANGE metal5 [expr {$tx(RANGE,L) - 0.8}] [expr {$H - 1.6}] [expr {$tx(RANGE,L) + 0.8}] $H
 foreach key [array names tx] {
     vrun $tx($key) [expr {$tlo($key) - 0.8}] [expr {$thi($key) + 0.8}]
 }
