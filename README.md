@@ -229,13 +229,14 @@ transient in the die's session, since reverted); 39f93bb 23.6.
 
 ## Ports
 
-`iref VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 IOUT0 IOUT1 IOUT2 IOUT3`
+`iref VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 IOUT0 IOUT1 IOUT2 IOUT3`
 
 | port | level | note | in the layout (`build/lef/iref.lef`) |
 |---|---|---|---|
 | VDD, VSS | 1.62–1.98 V | one supply | met4 straps 4 µm wide across the top (VDD) and the bottom (VSS), from the left edge to the right |
 | VBG | 1.2 V | the chip bandgap, 5 kΩ output resistance | top edge, met5 |
 | EN | CMOS | high = on; low = every branch off, outputs off, strings cut at their feet | top edge, met5 |
+| RANGE | CMOS, static | low (default) = 20 µA an output; high = 5 µA an output with the same trim codes: three of each output's four quarter units cut at their cascodes, the mirror gate and the loop unchanged | top edge, met5, beside EN |
 | TC4..0 | static | default 16; a higher code makes the current's TC larger | top edge, met5, right |
 | MAG5..0 | static | default 32; a higher code gives more current | top edge, met5, left |
 | IOUT0..3 | 0.3 V .. VDD − 0.5 V | 20 µA sourced each; the tester reads IOUT0 | left edge, met3, 2 µm pitch |
