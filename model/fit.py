@@ -241,7 +241,7 @@ def forced_core(force):
     TOP and its gate VQ on source vqx at 0 V; MID is MIDX."""
     return [".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0",
             "vfx VFX 0 0", "vqx VQX 0 0", "venx ENX 0 0",
-            "xcf VDD 0 ENX VDD 0 0 VDD VFX VQX MIDX GX GX IOX0 IOX1 IOX2 IOX3 core",
+            "xcf VDD 0 ENX 0 VDD 0 0 VDD VFX VQX MIDX GX GX IOX0 IOX1 IOX2 IOX3 core",
             "vio0 IOX0 0 0", "vio1 IOX1 0 0", "vio2 IOX2 0 0", "vio3 IOX3 0 0",
             f"ifrc 0 {TOP} dc {force}",
             "* the disabled OTA's and mirror's nodes float: 1 TOhm to ground at every node",
@@ -408,7 +408,7 @@ def loop_core(vf, k, vbg):
     OTAOUT on G; outputs on IOUT0..3."""
     return ["xb VDD 0 EN ENB VBP VBN VCN VCP bias", f"vfl VFL 0 {vf:.6g}",
             f"bql VQL 0 V = 'V(MIDL) + {k:.6g} * ({vbg:.6g} - V(MIDL))'",
-            "xcl VDD 0 EN VBP VBN VCN VCP VFL VQL MIDL GL GL IOUT0 IOUT1 IOUT2 IOUT3 core"]
+            "xcl VDD 0 EN 0 VBP VBN VCN VCP VFL VQL MIDL GL GL IOUT0 IOUT1 IOUT2 IOUT3 core"]
 
 
 def loop_deck(vf, k, vbg):
@@ -459,7 +459,7 @@ def mirror_deck(r1):
     head = ["* bias and the core in its loop, MID held at 0 V: I1 read at MID",
             ".param tc=16 mag=32", "vvdd VDD 0 1.8", "venctl ENCTL 0 1", "vrngctl RNGCTL 0 0",
             "xb VDD 0 EN ENB VBP VBN VCN VCP bias", "vfm VFM 0 0.4", "vqm VQM 0 0", "vmidm MIDM 0 0",
-            "xcm VDD 0 EN VBP VBN VCN VCP VFM VQM MIDM GM GM IOUT0 IOUT1 IOUT2 IOUT3 core"]
+            "xcm VDD 0 EN 0 VBP VBN VCN VCP VFM VQM MIDM GM GM IOUT0 IOUT1 IOUT2 IOUT3 core"]
     steps = [([f"alter vfm dc={NOMINAL_A * r1.at(t):.6g}", f"option temp={t:.6g}"],
               {f"mi1_{_tkey(t)}": "i(vmidm)", **{f"mo{j}_{_tkey(t)}": f"i(vm{j})" for j in range(4)}})
              for t in FIT_TEMPS]
