@@ -41,6 +41,7 @@ bvf VF 0 V = '0.5 * min(1, max(0, V(VDD)) / 1.45)'
 bvq VQ 0 V = '0.48 * min(1, max(0, V(VDD)) / 1.45)'
 .include $ROOT/build/spice/core.spice
 xb VDD 0 EN ENB VBP VBN VCN VCP bias
+* RANGE (the port after EN) tied low: the 20 uA range of every locked row
 xcore VDD 0 EN 0 VBP VBN VCN VCP VF VQ MID G G IOUT0 IOUT1 IOUT2 IOUT3 core
 vo0 IOUT0 0 0.6
 vo1 IOUT1 0 0.6

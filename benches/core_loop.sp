@@ -40,6 +40,7 @@ rm0 M0 MAG0 1k
 xb VDD 0 EN ENB VBP VBN VCN VCP bias
 xmag VDD 0 VBG EN MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VF magdac
 xtcd VDD 0 VBG MID EN TC4 TC3 TC2 TC1 TC0 VQ tcdac
+* RANGE (the port after EN) tied low: the 20 uA range of every locked row
 xcore VDD 0 EN 0 VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT3 core
 * Tian probe: G is the load side, OTAOUT the driver
 vprb G OTAOUT dc 0 ac 1

@@ -17,6 +17,7 @@ vvf VFS 0 0.5
 rvf VFS VF 20k
 xb VDDB 0 EN ENB VBP VBN VCN VCP bias
 xo VDDO 0 VF TOP OA VBP VBN VCN VCP EN ota
+* the mirror's RANGE (its last port) tied low: the 20 uA range
 xm VDDM 0 G VCP TOP IOUT0 IOUT1 IOUT2 IOUT3 EN 0 mirror
 * Tian probe: x = G (load side), OTA drives OA
 vprb G OA dc 0 ac 1

@@ -8,6 +8,7 @@ vvf VFS 0 0.5
 rvf VFS VF 20k
 xb VDD 0 EN ENB VBP VBN VCN VCP bias
 xo VDD 0 VF TOP G VBP VBN VCN VCP EN ota
+* the mirror's RANGE (its last port) tied low: the 20 uA range
 xm VDD 0 G VCP TOP IOUT0 IOUT1 IOUT2 IOUT3 EN 0 mirror
 vmt TOP TOPR 0
 xrc TOPR 0 0 sky130_fd_pr__res_high_po W=1 L=76 mult=1 m=1

@@ -37,6 +37,7 @@ rm3 M3S MAG3 1k
 rm2 M2S MAG2 1k
 rm1 M1S MAG1 1k
 rm0 M0S MAG0 1k
+* RANGE low (the 20 uA range), through a driver's 1 kOhm
 rrng RANGE 0 1k
 xdut VDD 0 VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0
 + IOUT0 IOUT1 IOUT2 IOUT3 OTAOUT G iref_core

@@ -474,3 +474,13 @@ resolution; the truncation-error control still shortens it at every edge.
 At tt the transient then took about 4.2 minutes, and the figures moved by at
 most 0.37 µs (ramp case 15.31 against 15.28 µs, enable case 14.58 against
 14.95 µs); the peaks agreed within 0.01 µA.
+
+## Range port: the model's fit decks still placed the core without RANGE
+Cause: the core gained a port (RANGE, after EN) for the low-power range, and
+model/fit.py places the core itself in three of its decks (the forced core,
+the loop and the MID-held loop) with the old port list; ngspice refused
+them ("Too few parameters for subcircuit type core"), which the model's
+probe test on the extracted core showed (`make test`, 1 of 237 failed).
+Fix: each of those instances takes RANGE tied low (the 20 µA range, as
+every locked row), as do the block benches that place the core or the
+mirror themselves; the decks that include the fixture drive it from RNGCTL.
