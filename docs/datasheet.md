@@ -25,13 +25,14 @@ run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 
 ## Ports
 
-`iref VDD VSS VBG EN TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 IOUT0 IOUT1 IOUT2 IOUT3`
+`iref VDD VSS VBG EN RANGE TC4 TC3 TC2 TC1 TC0 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 IOUT0 IOUT1 IOUT2 IOUT3`
 
 | port | level | note |
 |---|---|---|
 | VDD, VSS | 1.62–1.98 V | one supply |
 | VBG | 1.2 V | the chip bandgap; the macro draws 0.81 µA from it (extracted, tt) |
 | EN | CMOS | high = on; low = every branch off, outputs off, strings cut at their feet |
+| RANGE | CMOS, static | low (default) = 20 µA an output; high = 5 µA an output with the same trim codes (no second trim); its figures are not yet in this datasheet |
 | TC4..0 | static | default 16; a higher code makes the current's TC larger |
 | MAG5..0 | static | default 32; a higher code gives more current |
 | IOUT0..3 | 0.3 V .. VDD − 0.5 V | 20 µA sourced each; the tester reads IOUT0 |
