@@ -513,3 +513,13 @@ leakage at the default gmin as an upper bound set by the simulator, and the
 bench is unchanged (a smaller gmin found a solution that the transient from
 power-up does not reach). Which of the two gmin solutions is physical at
 0.3 V was not settled.
+
+## Range port: the model's fit decks still placed the core without RANGE
+Cause: the core gained a port (RANGE, after EN) for the low-power range, and
+model/fit.py places the core itself in three of its decks (the forced core,
+the loop and the MID-held loop) with the old port list; ngspice refused
+them ("Too few parameters for subcircuit type core"), which the model's
+probe test on the extracted core showed (`make test`, 1 of 237 failed).
+Fix: each of those instances takes RANGE tied low (the 20 µA range, as
+every locked row), as do the block benches that place the core or the
+mirror themselves; the decks that include the fixture drive it from RNGCTL.
