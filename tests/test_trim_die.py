@@ -258,3 +258,21 @@ def test_a_dc_deck_reads_the_netlist_without_capacitors(die_of):
     assert "die-dc-cells.spice" in (die.workdir / "dcdeck.sp").read_text()
     # the same operating point as the session's reading, sourced positive
     assert values["i(vm0)"] == pytest.approx(die.read(25, 1.8, 16, 32).iout[0], rel=1e-4)
+
+
+def test_an_output_off_at_range_high_is_a_reading_and_at_range_low_a_dead_die(die_of):
+    # supply less outputs 33 uA (the bias ran); IOUT3 at 8.7 pA: at RANGE
+    # high that is the range's own failure, read as it is, so that a row
+    # judges it (|I/5 uA - 1| = 100%); at RANGE low, a dead die as before
+    die = die_of(TOY)
+    values = {"i(vm0)": 5e-6, "i(vm1)": 5e-6, "i(vm2)": 5e-6, "i(vm3)": 8.7e-12,
+              "i(vvdd)": -(15e-6 + 33e-6), "v(vbg)": 1.2}
+    reading = die._reading(values, "stand-in values", 1)
+    assert reading.iout[3] == pytest.approx(8.7e-12)
+    with pytest.raises(DeadDie, match="bias did not start"):
+        die._reading(values, "stand-in values", 0)
+    # the bias part of the guard holds at either range
+    starved = dict(values, **{"i(vvdd)": -(15e-6 + 1e-6)})
+    for rng in (0, 1):
+        with pytest.raises(DeadDie):
+            die._reading(starved, "stand-in values", rng)

@@ -14,8 +14,10 @@ capacitors (dc_netlist), which change no operating point. Transients and
 other decks are runs of their own, on the whole netlist.
 
 Guards (design review R12), by count, never by time:
-  - every reading: supply current less the four outputs >= 3 uA and each
-    output >= 1 uA, else the bias did not start (DeadDie);
+  - every reading: supply current less the four outputs >= 3 uA, and at
+    RANGE low each output >= 1 uA, else the bias did not start (DeadDie);
+    at RANGE high (a die already powered up at RANGE low) an output that
+    is off is the range's failure, measured as its current, not a dead die;
   - once a die, before its first reading: a transient with VDD ramped from
     0 V to the reading's supply in 10 us (EN high; VBG rising with VDD
     behind its rbg, as the fixture's bandgap does, never at vbg while VDD
@@ -344,12 +346,13 @@ class SimulatedDie:
             raise ValueError(f"range {rng!r} is neither 0 (20 uA) nor 1 (5 uA)")
         return int(rng)
 
-    def _reading(self, values, where):
-        """A Reading from the printed values, with the bias check."""
+    def _reading(self, values, where, rng=0):
+        """A Reading from the printed values, with the bias check (the
+        outputs' part of it at RANGE low only)."""
         *iout, ivdd, vpin = self._take(values, _READ, where)
         reading = Reading(tuple(iout), -ivdd, (self.vbg - vpin) / self.rbg)
         bias = reading.isupply - sum(reading.iout)
-        if bias < BIAS_MIN_A or min(reading.iout) < OUTPUT_MIN_A:
+        if bias < BIAS_MIN_A or (rng == 0 and min(reading.iout) < OUTPUT_MIN_A):
             raise DeadDie(f"{where}: bias did not start: supply less outputs {bias:.3g} A "
                           f"(at least {BIAS_MIN_A:g}), outputs "
                           f"{', '.join(f'{i:.3g}' for i in reading.iout)} A (each at least {OUTPUT_MIN_A:g})")
@@ -386,7 +389,7 @@ class SimulatedDie:
         text = session.command([*self._set(vdd, tc, mag, rng), f"option temp={temp_c:.6g}", "op",
                                 "print " + " ".join(_READ + names), "destroy all"])
         values = _values(text)
-        reading = self._reading(values, where)
+        reading = self._reading(values, where, rng)
         if powerup is not None:
             self._first(reading, powerup, where)
         return reading, self._take(values, names, where)
