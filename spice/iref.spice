@@ -38,21 +38,21 @@ xcore VDD VSS EN RANGE VBP VBN VCN VCP VF VQ MID OTAOUT G IOUT0 IOUT1 IOUT2 IOUT
 * capacitors to VSS for the benches that simulate the leaves extracted one by
 * one (signoff/iref.toml): for each net, the ground and coupling capacitance
 * of the top's own metal in Magic's hierarchical extraction of the drawn macro
-* (capacitance only, the drawn top of commit 53c9e25),
-* rounded up. The leaves' own wiring is in their extractions; the flat
+* (capacitance only, the drawn top of commit 5383384, with RANGE),
+* rounded up to the next fF. The leaves' own wiring is in their extractions; the flat
 * extraction of the whole macro (signoff/macro.toml) needs none of these.
-cw_vf   VF     VSS 13f
+cw_vf   VF     VSS 14f
 cw_vq   VQ     VSS 9f
 cw_mid  MID    VSS 9f
-cw_vbp  VBP    VSS 18f
+cw_vbp  VBP    VSS 19f
 cw_vbn  VBN    VSS 17f
 cw_vcn  VCN    VSS 17f
-cw_vcp  VCP    VSS 19f
-cw_en   EN     VSS 125f
-* RANGE's run (the core's row, its trunk and the top-edge pad): an estimate
-* from its length (about 0.3 mm of met5 and met3), not yet from an extraction
-cw_rng  RANGE  VSS 30f
-cw_vbg  VBG    VSS 56f
+cw_vcp  VCP    VSS 21f
+cw_en   EN     VSS 126f
+* RANGE's run (the core's row, its trunk beside EN's and the top-edge pad):
+* 11.5 fF to ground, 20.2 to VDD and 19.9 to EN's trunk
+cw_rng  RANGE  VSS 54f
+cw_vbg  VBG    VSS 57f
 * the top's wire from the core's OTAOUT row round to its G row (the mirror's
 * gate side, where the stability bench keeps it)
 cw_g    G      VSS 5f
