@@ -284,17 +284,18 @@ def write_rows(path, rows):
     path.write_text("\n".join([",".join(HEADER)] + [format_row(r) for r in rows]) + "\n")
 
 
-@pytest.mark.parametrize("order", ["A", "B"])
-def test_cli_walks_a_die_to_its_codes(tmp_path, order):
-    curves = Curves(13.3, -40e-6, i0=19.3e-6)
-    record, codes_file = tmp_path / "record.csv", tmp_path / "codes.txt"
+def walk_cli(order, record, codes_file, curves, *options):
+    """The tester's loop on the production command: from an empty record,
+    take each reading asked for from the stand-in curves and write it, until
+    the command prints the codes (or 20 steps); no codes file until then.
+    Returns the last run's result."""
     write_rows(record, [])
     rows = []
     for _ in range(20):
-        result = trim_next("--order", order, record, "--codes", codes_file)
+        result = trim_next("--order", order, record, "--codes", codes_file, *options)
         assert result.returncode == 0 and result.stderr == ""
         if not result.stdout.startswith("read "):
-            break
+            return result
         assert not codes_file.exists()
         fields = dict(f.split("=") for f in result.stdout.split()[1:])
         request = Request(int(fields["insertion"]), float(fields["temp_c"]), float(fields["vdd"]),
@@ -302,6 +303,14 @@ def test_cli_walks_a_die_to_its_codes(tmp_path, order):
         rows.append(Row("die7", request.insertion, request.temp_c, request.vdd, request.tc,
                         request.mag, curves.read(request)))
         write_rows(record, rows)
+    return result
+
+
+@pytest.mark.parametrize("order", ["A", "B"])
+def test_cli_walks_a_die_to_its_codes(tmp_path, order):
+    curves = Curves(13.3, -40e-6, i0=19.3e-6)
+    record, codes_file = tmp_path / "record.csv", tmp_path / "codes.txt"
+    result = walk_cli(order, record, codes_file, curves)
     expected = curves.nearest_mag(13)
     assert result.stdout.splitlines() == ["tc_code = 13", f"mag_code = {expected}", "tc_clamped = 0"]
     written = codes_file.read_text().splitlines()

@@ -11,8 +11,8 @@ import math
 
 import pytest
 
-from test_trim_procedure import Curves, trim_next, write_rows
-from trim.procedure import RecordError, Request, Row, choose_tc, next_step, procedure, run_trim
+from test_trim_procedure import Curves, trim_next, walk_cli, write_rows
+from trim.procedure import RecordError, choose_tc, next_step, procedure, run_trim
 
 
 def trim_to(curves, order, target_ppm):
@@ -115,19 +115,7 @@ def test_a_record_replays_only_with_its_own_target(order):
 def test_cli_walks_a_die_to_its_codes_with_a_target(tmp_path, order):
     curves = Curves(13.3, -10e-6, i0=19.3e-6)
     record, codes_file = tmp_path / "record.csv", tmp_path / "codes.txt"
-    write_rows(record, [])
-    rows = []
-    for _ in range(20):
-        result = trim_next("--order", order, record, "--codes", codes_file, "--target-slope", "-80")
-        assert result.returncode == 0 and result.stderr == ""
-        if not result.stdout.startswith("read "):
-            break
-        fields = dict(f.split("=") for f in result.stdout.split()[1:])
-        request = Request(int(fields["insertion"]), float(fields["temp_c"]), float(fields["vdd"]),
-                          int(fields["tc"]), int(fields["mag"]))
-        rows.append(Row("die7", request.insertion, request.temp_c, request.vdd, request.tc,
-                        request.mag, curves.read(request)))
-        write_rows(record, rows)
+    result = walk_cli(order, record, codes_file, curves, "--target-slope", "-80")
     expected = curves.nearest_mag(21)
     assert result.stdout.splitlines() == ["tc_code = 21", f"mag_code = {expected}", "tc_clamped = 0"]
     assert "tc_zero = 21.3000" in codes_file.read_text()
