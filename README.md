@@ -206,8 +206,9 @@ transient in the die's session, since reverted); 39f93bb 23.6.
   (`signoff/pending`), which CI prints.
 - ngspice 45 and xschem 3.4 with the sky130A kit under `$PDK_ROOT`
   (`/opt/pdk`), Magic 8.3 (the drawing of every block, its DRC, extraction and the LEF), netgen
-  (LVS) and KLayout (the kit's DRC deck and the layout picture), as this
-  kind of machine ships them.
+  (LVS), KLayout (the kit's DRC deck and the layout picture) and Icarus
+  Verilog (`iverilog`, which reads the SystemVerilog view in the tests), as
+  this kind of machine ships them.
 - Python 3.11 with the packages of `requirements.txt` (pinned), GNU make.
 
 ## Make targets

@@ -32,7 +32,7 @@ run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 | VDD, VSS | 1.62–1.98 V | one supply |
 | VBG | 1.2 V | the chip bandgap; the macro draws 0.81 µA from it (extracted, tt) |
 | EN | CMOS | high = on; low = every branch off, outputs off, strings cut at their feet |
-| RANGE | CMOS, static | low (default) = 20 µA an output; high = 5 µA an output with the same trim codes (no second trim); its figures are not yet in this datasheet |
+| RANGE | CMOS, static | low (default) = 20 µA an output; high = 5 µA an output with the same trim codes (no second trim); see "Low-power range" |
 | TC4..0 | static | default 16; a higher code makes the current's TC larger |
 | MAG5..0 | static | default 32; a higher code gives more current |
 | IOUT0..3 | 0.3 V .. VDD − 0.5 V | 20 µA sourced each; the tester reads IOUT0 |
@@ -250,9 +250,18 @@ outputs on the left edge (met3, 2 µm pitch), VDD and VSS are the whole straps
 
 ## Layout (extracted core)
 
-The core (OTA, rcomp and mirror) is one cell drawn by `layout/core.tcl`:
-1.0671·10⁵ µm², DRC zero (Magic and the kit's KLayout deck), LVS match,
-137 devices a finger (`signoff run signoff/core.toml`).
+The core (OTA, rcomp, mirror and the range switch) is one cell drawn by
+`layout/core.tcl`: 214.00 × 504.65 µm, 1.0800·10⁵ µm², DRC zero (Magic and
+the kit's KLayout deck), LVS match, "80 devices and 17 ports match" in
+signoff's report (`signoff run signoff/core.toml` at commit 91eadba, run
+here before the CI run). The mirror's array is as before (five units of
+eight 70/14 fingers, common centroid, a dummy at each row end); each output
+unit's four finger pairs, one a row, now have drain buses of their own, each
+riser going up to its own 15/0.5 cascode finger, so that every output is
+four quarter units; the pass unit keeps its four-finger cascode. The range
+switch (`rangesw`, drawn in `layout/mirror.tcl`: inverter 1/0.15 and
+2/0.15 µm, transmission gate 1/0.5 and 2/0.5 µm, pull-up 1/0.5 µm) sits at
+the core's bottom right, outside the mirror's n-well, since it needs NMOS.
 
 ![The drawn core](core_layout.png)
 
@@ -437,27 +446,27 @@ Simulated with all four leaves extracted from their layouts (capacitance
 only) and the top's wiring as the lumped capacitors of `spice/iref.spice`,
 each die trimmed by the production procedure first (TC / MAG 15 / 32 at
 tt, 19 / 50 at ss_cold, 12 / 9 at ff_hot), at the corner's own supply and
-temperature: `make integrator` at commit b824c51 (2026-12-25), which runs
+temperature: `make integrator` at commit 0409c92 (2026-12-25, with RANGE), which runs
 each bench by `signoff sim signoff/iref.toml BENCH --corner C` and writes
 `docs/runs/integrator.md` with every printed value. No row reads these
 benches, so `signoff run` and CI do not run them. Area, outline and the
 pin table are in "Layout (the whole macro)"; the chip-level netlist view is
-`views/iref.sv` (a `(* blackbox *)` module, RANGE already after EN, checked
+`views/iref.sv` (a `(* blackbox *)` module, RANGE after EN, checked
 against `.subckt iref` and the LEF by `tests/test_views.py`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PSRR of IOUT0 at 10 Hz / 1 kHz / 100 kHz / 1 MHz / 10 MHz / 100 MHz (dB re 1/V) | −70.7 / −49.6 / −15.0 / −24.0 / −3.1 / +8.8 | | |
-| IOUT0 noise density at 10 Hz / 1 kHz / 100 kHz / 10 MHz | 40.7 / 7.69 / 5.09 / 2.30 pA/√Hz | | |
-| IOUT0 noise, 10 Hz – 1 MHz / 10 Hz – 100 MHz | 3.47 / 21.6 nA rms | | |
-| supply current less the four outputs (isupply) | 33.4 µA | 29.8 µA | 38.6 µA |
+| PSRR of IOUT0 at 10 Hz / 1 kHz / 100 kHz / 1 MHz / 10 MHz / 100 MHz (dB re 1/V) | −70.7 / −49.6 / −15.1 / −21.9 / −1.9 / +9.7 | | |
+| IOUT0 noise density at 10 Hz / 1 kHz / 100 kHz / 10 MHz | 40.7 / 7.69 / 5.11 / 2.18 pA/√Hz | | |
+| IOUT0 noise, 10 Hz – 1 MHz / 10 Hz – 100 MHz | 3.48 / 21.4 nA rms | | |
+| supply current less the four outputs (isupply), RANGE low / high | 33.4 / 33.4 µA | 29.8 / 29.8 µA | 38.6 / 38.7 µA |
 | VBG pin load, running | 0.81 µA | 0.74 µA | 0.91 µA |
-| EN low: VDD current, outputs held at 0.9, 0.3 or VDD − 0.5 V | 2.04–2.08 nA | 0.27–0.30 nA | 262.4 nA |
-| EN low: each output's leakage, worst of the four and of the three voltages | 19.7 pA | 15.2 pA | 34.6 pA |
+| EN low: VDD current, outputs held at 0.9, 0.3 or VDD − 0.5 V | 2.05–2.09 nA | 0.28–0.31 nA | 262.5–262.6 nA |
+| EN low: each output's leakage, worst of the four and of the three voltages | 19.7 pA | 15.2 pA | 59.3 pA |
 | EN low: VBG pin load | 0.23 nA | 0.30 nA | 0.29 nA |
 | output resistance at 0.9 V, each of IOUT0..3 | 103.1 MΩ | | |
 | IOUT0 settling after MAG 32 → 33 / 33 → 32 (step ±137.2 nA) | 6.44 / 6.50 µs | | |
-| input capacitance at 1 MHz: EN | 246 fF | | |
+| input capacitance at 1 MHz: EN / RANGE | 251 / 97 fF | | |
 | TC4 / TC3 / TC2 / TC1 / TC0 | 55 / 77 / 88 / 113 / 151 fF | | |
 | MAG5 / MAG4 / MAG3 / MAG2 / MAG1 / MAG0 | 49 / 50 / 57 / 71 / 100 / 153 fF | | |
 
@@ -466,33 +475,34 @@ from an AC run with 1 V on VDD, IOUT0 into its consumer (−70.7 dB is
 0.029 %/V); the code and enable drivers follow VDD as gates on that supply
 do, and the bench's bandgap is flat on VDD, so the chip bandgap's own
 rejection is not in it. Near 100 kHz 1 mV of ripple moves IOUT0 by about
-3.5 nA; at 100 MHz by about 55 nA. The noise is `.noise` of the whole
+3.5 nA; at 100 MHz by about 61 nA. The noise is `.noise` of the whole
 macro with IOUT0 into its consumer (its noise included), integrated from
-the spectrum (ngspice's own total over 10 Hz – 100 MHz: 21.56 nA rms).
+the spectrum (ngspice's own total over 10 Hz – 100 MHz: 21.41 nA rms).
 The EN-low currents are operating points with the outputs held by sources;
 an output's leakage is what it sources into its source. At tt that leakage
 is of the size of ngspice's gmin (1e-12 S across each junction), so it is
 an upper bound set by the simulator: a rerun of the tt deck by hand with
 gmin 1e-15 gave 0.03 pA an output at 0.9 V (`docs/failures.md`, enoff
 bench, which also records the other operating point that gmin found at
-0.3 V). Output resistance
+0.3 V; which of the two is physical is not settled, and it stands on the
+pending list as `enoff-second-state`). Output resistance
 is −1/Re(i) of an AC run at 1 Hz with 1 V on one output's held source at a
 time, the others at 0.9 V. Settling is from the code edge (every differing
 bit at once, 1 ns edges) until IOUT0 last lies outside 10% of the step's
 size about its final value, both directions; the transient's largest
 step, 50 ns, is its resolution. IOUT0's largest departure from its final
-value is 138.1 / 138.0 nA, the step and under 1 nA more: a kick of 0.9 /
-0.8 nA against the step's direction within 3 ns of the code edge, and no
-overshoot past the final value. Input capacitance
+value is 138.8 / 138.5 nA, the step and under 2 nA more, and no
+overshoot past the final value (the earlier run, b824c51, before RANGE, saw
+a kick of under 1 nA against the step's direction within 3 ns of the code
+edge). Input capacitance
 is C = −Im(i)/(2π f) at 1 MHz with the pin's driver removed and an AC
-source of its own on it, at its static level; RANGE is not in this run
-(the netlist has no RANGE port yet: the bench skips it with a note). The
+source of its own on it, at its static level. The
 EN-low VDD current at ff_hot is two orders above tt's; where it flows was
 not traced in this run.
 
-![IOUT0 PSRR against frequency, tt, trimmed, all four leaves extracted (make integrator, b824c51)](psrr.png)
+![IOUT0 PSRR against frequency, tt, trimmed, all four leaves extracted (make integrator, 0409c92)](psrr.png)
 
-![IOUT0 current noise density against frequency, tt, trimmed, all four leaves extracted (make integrator, b824c51)](noise.png)
+![IOUT0 current noise density against frequency, tt, trimmed, all four leaves extracted (make integrator, 0409c92)](noise.png)
 
 ## Pictures
 
@@ -500,9 +510,9 @@ Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
 8dbb902 (2026-12-25, all four leaves extracted), and by `docs/plot_layout.py` from `build/layout/core.gds`
-(commit 851d3c2), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
+(commit 0409c92, with the range's quarter units and switch), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
 (magdac_layout, commit 334a810), `build/layout/tcdac.gds` (commit 65ad6d8) and
-`build/layout/iref.gds` (iref_layout, the whole macro, commit 53c9e25).
+`build/layout/iref.gds` (iref_layout, the whole macro, commit 0409c92, with RANGE).
 
 ## Trim procedure
 
@@ -556,7 +566,9 @@ code, 1.22 ppm/K² at the specification's code 15 (which gives 79.2 ppm/°C)
 and 1.34 at code 22, so it is taken at the code that the target itself
 picks (`docs/failures.md`). The parabola alone would give 42.0 ppm/°C there.
 
-`make trim-target` at commit f1beca2 (`docs/runs/trim-target.md`): one
+`make trim-target` at commit f1beca2, before the RANGE port went in (`docs/runs/trim-target.md`; at RANGE low the
+trimmed bench gave the same codes and errors at tt, ss_cold and ff_hot after
+it, and box TCs within 0.002 ppm/°C, in runs made while the range was designed): one
 **transistor** die a corner (all four leaves extracted from their layouts,
 capacitance only; no mismatch) and the **model**'s 1000 dies a corner
 (model_yield's draws of process and mismatch, the tester's noise and ±1 °C,
