@@ -3,8 +3,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/core.tcl
 # It writes core.gds and the .mag files there (never committed).
 #
-# Floorplan (um): the OTA at the bottom left, rcomp beside it and the range
-# switch (cell rangesw, layout/mirror.tcl) at the bottom right, the mirror
+# Floorplan (um): the OTA at the bottom left, rcomp beside it, the range
+# switch (cell rangesw, layout/mirror.tcl) above rcomp at the right, the mirror
 # array above them, and between them a routing channel of straight met3
 # tracks, one a net. Each part's pin pads (met2, on the edge that faces the
 # channel) rise or drop to their net's track on a straight met4 stub with a
@@ -67,7 +67,11 @@ load core
 snap internal
 set ota_at   {0 0}
 set rcomp_at {134 0}
-set rsw_at   {180 0}       ;# its VSS pad on the VSS run along the bottom
+# The range switch sits above rcomp's row, clear of it, at the right edge:
+# rcomp's row grows to the right with its segment count, and a switch
+# beside it at the bottom left it no room (docs/failures.md). Its VSS pad
+# drops to the VSS run along the bottom on a met4 strap.
+set rsw_at   {188 20}
 set chan_y0  151.0         ;# first track's centre, 2.4 um above the OTA's top edge
 set pitch    2.0           ;# track pitch; tracks and stubs are 0.8 um wide
 set ntracks  18            ;# the net table's rows below
@@ -173,10 +177,13 @@ core_via3 $xs [expr {$ry0 + 0.8}]
 core_rect metal4 [expr {$xs - 0.8}] [expr {$ry0 + 0.8}] [expr {$xs + 0.8}] $ys
 core_label VSS metal3 [expr {$rx1 - 1.8}] $ry0 [expr {$rx1 - 0.8}] [expr {$ry0 + 1.6}]
 
-# rangesw's VSS pad onto the VSS run (met3) along the bottom.
+# rangesw's VSS pad down to the VSS run (met3) along the bottom: a via
+# stack on the pad, a met4 strap, a via onto the run.
 lassign $pad(rsw,VSS) x0 y0 x1 y1
 set xr [expr {($x0 + $x1) / 2.0}]
-core_rect via2 [expr {$xr - 0.4}] 0.4 [expr {$xr + 0.4}] 1.2
+core_stack $xr [expr {($y0 + $y1) / 2.0}]
+core_rect metal4 [expr {$xr - 0.8}] 0.8 [expr {$xr + 0.8}] [expr {($y0 + $y1) / 2.0}]
+core_via3 $xr 0.8
 
 # ---- write -------------------------------------------------------------------
 select top cell

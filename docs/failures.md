@@ -523,3 +523,18 @@ probe test on the extracted core showed (`make test`, 1 of 237 failed).
 Fix: each of those instances takes RANGE tied low (the 20 µA range, as
 every locked row), as do the block benches that place the core or the
 mirror themselves; the decks that include the fixture drive it from RNGCTL.
+
+## The range switch beside rcomp left the re-segmented rcomp no room
+Cause: the drawn core with RANGE (commit 91eadba) put the range switch
+(`rangesw`) at the bottom right, at x = 180 µm, right of rcomp's row, which
+then ended at 173.7 µm. rcomp's row grows to the right with its segment
+count: drawn in twice the segments (the planted layout fault
+`rcomp_resegmented`, design review T6) it ends at 191.7 µm, over the
+switch, and the clean-clone CI run of commit 4316cb4 could not extract the
+patched core ("the ports VDD and VSS are shorted"), so the fault gave no
+figure. The same run's `ota_inputs_swapped` patch no longer applied: its
+context in `spice/core.spice` had changed with the RANGE port. Fix: the
+switch sits above rcomp's row at (188, 20) µm, its VSS pad taken down to
+the bottom VSS run on a met4 strap; both patches typed out again against
+the new files. `signoff run signoff/core.toml` passes on the product and
+on a copy with `rcomp_resegmented` applied (DRC, LVS, the loop row).
