@@ -30,87 +30,103 @@ and magnitude second (25 °C).
 ## Results
 
 ### The macro (`signoff/iref.toml`)
-The clean-clone CI run of commit 8dbb902 (2026-12-25, 8 cores, 42.3
-minutes): last line `SIGNOFF PASS iref` (spec 18 of 18, faults 4 of 4:
+The clean-clone CI run of commit 72c1905 (2026-12-25, 8 cores, 48.9
+minutes): last line `SIGNOFF PASS iref` (spec 24 of 24, faults 5 of 5:
 `ota_inputs_swapped`, `startup_tied_off`, `tcdac_foot_long`,
-`rcomp_resegmented`). Every transistor row runs with **all four leaves
-extracted** (bias, core, magdac and tcdac, each drawn by its own script in
-`layout/`, Magic's extraction, capacitance only), the drawn top's wiring
-between them as the lumped capacitors of `spice/iref.spice` (taken from
-the top's extraction), at the three sign-off corners and, for the mismatch
-rows, in a 30-sample fixed-seed mismatch run at tt, each die trimmed by the
-production procedure first. The two model rows come from the **model**
-(`model/`), its parameters fitted on that same netlist at each corner. The
-table below is signoff's own (`build/signoff/iref/spec/table.md` of that
-run), pasted as it is, with one column added: what each row ran on. Its
-status column now says "met": every leaf cell has a layout.
+`rcomp_resegmented`, `range_quarter_on_vcs`). The first 21 rows are the
+specification's (the locked file), judged with RANGE low; the last six are
+the project's own rows for the low-power range (RANGE high, 5 µA an output
+with the codes of the one 20 µA trim), in `signoff/iref.toml`. Every
+transistor row runs with **all four leaves extracted** (bias, core, magdac
+and tcdac, each drawn by its own script in `layout/`, Magic's extraction,
+capacitance only), the drawn top's wiring between them as the lumped
+capacitors of `spice/iref.spice` (taken from the top's extraction), at the
+three sign-off corners and, for the mismatch rows, in a 30-sample
+fixed-seed mismatch run at tt, each die trimmed by the production procedure
+first. The two model rows come from the **model** (`model/`), its
+parameters fitted on that same netlist at each corner. The table below is
+signoff's own (`build/signoff/iref/spec/table.md` of that run), pasted as
+it is, with one column added: what each row ran on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run on |
 |---|---|---|---|---|---|---|---|---|
 | Each output after trim, tt, 25 C, 1.8 V | at least 19.4, at most 20.6 | 20.019 | uA | tt | 20.017 | 20.019 | met | all four leaves extracted |
 | Each output after trim, at the corner's own supply and temperature | at least 19.4, at most 20.6 | 20.23 | uA | ss_cold | 19.947 | 20.23 | met | all four leaves extracted |
 | After trim, worst \|Iout/20 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1499 | % | ss_cold | 0.80169 | 1.1499 | met | all four leaves extracted |
-| As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.6333 | % | tt sample 22 | 0.71789 | 1.6333 | met | all four leaves extracted |
-| After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.757 | ppm/C | tt | 86.671 | 91.757 | met | all four leaves extracted |
-| As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 97.463 | ppm/C | tt sample 13 | 85.474 | 97.463 | met | all four leaves extracted |
+| As iout_error, every sample of the fixed-seed mismatch run | at most 3 | 1.7001 | % | tt sample 8 | 0.68599 | 1.7001 | met | all four leaves extracted |
+| After trim, box TC over -40..85 C, worst output and supply | at most 150 | 91.755 | ppm/C | tt | 86.671 | 91.755 | met | all four leaves extracted |
+| As tc_trimmed, every sample of the fixed-seed mismatch run | at most 150 | 98.781 | ppm/C | tt sample 24 | 84.522 | 98.781 | met | all four leaves extracted |
 | Box TC at the default codes, before trim (reported) | no limit | 83.43 | ppm/C | tt | 53.651 | 121.99 | measured (stretch) | all four leaves extracted |
-| Stretch: box TC after trim at typical | at most 100 | 91.757 | ppm/C | tt | 91.757 | 91.757 | met (stretch) | all four leaves extracted |
+| Stretch: box TC after trim at typical | at most 100 | 91.755 | ppm/C | tt | 91.755 | 91.755 | met (stretch) | all four leaves extracted |
 | After trim, \|dI/I\| per volt from 1.62 to 1.98 V, worst output and temperature | at most 1 | 0.10802 | %/V | ss_cold | 0.040164 | 0.10802 | met | all four leaves extracted |
 | Stretch: line regulation | at most 0.3 | 0.10802 | %/V | ss_cold | 0.040164 | 0.10802 | met (stretch) | all four leaves extracted |
-| Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.12734 | % | ss_cold | 0.12734 | 0.12734 | met | all four leaves extracted |
+| Output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.12735 | % | ss_cold | 0.12735 | 0.12735 | met | all four leaves extracted |
 | Largest magnitude-code step, relative to the current | at most 0.8 | 0.70827 | % | tt | 0.70827 | 0.70827 | met | all four leaves extracted |
 | Smallest magnitude-code step (monotonic above 0) | at least 0 | 0.58958 | % | tt | 0.58958 | 0.58958 | met | all four leaves extracted |
-| End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.79 | ppm/C | tt | 14.79 | 14.79 | met | all four leaves extracted |
+| End-point TC change between magnitude codes 0 and 63, TC code held | at most 30 | 14.786 | ppm/C | tt | 14.786 | 14.786 | met | all four leaves extracted |
 | Smallest rise of the 25..85 C TC from one TC code to the next | at least 0 | 9.4925 | ppm/C | ff_hot | 9.4925 | 10.983 | met | all four leaves extracted |
-| VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.375 | uA | tt | 33.375 | 33.375 | met | all four leaves extracted |
-| Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.505 | deg | ss_cold | 71.505 | 74.175 | met | all four leaves extracted |
-| Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.449 | dB | ss_cold | 18.449 | 21.391 | met | all four leaves extracted |
-| From VDD reaching 1.62 V on a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 19.401 | us | ss_cold tramp=1u | 0 | 19.401 | met | all four leaves extracted |
+| VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.376 | uA | tt | 33.376 | 33.376 | met | all four leaves extracted |
+| Phase margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 60 | 71.492 | deg | ss_cold | 71.492 | 74.179 | met | all four leaves extracted |
+| Gain margin of the OTA loop, at the trimmed codes and both magnitude-code ends | at least 10 | 18.549 | dB | ss_cold | 18.549 | 21.415 | met | all four leaves extracted |
+| From VDD reaching 1.62 V on a supply ramp, and from enable, until every output is within 1% of its final value | at most 50 | 19.21 | us | ss_cold tramp=100u | 0 | 19.21 | met | all four leaves extracted |
 | Model: share of 1000 sampled dies within 20 uA +-3% after the trim procedure | at least 99 | 99.5 | % | ff_hot | 99.5 | 100 | met | model, fitted on the four leaves extracted |
-| Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.016044 | % | tt | 0.016044 | 0.016044 | met | model, fitted on the four leaves extracted |
+| Model against transistors: trimmed current, worst point of the grid | at most 0.5 | 0.01606 | % | tt | 0.01606 | 0.01606 | met | model, fitted on the four leaves extracted |
+| RANGE high, after the 20 uA trim: worst \|Iout/5 uA - 1\| over -40..85 C and 1.62..1.98 V | at most 3 | 1.1561 | % | ss_cold | 0.80421 | 1.1561 | met | all four leaves extracted |
+| As iout_low_error, every sample of the fixed-seed mismatch run | at most 3 | 1.8011 | % | tt sample 17 | 0.80693 | 1.8011 | met | all four leaves extracted |
+| RANGE high: output current change from 0.3 V to VDD-0.5 V, each output | at most 1 | 0.1274 | % | ss_cold | 0.1274 | 0.1274 | met | all four leaves extracted |
+| From a RANGE edge while running, both ways, until every output is within 1% of its new value | at most 10 | 8.3266 | us | ss_cold | 6.702 | 8.3266 | met | all four leaves extracted |
+| RANGE high: phase margin of the OTA loop at the trimmed codes | at least 60 | 74.743 | deg | ss_cold | 74.743 | 76.466 | met | all four leaves extracted |
+| RANGE high: VDD current less the four outputs, after trim, 25 C, 1.8 V | at most 80 | 33.376 | uA | tt | 33.376 | 33.376 | met | all four leaves extracted |
 
 `tc_untrimmed` (box TC at the default codes TC 16, MAG 32; reported, no
 limit) at each corner of the same run: 83.4 ppm/°C at tt, **122.0 at
 ss_cold** (the worst), 53.7 at ff_hot; signoff's "Worst" column names tt
 only because the row has no limit. The model's yield at each corner: 100%
-at tt (worst die 1.81%), 100% at ss_cold (1.78%), 99.5% at ff_hot (4.37%;
+at tt (worst die 1.63%), 100% at ss_cold (1.69%), 99.5% at ff_hot (4.39%;
 the five lost dies all trimmed to MAG 0, as at the low-resistor skew
 corners below). The start-up row at each corner (ramps of 1 and 100 µs, EN,
-and VBG 20 µs late; the transient's largest step 200 ns): 15.3 µs at tt,
-19.4 at ss_cold, 19.1 at ff_hot; each output's peak current over those
-cases 20.2–50.6, 22.3–39.7 and 20.2–58.9 µA. The codes the procedure chose:
-TC 15 / MAG 32 at tt, 19 / 50 at ss_cold, 12 / 9 at ff_hot, the same as
-with the three leaves as schematics; the mismatch samples' codes TC 14–16,
-MAG 31–33.
+and VBG 20 µs late; the transient's largest step 200 ns): 15.1 µs at tt,
+19.2 at ss_cold, 19.1 at ff_hot; each output's peak current over those
+cases 20.2–50.1, 22.3–39.3 and 20.2–58.7 µA. The codes the procedure chose:
+TC 15 / MAG 32 at tt, 19 / 50 at ss_cold, 12 / 9 at ff_hot; the mismatch
+samples' codes TC 14–16, MAG 30–33. With RANGE high each output gives
+5.004–5.005 µA at tt, 5.057–5.058 at ss_cold and 4.987 at ff_hot, a
+quarter of its RANGE-low current to four digits; the settling after a
+RANGE edge, rising / falling, is 7.49 / 7.76 µs at tt, 6.70 / 8.33 at
+ss_cold and 6.83 / 6.90 at ff_hot.
 
 The planted faults of the same run, each a patch on a copy: `startup_tied_off`
 (MSU3's gate on VSS) caught by the start-up row (no value from any of its six
 runs); `ota_inputs_swapped` by the phase-margin row (no value); the layout
-slip `rcomp_resegmented` by `iout_error` (5.59% at ss_cold);
-`tcdac_foot_long` by `model_yield` (0% at tt). The two that change a drawn
-leaf, `startup_tied_off` (bias) and `tcdac_foot_long` (tcdac), patch its
-schematic and its layout script alike and redraw it, so the extracted
-netlist that every bench simulates carries them.
+slip `rcomp_resegmented` by `iout_error` (5.59% at ss_cold, MAG clamped at
+63); `tcdac_foot_long` by `model_yield`; `range_quarter_on_vcs` (IOUT3's
+always-on quarter with its cascode on the switched net) by
+`iout_low_error` (99.9999% at tt and ss_cold: IOUT3 gives nothing at RANGE
+high). The three that change a drawn leaf patch its schematic and its
+layout script alike and redraw it, so the extracted netlist that every
+bench simulates carries them; the core's re-segmented rcomp changes the
+layout alone, which LVS cannot see.
 
 ### The drawn macro (`signoff/macro.toml`)
 The whole macro, drawn by `layout/iref.tcl` over the four leaves' GDS: the
 same CI run printed `SIGNOFF PASS macro`. DRC zero (Magic's full rules and
 the kit's KLayout deck), LVS of the flat layout against the whole
-hierarchy's schematic (3460 devices and 19 ports match), its abstract
-`build/lef/iref.lef` true of the layout (size, 19 pins on their own nets,
-all metal under a PIN or OBS). Outline 617.58 × 532.20 µm, area
-3.2868·10⁵ µm² (signoff's figure). Its locked row `macro_iout` (each output
+hierarchy's schematic (3489 devices and 20 ports match), its abstract
+`build/lef/iref.lef` true of the layout (size, 20 pins on their own nets,
+all metal under a PIN or OBS). Outline 621.58 × 534.65 µm, area
+3.3233·10⁵ µm² (signoff's figure). Its locked row `macro_iout` (each output
 after trim, 19.4–20.6 µA) on the macro extracted flat (capacitance only),
 one die a corner trimmed by the production procedure: 20.017–20.019 µA at
 tt (TC 15, MAG 32), 20.224–20.230 µA at ss_cold (19, 50), 19.947–19.949 µA
 at ff_hot (12, 9): the same codes as the macro's benches with the leaves
 extracted one by one, and the same currents to 0.001 µA.
 
-Pins: the codes, EN and VBG on the top edge (met5 pads 1.6 µm square), the
-four outputs on the left edge (met3, 2 µm pitch, y 179.05 to 185.05 µm),
-VDD and VSS the whole met4 straps across the top (y 524.2–528.2 µm) and the
-bottom (y 2.0–6.0 µm), reachable from either side; every position is in the
-datasheet's pin table, read from the LEF by `docs/lef_pins.py`.
+Pins: the codes, EN, RANGE and VBG on the top edge (met5 pads 1.6 µm
+square), the four outputs on the left edge (met3, 2 µm pitch, y 185.05 to
+191.05 µm), VDD and VSS the whole met4 straps across the top (y
+526.65–530.65 µm) and the bottom (y 2.0–6.0 µm), reachable from either
+side; every position is in the datasheet's pin table, read from the LEF by
+`docs/lef_pins.py`.
 
 ![The whole macro: magdac top left, bias bottom left, the core in the middle, tcdac right, the met5 trunks in the channels beside the core](docs/iref_layout.png)
 
@@ -122,8 +138,8 @@ kit's KLayout deck and an LVS match:
 
 | block | script | outline (µm) | area (µm²) | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| core (OTA, mirror, rcomp) | `layout/core.tcl` | 214.00 × 498.65 | 1.0671·10⁵ | `core_phase_margin` ≥ 60° | 72.67° | 71.36° | 72.42° |
-| bias | `layout/bias.tcl` | 179.56 × 66.82 | 11997 | `bias_startup` ≤ 50 µs | 5.70 µs | 6.04 µs | 10.6 µs |
+| core (OTA, mirror with the range switch, rcomp) | `layout/core.tcl` | 214.00 × 504.65 | 1.0800·10⁵ | `core_phase_margin` ≥ 60° | 72.67° | 71.34° | 72.42° |
+| bias | `layout/bias.tcl` | 179.56 × 66.82 | 11997 | `bias_startup` ≤ 50 µs | 5.68 µs | 6.06 µs | 10.6 µs |
 | magdac | `layout/magdac.tcl` | 192.10 × 312.20 | 59974 | `magdac_step_max` ≤ 0.8% | 0.6997% | 0.6997% | 0.6996% |
 | tcdac | `layout/tcdac.tcl` | 127.48 × 224.75 | 28650 | `tcdac_monotonic` ≥ 0 mV | 2.025 mV | 2.318 mV | 1.846 mV |
 
@@ -160,8 +176,11 @@ specification that fails at its corners):
   ones has no room left at its ends (`docs/attempts/tc-window-skew.md`);
 - `model-yield-skew`: the model's yield at sf and fs with low resistors is
   98.7% (`make model-skew`, `docs/runs/model-skew.md`; not sign-off corners);
-- `ci-time`: CI takes 42.3 minutes against the specification's aim of 30
-  (below).
+- `ci-time`: CI takes 48.9 minutes against the specification's aim of 30
+  (below);
+- `enoff-second-state`: with EN low and the outputs at 0.3 V, a smaller
+  gmin than ngspice's default found a second operating point that draws
+  15.6 µA; which one is physical is not settled (`docs/failures.md`).
 
 ## Set-up
 
@@ -177,11 +196,15 @@ must read `SIGNOFF PASS`).
 `.ci/run` runs `make test` (which draws and extracts the core), draws every
 block (`make layout`: the four leaves, then the macro's top and its LEF) and
 then `signoff run` on each of the six configurations in `signoff/`. The
-whole of CI took **42.3 minutes** (2539 s) on 8 cores in the clean-clone run
-of commit 8dbb902 (2026-12-25), with all four leaves extracted in every
-bench, **over the specification's aim of 30 minutes**: tests 52 s, the
-macro's spec 1534 s and its four faults 596 s, the drawn macro's spec 149 s,
-and the layouts with the other five configurations' checks about 208 s.
+whole of CI took **48.9 minutes** (2931 s) on 8 cores in the clean-clone run
+of commit 72c1905 (2026-12-25), with all four leaves extracted in every
+bench, **over the specification's aim of 30 minutes**: tests 50 s, the
+macro's spec 1644 s and its five faults 862 s, the drawn macro's spec 176 s,
+and the layouts with the other five configurations' checks about 200 s.
+The low-power range added six rows to the macro's spec: 21 more operating
+points a die in the trimmed bench's 33 dies, four sweeps, one loop a
+corner, and the isupply transient, now 400 µs and run at all three corners;
+and one fault (the run of commit 8dbb902, before the range: 42.3 minutes).
 The item stands in `signoff/pending` as `ci-time`, its attempts in `docs/attempts/ci-time.md`. The cause: the extracted
 strings carry about 11 000 coupling capacitors (magdac 9618), which fill the
 circuit matrix, so each factorisation took ten times as long as with the

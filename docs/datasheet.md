@@ -10,7 +10,7 @@ row of the macro's sign-off; the drawn macro's own row on the whole macro
 extracted flat), **schematic** (block benches on leaf schematics) or
 **model** (`model/`, fitted from the extracted netlist). Unless a line says
 otherwise the run is `signoff run signoff/iref.toml` in the clean-clone CI
-run of commit 8dbb902 (2026-12-25); each bench's printed values are in its
+run of commit 72c1905 (2026-12-25); each bench's printed values are in its
 run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 
 ## Conditions
@@ -48,29 +48,76 @@ run folder (`build/signoff/iref/spec/BENCH/CORNER/command.log`).
 | box TC at the default codes (TC 16, MAG 32) | 83.4 ppm/°C | 122.0 ppm/°C | 53.7 ppm/°C | reported |
 | line regulation, worst output and temperature | 0.046 %/V | 0.108 %/V | 0.040 %/V | ≤ 1 %/V (stretch ≤ 0.3) |
 | output change, 0.3 V to VDD − 0.5 V (18 points, the last at VDD − 0.5 V) | | 0.127% | | ≤ 1% at ss_cold |
-| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 73.2° / 19.4 dB | 71.5° / 18.4 dB | 73.8° / 20.2 dB | ≥ 60° / ≥ 10 dB |
-| start-up from VDD reaching 1.62 V on a supply ramp (1 µs, 100 µs), from EN, and from VBG arriving 20 µs after EN, worst | 15.3 µs | 19.4 µs | 19.1 µs | ≤ 50 µs |
-| each output's peak current over those start-up cases | 20.2–50.6 µA | 22.3–39.7 µA | 20.2–58.9 µA | reported |
+| phase margin / gain margin, trimmed codes and MAG 0, 63 (worst) | 73.2° / 19.4 dB | 71.5° / 18.5 dB | 73.8° / 20.2 dB | ≥ 60° / ≥ 10 dB |
+| start-up from VDD reaching 1.62 V on a supply ramp (1 µs, 100 µs), from EN, and from VBG arriving 20 µs after EN, worst | 15.1 µs | 19.2 µs | 19.1 µs | ≤ 50 µs |
+| each output's peak current over those start-up cases | 20.2–50.1 µA | 22.3–39.3 µA | 20.2–58.7 µA | reported |
 | supply current less the four outputs | 33.4 µA | | | ≤ 80 µA at tt |
 
 Start-up with the chip's bandgap late (EN high, VBG arriving 20 µs later):
 with nothing to regulate to, the outputs pulse until VBG arrives (first
 peaks 43, 28 and 56 µA at tt, ss_cold and ff_hot, in the run of commit
-2854f57 that `docs/failures.md` records), then settle in 14.6 µs at tt,
-16.1–16.2 at ss_cold and 12.8–12.9 at ff_hot from VBG's ready edge (this
+2854f57 that `docs/failures.md` records), then settle in 14.8 µs at tt,
+16.1 at ss_cold and 12.7–12.9 at ff_hot from VBG's ready edge (this
 run; the transient's largest step 200 ns). A consumer that must not see
 those pulses holds EN low until the bandgap is ready.
 
 Mismatch, 30 fixed-seed samples at tt, each trimmed by the procedure
-(extracted): worst error 1.63% (sample 22; the best 0.72%), worst trimmed
-box TC 97.5 ppm/°C; trimmed TC codes 14–16 and MAG codes 31–33.
+(extracted): worst error 1.70% (sample 8; the best 0.69%), worst trimmed
+box TC 98.8 ppm/°C; trimmed TC codes 14–16 and MAG codes 30–33. The
+samples differ from those of the run before RANGE (worst 1.63%): each
+output's quarter units are devices of their own now, so each draws its own
+mismatch.
 
 ![Error after trim of the 30 mismatch samples](mc_histogram.png)
 
 The drawn core's own loop (`signoff run signoff/core.toml`, extracted, its
-locked row of at least 60°, bias and the strings its schematic fixtures): 72.7° at tt, 71.4° at ss_cold, 72.4° at ff_hot.
+locked row of at least 60°, bias and the strings its schematic fixtures): 72.7° at tt, 71.3° at ss_cold, 72.4° at ff_hot.
 
 ![IOUT0 after trim against temperature at the three corners](trimmed_curve.png)
+
+## Low-power range (RANGE high, extracted)
+
+RANGE high gives 5 µA on each output, a quarter of the 20 µA range, with the
+codes of the one production trim (done at RANGE low; no second trim).
+Each output unit of the mirror is four quarter units, one drain-sharing
+finger pair (140/14 µm, two fingers) of the common-centroid array each,
+one pair a row, each with its own drain net and its own cascode finger
+(15/0.5 µm). The row-1 quarter of each output keeps its cascode on VCP;
+the other twelve quarters have their cascodes on VCS, which the range
+switch (cell `rangesw` in the core: an inverter, a transmission gate from
+VCP and a pull-up) holds at VCP with RANGE low and at VDD with RANGE high.
+The four always-on quarters sit in one of the array's two centre rows, so a
+vertical gradient moves them alike. Every quarter's gate stays on G, so G's
+capacitance (the loop's dominant pole) and the pass unit are as they were:
+the loop does not move. Every row of the specification is signed off with
+RANGE low; the rows below are the project's own (`signoff/iref.toml`),
+from `signoff run signoff/iref.toml` in the clean-clone CI run of
+commit 72c1905 (the trimmed, compliance, stability and isupply benches;
+isupply's one transient steps RANGE up at 200 µs and down at 300 µs).
+
+| figure | tt | ss_cold | ff_hot | limit (own row) |
+|---|---|---|---|---|
+| each output, at the corner's own supply and temperature | 5.004–5.005 µA | 5.057–5.058 µA | 4.987 µA | |
+| its ratio to the same output at RANGE low | 0.2500 | 0.2500 | 0.2500 | |
+| worst \|Iout/5 µA − 1\| over −40..85 °C, 1.62..1.98 V, four outputs (`iout_low_error`) | 1.14% | 1.16% | 0.80% | ≤ 3% |
+| the same, 30 fixed-seed mismatch samples at tt (`iout_low_error_mc`) | 1.80% (sample 17; the best 0.81%) | | | ≤ 3% |
+| output change, 0.3 V to VDD − 0.5 V (`compliance_low`) | | 0.127% | | ≤ 1% at ss_cold |
+| settling after RANGE rises / falls, to within 1% of the new value (`range_settle`) | 7.49 / 7.76 µs | 6.70 / 8.33 µs | 6.83 / 6.90 µs | ≤ 10 µs |
+| phase margin / gain margin of the loop, trimmed codes (`phase_margin_low`) | 76.3° / 21.9 dB | 74.7° / 20.4 dB | 76.5° / 22.8 dB | ≥ 60° |
+| supply current less the four outputs (`supply_current_low`) | 33.4 µA | 29.8 µA | 38.7 µA | ≤ 80 µA at tt |
+
+The settling after a RANGE edge comes from the loop, not from the switch:
+when the twelve switched quarters are cut or joined, their drains swing
+and couple into G (about +38 / −32 mV at ff_hot, in a transient run while the range was
+designed, not kept), and the loop takes some microseconds to bring G back. The
+supply current does not fall with the range: the outputs' own current is
+what the range cuts, and the bias, OTA and strings draw the same.
+
+The planted fault of the range, `range_quarter_on_vcs` (IOUT3's always-on
+quarter with its cascode on VCS, in the schematic and the layout alike, so
+LVS still matches), is caught by `iout_low_error`: 99.9999% at tt and ss_cold (IOUT3 gives
+nothing at RANGE high), while the same die's 20 µA rows read as the
+product's (error 1.14% at tt).
 
 ## Trim
 
@@ -138,7 +185,7 @@ default solver):
 | density at 10 Hz | 40.8 pA/√Hz | 35.5 pA/√Hz | 48.6 pA/√Hz |
 | density at 1 kHz | 7.7 pA/√Hz | 6.9 pA/√Hz | 8.9 pA/√Hz |
 | density at 100 kHz | 5.1 pA/√Hz | 4.5 pA/√Hz | 5.9 pA/√Hz |
-| integral 10 Hz – 1 MHz | 3.47 nA rms | 3.18 nA rms | 3.89 nA rms |
+| integral 10 Hz – 1 MHz | 3.49 nA rms | 3.19 nA rms | 3.90 nA rms |
 | tester's reading noise, 10 Hz – 1 kHz, relative to 20 µA | 18 ppm | 18 ppm | 18 ppm |
 
 ## Model
@@ -155,20 +202,20 @@ never from the die it is compared with.
 
 | figure | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| model against transistors, die trimmed by the procedure (TC 15, MAG 32), worst point of the grid (model_check) | 0.0160% (0 °C, 1.98 V) | | | ≤ 0.5% |
+| model against transistors, die trimmed by the procedure (TC 15, MAG 32), worst point of the grid (model_check) | 0.0161% (0 °C, 1.98 V) | | | ≤ 0.5% |
 | the same at the code ends TC 0, 31 × MAG 0, 63 (`error_ends_pct`) | 0.0276% (TC 31, MAG 63, 85 °C) | | | reported |
 | yield of 1000 dies after the procedure, tester with noise and ±1 °C (model_yield) | 100% | 100% | 99.5% | ≥ 99% |
 | the same with an ideal tester | 100% | 100% | 99.5% | |
-| worst error of the 1000 dies / 99th percentile | 1.81% / 1.63% | 1.78% / 1.63% | 4.37% / 2.42% | ≤ 3% |
+| worst error of the 1000 dies / 99th percentile | 1.63% / 1.56% | 1.69% / 1.57% | 4.39% / 2.38% | ≤ 3% |
 | dies lost with a clamped TC code | 0 | 0 | 0 | |
 
 A die draws process (the kit's statistics, shared by the die: the nfet's
 Vth 6 mV and Kn, the res_high_po sheet 3.5% and heads) about the corner's
 fit, and mismatch: the strings' units with the kit's head and body terms
 (one unit's sigma 2.93% in magdac, 0.92% in tcdac at tt), R1's body 0.29%
-and head 2.23% apart, the triode's Vth 0.44 mV and Kn 0.08%, the OTA's
-offset 726 / 731 / 725 µV at −40 / 25 / 85 °C and an output's ratio to
-IOUT0 0.16% (the last three from 30 fixed-seed mismatch runs of the
+and head 2.23% apart, the triode's Vth 0.30 mV and Kn 0.05%, the OTA's
+offset 671 / 679 / 672 µV at −40 / 25 / 85 °C and an output's ratio to
+IOUT0 0.14% (the last three from 30 fixed-seed mismatch runs of the
 netlist). At ff_hot, with the resistors at the kit's low extreme, the five
 lost dies are all trimmed to MAG 0, the bottom of the magnitude range; the
 skew corners with low resistors lose 13 dies of 1000 the same way (`make
@@ -183,68 +230,75 @@ triode's Vth 0.604 V, α 0.357 mV/°C, slope factor 1.46.
 The macro `iref` is one cell drawn by `layout/iref.tcl`, which places the four
 drawn leaves as they are and wires the nets between them from one net table
 (`signoff run signoff/macro.toml` in the clean-clone CI run of commit
-8dbb902, `SIGNOFF PASS macro`, as at 53c9e25: DRC zero in Magic's full
+72c1905, `SIGNOFF PASS macro`: DRC zero in Magic's full
 rules and the kit's KLayout deck, LVS of the flat layout against the whole
-hierarchy's schematic: 3460 devices and 19 ports match; its LEF abstract true
-of the layout: size, 19 pins on their own nets, all metal under a PIN or OBS).
+hierarchy's schematic: 3489 devices and 20 ports match; its LEF abstract true
+of the layout: size, 20 pins on their own nets, all metal under a PIN or OBS).
 Its locked row `macro_iout` on the macro extracted flat, one die a corner
-trimmed by the production procedure: 20.017–20.019 µA at tt (TC 15,
+trimmed by the production procedure (RANGE low): 20.017–20.019 µA at tt (TC 15,
 MAG 32), 20.224–20.230 µA at ss_cold (19, 50), 19.947–19.949 µA at ff_hot
-(12, 9), against 19.4–20.6 µA.
+(12, 9), against
+19.4–20.6 µA.
 
 | block | outline (µm) | area (µm², signoff's figure) | lower-left corner in the macro (µm) |
 |---|---|---|---|
-| iref (the macro) | 617.58 × 532.20 | 3.2868·10⁵ | 0, 0 |
-| core | 214.00 × 498.65 | 1.0671·10⁵ | 238.10, 8.00 |
+| iref (the macro) | 621.58 × 534.65 | 3.3233·10⁵ | 0, 0 |
+| core | 214.00 × 504.65 | 1.0800·10⁵ | 238.10, 8.00 |
 | magdac | 192.10 × 312.20 | 5.997·10⁴ | 8.00, 198.00 |
 | tcdac | 127.48 × 224.75 | 2.865·10⁴ | 482.10, 198.00 |
 | bias | 179.56 × 66.82 | 1.1997·10⁴ | 20.54, 8.00 |
 
-The leaves' own areas add up to 2.07·10⁵ µm², 63% of the outline; the rest
+The leaves' own areas add up to 2.09·10⁵ µm², 63% of the outline; the rest
 is the two channels of trunks beside the core, the supply straps and the
 space left below tcdac and between bias and magdac, which no wire needs.
 
 Floor plan: bias bottom left, magdac above it, the core in the middle, tcdac
 at the right beside the core's port rows. Each net between leaves has one
 vertical met5 trunk (1.6 µm wide, 4 µm pitch) in the channel left of the core
-(VBN, VCN, VF, VBP, VCP, EN, VDD, VSS) or right of it (G, EN, MID, VQ, VDD,
-VSS); each pin reaches its trunk on a straight met3 or met4 run at its own
-height; met4 runs never cross a leaf, met5 may (no leaf draws met5). VDD and
+(VBN, VCN, VF, VBP, VCP, RANGE, EN, VDD, VSS) or right of it (G, EN, MID,
+VQ, VDD, VSS); each pin reaches its trunk on a straight met3 or met4 run at its own
+height; met4 runs never cross a leaf, met5 may (no leaf draws met5). RANGE's
+trunk rises to its pad on the top edge beside EN's. VDD and
 VSS are met4 straps 4 µm wide across the whole top and bottom (the macro
 draws about 0.11 mA). The matching is inside the leaves; the top adds only
-wire. Its wiring between the leaves, in Magic's extraction of the drawn top
-(capacitance only, ground and coupling): VF 12.1 fF, VQ 8.5, MID 8.9, VBP
-17.3, VBN 16.3, VCN 16.4, VCP 19.0, EN 124.5, VBG 55.4 and OTAOUT to G
-4.3 fF; `spice/iref.spice` carries these as lumped capacitors for the
-benches that simulate the leaves extracted one by one.
+wire. Its wiring between the leaves, in Magic's hierarchical extraction of
+the drawn top of commit 5383384 (capacitance only, ground and coupling,
+made here by hand: `extract all` on the top's .mag files, the top's nodes
+and their merges summed): VF 13.1 fF, VQ 8.5, MID 8.8, VBP 18.2, VBN 17.0,
+VCN 16.9, VCP 20.2, EN 125.2, VBG 56.3, RANGE 53.3 (19.9 of it to EN's
+trunk beside it) and OTAOUT to G 5.0 fF; `spice/iref.spice` carries these,
+rounded up, as lumped capacitors for the benches that simulate the leaves
+extracted one by one. The core's switch moved above rcomp after that
+extraction (commit 72c1905); the top's script and its wires did not change with it.
 
 Pins, from the abstract `build/lef/iref.lef` (`python3 docs/lef_pins.py
-build/lef/iref.lef`, commit 53c9e25); rectangles in µm from the macro's
-lower-left corner. The codes, EN and VBG are on the top edge (met5), the four
-outputs on the left edge (met3, 2 µm pitch), VDD and VSS are the whole straps
-(met4, reachable from the left and the right edge):
+build/lef/iref.lef`, commit 72c1905); rectangles in µm from the macro's
+lower-left corner. The codes, EN, RANGE and VBG are on the top edge (met5),
+the four outputs on the left edge (met3, 2 µm pitch), VDD and VSS are the
+whole straps (met4, reachable from the left and the right edge):
 
 | pin | direction | side | layer | x0 | y0 | x1 | y1 |
 |---|---|---|---|---|---|---|---|
-| VDD | inout | left and right | met4 | 0.000 | 524.200 | 617.580 | 528.200 |
-| VSS | inout | left and right | met4 | 0.000 | 2.000 | 617.580 | 6.000 |
-| VBG | input | top | met5 | 103.200 | 530.600 | 104.800 | 532.200 |
-| EN | input | top | met5 | 211.300 | 530.600 | 212.900 | 532.200 |
-| TC4 | input | top | met5 | 510.300 | 530.600 | 511.900 | 532.200 |
-| TC3 | input | top | met5 | 504.300 | 530.600 | 505.900 | 532.200 |
-| TC2 | input | top | met5 | 498.300 | 530.600 | 499.900 | 532.200 |
-| TC1 | input | top | met5 | 492.300 | 530.600 | 493.900 | 532.200 |
-| TC0 | input | top | met5 | 486.300 | 530.600 | 487.900 | 532.200 |
-| MAG5 | input | top | met5 | 11.800 | 530.600 | 13.400 | 532.200 |
-| MAG4 | input | top | met5 | 23.300 | 530.600 | 24.900 | 532.200 |
-| MAG3 | input | top | met5 | 34.800 | 530.600 | 36.400 | 532.200 |
-| MAG2 | input | top | met5 | 46.300 | 530.600 | 47.900 | 532.200 |
-| MAG1 | input | top | met5 | 57.800 | 530.600 | 59.400 | 532.200 |
-| MAG0 | input | top | met5 | 69.300 | 530.600 | 70.900 | 532.200 |
-| IOUT0 | output | left | met3 | 0.000 | 178.650 | 1.000 | 179.450 |
-| IOUT1 | output | left | met3 | 0.000 | 180.650 | 1.000 | 181.450 |
-| IOUT2 | output | left | met3 | 0.000 | 182.650 | 1.000 | 183.450 |
-| IOUT3 | output | left | met3 | 0.000 | 184.650 | 1.000 | 185.450 |
+| VDD | inout | left and right | met4 | 0.000 | 526.650 | 621.580 | 530.650 |
+| VSS | inout | left and right | met4 | 0.000 | 2.000 | 621.580 | 6.000 |
+| VBG | input | top | met5 | 103.200 | 533.050 | 104.800 | 534.650 |
+| EN | input | top | met5 | 215.300 | 533.050 | 216.900 | 534.650 |
+| RANGE | input | top | met5 | 211.300 | 533.050 | 212.900 | 534.650 |
+| TC4 | input | top | met5 | 514.300 | 533.050 | 515.900 | 534.650 |
+| TC3 | input | top | met5 | 508.300 | 533.050 | 509.900 | 534.650 |
+| TC2 | input | top | met5 | 502.300 | 533.050 | 503.900 | 534.650 |
+| TC1 | input | top | met5 | 496.300 | 533.050 | 497.900 | 534.650 |
+| TC0 | input | top | met5 | 490.300 | 533.050 | 491.900 | 534.650 |
+| MAG5 | input | top | met5 | 11.800 | 533.050 | 13.400 | 534.650 |
+| MAG4 | input | top | met5 | 23.300 | 533.050 | 24.900 | 534.650 |
+| MAG3 | input | top | met5 | 34.800 | 533.050 | 36.400 | 534.650 |
+| MAG2 | input | top | met5 | 46.300 | 533.050 | 47.900 | 534.650 |
+| MAG1 | input | top | met5 | 57.800 | 533.050 | 59.400 | 534.650 |
+| MAG0 | input | top | met5 | 69.300 | 533.050 | 70.900 | 534.650 |
+| IOUT0 | output | left | met3 | 0.000 | 184.650 | 1.000 | 185.450 |
+| IOUT1 | output | left | met3 | 0.000 | 186.650 | 1.000 | 187.450 |
+| IOUT2 | output | left | met3 | 0.000 | 188.650 | 1.000 | 189.450 |
+| IOUT3 | output | left | met3 | 0.000 | 190.650 | 1.000 | 191.450 |
 
 ![The whole macro: magdac top left, bias bottom left, the core in the middle, tcdac right; the met5 trunks in the channels beside the core; the VDD and VSS straps at the top and bottom](iref_layout.png)
 
@@ -253,15 +307,17 @@ outputs on the left edge (met3, 2 µm pitch), VDD and VSS are the whole straps
 The core (OTA, rcomp, mirror and the range switch) is one cell drawn by
 `layout/core.tcl`: 214.00 × 504.65 µm, 1.0800·10⁵ µm², DRC zero (Magic and
 the kit's KLayout deck), LVS match, "80 devices and 17 ports match" in
-signoff's report (`signoff run signoff/core.toml` at commit 91eadba, run
-here before the CI run). The mirror's array is as before (five units of
+signoff's report (`signoff run signoff/core.toml` in the clean-clone CI
+run of commit 72c1905). The mirror's array is as before (five units of
 eight 70/14 fingers, common centroid, a dummy at each row end); each output
 unit's four finger pairs, one a row, now have drain buses of their own, each
 riser going up to its own 15/0.5 cascode finger, so that every output is
 four quarter units; the pass unit keeps its four-finger cascode. The range
 switch (`rangesw`, drawn in `layout/mirror.tcl`: inverter 1/0.15 and
-2/0.15 µm, transmission gate 1/0.5 and 2/0.5 µm, pull-up 1/0.5 µm) sits at
-the core's bottom right, outside the mirror's n-well, since it needs NMOS.
+2/0.15 µm, transmission gate 1/0.5 and 2/0.5 µm, pull-up 1/0.5 µm) sits
+above rcomp's row at the core's right edge, outside the mirror's n-well,
+since it needs NMOS, and clear of rcomp's row whatever its segment count
+(`docs/failures.md`).
 
 ![The drawn core](core_layout.png)
 
@@ -509,10 +565,10 @@ not traced in this run.
 Drawn by `docs/plot_datasheet.py` (trimmed_curve, magsteps, mc_histogram,
 yield_histogram) and `docs/plot_tcsweep.py` (tcsweep) from the run folder
 of `signoff run signoff/iref.toml` in the clean-clone CI run of commit
-8dbb902 (2026-12-25, all four leaves extracted), and by `docs/plot_layout.py` from `build/layout/core.gds`
-(commit 0409c92, with the range's quarter units and switch), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
+72c1905 (2026-12-25, all four leaves extracted), and by `docs/plot_layout.py` from `build/layout/core.gds`
+(commit 72c1905, with the range's quarter units and switch), `build/layout/bias.gds` (commit 0d86205), `build/layout/magdac.gds`
 (magdac_layout, commit 334a810), `build/layout/tcdac.gds` (commit 65ad6d8) and
-`build/layout/iref.gds` (iref_layout, the whole macro, commit 0409c92, with RANGE).
+`build/layout/iref.gds` (iref_layout, the whole macro, commit 72c1905, with RANGE).
 
 ## Trim procedure
 

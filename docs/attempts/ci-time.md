@@ -54,7 +54,13 @@ most 0.37 µs (`docs/failures.md`).
   20.17 µA against 20.04 µA at the default codes).
 
 ## Best figure and what is left
-42.3 minutes (8dbb902). What is left is mostly the trimmed bench's 33 dies
+42.3 minutes (8dbb902), before the low-power range. With the range's six
+rows and its fault (commit 72c1905) the clean-clone run took 48.9 minutes
+(2931 s): tests 50 s, the macro's spec 1644 s and its five faults 862 s, the
+drawn macro's spec 176 s, the rest about 200 s. The range's figures were
+added to benches that already trim their die (the trimmed bench's grid at
+RANGE high, four more compliance sweeps, one more loop, the isupply
+transient stepping RANGE), so no bench trims a die for them alone. What is left is mostly the trimmed bench's 33 dies
 (each a power-up transient on the whole netlist and 33 to 54 operating
 points) and the startup bench's six transients. Not tried yet: solving a
 die's grid as one DC sweep from a regularised state (each point needs
