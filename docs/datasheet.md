@@ -90,8 +90,7 @@ The four always-on quarters sit in one of the array's two centre rows, so a
 vertical gradient moves them alike. Every quarter's gate stays on G, so G's
 capacitance (the loop's dominant pole) and the pass unit are much as they
 were: the loop's phase margin with RANGE high is 74.7–76.5° against
-71.5–74.2° with RANGE low (the cut quarters' gate capacitance moves a
-little as their channels leave saturation). Every row of the specification is signed off with
+71.5–74.2° with RANGE low (the cause of the rise was not traced). Every row of the specification is signed off with
 RANGE low; the rows below are the project's own (`signoff/iref.toml`),
 from `signoff run signoff/iref.toml` in the clean-clone CI run of
 commit 72c1905 (the trimmed, compliance, stability and isupply benches;
