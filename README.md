@@ -205,6 +205,11 @@ The low-power range added six rows to the macro's spec: 21 more operating
 points a die in the trimmed bench's 33 dies, four sweeps, one loop a
 corner, and the isupply transient, now 400 µs and run at all three corners;
 and one fault (the run of commit 8dbb902, before the range: 42.3 minutes).
+A second clean-clone run, of commit a8c09ae (only the README, the
+datasheet, its plots and the pending list changed since 72c1905), printed
+SIGNOFF PASS for all six and the same table to the last digit, and took
+60.6 minutes (3634 s: the macro's spec 2178 s, its faults 976 s); the same
+work took a quarter longer on this machine from one run to the next.
 The item stands in `signoff/pending` as `ci-time`, its attempts in `docs/attempts/ci-time.md`. The cause: the extracted
 strings carry about 11 000 coupling capacitors (magdac 9618), which fill the
 circuit matrix, so each factorisation took ten times as long as with the
