@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.measure import CircuitFailure, MeasureError
+from benches.measure import CircuitFailure, MeasureError, _finite, _pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 DUT = ROOT / "benches" / "dut.spice"
@@ -78,21 +78,12 @@ def levels(tc, mag, rng=0, en=1):
     return out
 
 
-def _finite(name, values, complex_ok=False):
-    array = np.asarray(values, dtype=complex if complex_ok else float)
-    if array.size == 0:
-        raise MeasureError(f"{name}: no values")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: a value is not finite")
-    return array
-
-
 def psrr_db(i_ac, i_dc, v_ac=1.0):
     """PSRR = 20 log10(|i_ac / i_dc| / v_ac), dB re 1/V: the output
     current's relative change per volt of supply (-80 dB: 0.01 %/V). i_ac is
     the output's AC current for the supply's AC amplitude v_ac (V), i_dc its
     DC current (A, sourced, positive)."""
-    i = _finite("AC current", i_ac, complex_ok=True)
+    i = _finite("AC current", i_ac, dtype=complex)
     dc = float(i_dc)
     if not math.isfinite(dc) or dc <= 0:
         raise MeasureError(f"DC current {i_dc!r} is not a positive sourced current")
@@ -106,10 +97,7 @@ def psrr_db(i_ac, i_dc, v_ac=1.0):
 
 def at_frequency(freqs, values, f):
     """values at f, linear in log10(f); f must lie within the sweep."""
-    x = _finite("frequencies", freqs)
-    y = _finite("values", values)
-    if x.shape != y.shape:
-        raise MeasureError(f"frequencies and values differ in length ({x.size} and {y.size})")
+    x, y = _pairs("frequencies", freqs, "values", values)
     if np.any(x <= 0) or np.any(np.diff(x) <= 0):
         raise MeasureError("frequencies: not positive and rising")
     if not (x[0] * (1 - 1e-9) <= f <= x[-1] * (1 + 1e-9)):
@@ -119,9 +107,7 @@ def at_frequency(freqs, values, f):
 
 def worst_high(xs, values):
     """(x, value) at the largest value."""
-    x, y = _finite("x", xs), _finite("values", values)
-    if x.shape != y.shape:
-        raise MeasureError(f"x and values differ in length ({x.size} and {y.size})")
+    x, y = _pairs("x", xs, "values", values)
     k = int(np.argmax(y))
     return float(x[k]), float(y[k])
 
@@ -158,7 +144,7 @@ def rout_ohm(i_ac, v_ac=1.0):
     source's branch current, into its + terminal, which is the output's
     sourced current) for an AC amplitude v_ac: R = -v_ac / Re(i_ac). A rise
     of the sourced current with voltage is no current source: CircuitFailure."""
-    i = complex(_finite("AC current", [i_ac], complex_ok=True)[0])
+    i = complex(_finite("AC current", [i_ac], dtype=complex)[0])
     if i.real >= 0:
         raise CircuitFailure(f"the sourced current does not fall as the output voltage rises "
                              f"(Re i = {i.real:.3g} A/V)")
@@ -169,7 +155,7 @@ def capacitance_f(i_ac, freq_hz, v_ac=1.0):
     """A pin's capacitance from its probe source's AC current i_ac (branch
     current into the source's + terminal, so the pin takes -i_ac) at freq_hz:
     C = -Im(i_ac) / (2 pi f v_ac). A pin of CMOS gates is never inductive."""
-    i = complex(_finite("AC current", [i_ac], complex_ok=True)[0])
+    i = complex(_finite("AC current", [i_ac], dtype=complex)[0])
     if not (math.isfinite(freq_hz) and freq_hz > 0):
         raise MeasureError(f"frequency {freq_hz!r} is not positive")
     c = -i.imag / (2 * math.pi * freq_hz * v_ac)
@@ -185,9 +171,7 @@ def settle_s(times, current, t_step, t_end, window, share=0.1):
     with |i - final| above share * |final - before|, less t_step (0 if
     none). (settle, final - before). No step (final equal to before within
     1e-9 relative), or still outside at the window's start: CircuitFailure."""
-    t, i = _finite("times", times), _finite("current", current)
-    if t.shape != i.shape:
-        raise MeasureError(f"times and current differ in length ({t.size} and {i.size})")
+    t, i = _pairs("times", times, "current", current)
     if np.any(np.diff(t) < 0):
         raise MeasureError("times: not rising")
     if not (t[0] <= t_step - window and t_step < t_end - window and t_end <= t[-1] * (1 + 1e-12)):

@@ -23,8 +23,10 @@ class CircuitFailure(Exception):
     feedback, no unity crossing): a failed figure, not a broken bench."""
 
 
-def _finite(name, values):
-    array = np.asarray(values, dtype=float)
+def _finite(name, values, dtype=float):
+    """values as an array of dtype (float, or complex for AC values); empty
+    or non-finite input is a MeasureError."""
+    array = np.asarray(values, dtype=dtype)
     if array.size == 0:
         raise MeasureError(f"{name}: no values")
     if not np.all(np.isfinite(array)):

@@ -129,8 +129,8 @@ def run_die():
         figure(f"{name}_tc_clamped", int(codes.tc_clamped))
         figure(f"{name}_error_pct", measure.error_pct([i for r in after.values() for i in r.iout]))
         figure(f"{name}_tc_box_ppm", worst_box_tc(after))
-        i25, i85 = after[25, CURVE_VDD].iout[0], after[85, CURVE_VDD].iout[0]
-        figure(f"{name}_slope_ppm", (i85 - i25) / (60.0 * i25) * 1e6)
+        figure(f"{name}_slope_ppm", measure.tc_slope_ppm(after[25, CURVE_VDD].iout[0],
+                                                         after[85, CURVE_VDD].iout[0]))
         for temp in GRID_T:
             figure(f"{name}_{curve_name(temp)}", after[temp, CURVE_VDD].iout[0] * 1e6)
 
