@@ -27,7 +27,7 @@ are `signoff sim signoff/iref.toml BENCH --corner C --samples 0` or the whole
 | R7 | start-up figure negative on the 100 µs ramp | `tests/test_measure.py`: a case settling after the edge and one before it (0, not negative), and one never settling (a circuit failure). Macro bench startup at tt: 0 µs on the 100 µs ramp. | shown |
 | R8 | unequal string segments make VF's TC depend on the code | The whole magnitude string, ends included, is 2513 units of one W/L 1/1 µm segment. `magdac_sweep`: VF's 25..85 °C TC differs by at most 0.09 ppm/°C between MAG 0 and 63 at five corners. Macro bench magsweep at tt: `mag_tc_shift` 14.6 ppm/°C (row: 30). | shown |
 | R9 | mirror matching, gate capacitance and start-up don't close together | Mirror units pfet_01v8 560/14 µm at 0.5 µA/□, 7840 µm² each, 174–206 pF on the gate; a slew boost on the OTA output. Macro bench startup at tt: 10.5 µs. Out-to-out σ: 0.146% at ss_cold over 100 mismatch samples of the core (a sequential script outside the benches; estimate from the kit 0.16%). In the clean-clone CI run of commit 7c19cfa (`signoff run`, schematic): startup 18.7 µs worst of three corners and both ramps (row 50 µs); `iout_error_mc` 1.49% worst of 30 samples. Start-up of the whole core at ss_cold is about 21 µs against the architecture's 20 µs budget since VF got its filter capacitor (`docs/failures.md`). | shown, the 20 µs budget missed by about 1 µs |
-| R10 | planted faults the trim can absorb | `[[fault]]` startup_tied_off (the start-up kick's gate on VSS, `tests/faults/startup_tied_off.patch`): the die's power-up transient settles at 3.6 pA while a plain operating point finds 17.7 µA, and the startup row fails; caught in the clean-clone CI run of commit 7c19cfa (`signoff run`, schematic) (faults: 2 of 2). The fault that moves a model figure is tcdac_foot_long (see S3 below: model_yield 100% → 0–0.5%); the layout fault is rcomp_resegmented (S5 below). | shown |
+| R10 | planted faults the trim can absorb | `[[fault]]` startup_tied_off (the start-up kick's gate on VSS, `tests/faults/startup_tied_off.patch`): the die's power-up transient settles at 3.6 pA while a plain operating point finds 17.7 µA, and the startup row fails; caught in the clean-clone CI run of commit 7c19cfa (`signoff run`, schematic) (faults: 2 of 2). The fault that moves a model figure is tcdac_foot_long (see S3 below: model_yield 100% → 0–0.5%); the layout fault is rcomp_resegmented (S5 below). The low-power range's fault, range_quarter_on_vcs (IOUT3's always-on quarter cascode on the switched net, schematic and layout alike, `tests/faults/range_quarter_on_vcs.patch`), fails `iout_low_error` at 99.9999%; all five faults were caught in the clean-clone CI run of commit 72c1905 (every leaf extracted; rcomp_resegmented 5.59% at ss_cold, after the range switch was moved clear of the re-segmented row: `docs/failures.md`). | shown |
 | R11 | budget arithmetic | In the clean-clone CI run of commit 7c19cfa (`signoff run`, schematic): worst error after trim 1.14% at the three corners and 1.49% over 30 mismatch samples, against the ±3% budget; box TC 88.9–91.7 ppm/°C at the corners and at most 94.1 over the samples, against the architecture's 50 ppm/°C target (the specification's row is 150). | shown; the 50 ppm/°C box target is missed (rows met) |
 | R12 | readings by operating point can sit in a dead state | `trim/die.py`: a bias-current check on every reading and one power-up transient a die that the first reading must match; `tests/test_trim_die.py`: a stand-in whose bias never starts is a `DeadDie` error, not a figure; an operating point that fell back to ngspice's transient op, a failed source stepping, or a missing value is an error. | shown |
 | D1 | the start-up bench passes a macro that never restarts, or that EN never turns off | `benches/startup.py`: every output must end each ramp and each enable within 19.4–20.6 µA and lie below 0.2 µA before EN rises again, else the figure fails. `tests/test_measure.py`: a macro that never restarts (outputs settled at leakage) and one that EN does not turn off both fail. Macro bench startup at tt passes both. | fixed |
